@@ -1,0 +1,39 @@
+Thoquen bias pair and DAC start-up from a supply ramp
+
+.option num_threads=1
+.csparam supply={vdd}
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 pwl(0 0 50n {vdd})
+iiref iref 0 pwl(0 0 50n 1u)
+vcode4 code4 0 pwl(0 0 50n {vdd})
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+vrst rst 0 0
+* start=1 holds pre at vdd through the restore switch until 60 ns, start=0 lets it start at 0
+.param start=0
+vpup pup_b 0 pwl(0 0 50n {vdd*(1-start)} 60n {vdd*(1-start)} 61n {vdd})
+
+* ANODE AT THE CALIBRATION REFERENCE
+vvref vref 0 0.15
+ranode vref anode 50k
+canode anode 0 100f
+
+xdac vdd 0 iref code4 code3 code2 code1 code0 pre vbn vbho bias_dac
+xpair vdd 0 pre anode sense pup_b bias_pair
+xcomp vdd 0 sense vbn vbho rst det comparator
+
+.control
+set num_threads=1
+save time pre vdd
+tran 0.5n 2u 0 1n uic
+write pairstart_low.raw
+alterparam start=1
+reset
+tran 0.5n 2u 0 1n uic
+write pairstart_high.raw
+.endc
+
+.end

@@ -1,0 +1,21 @@
+* bias_pair: lvt follower and detector in one n-well tied to pre, coupling capacitor
+.subckt bias_pair vdd vss pre anode sense pup_b
+
+* FOLLOWER M_F
+* One unit device for M_F and M_D, so that V_T, its corner shift and the narrow-width terms cancel.
+xmf0 vss anode pre pre sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ two units: V_ov,F spans about 0.3 V over the DAC range
+xmf1 vss anode pre pre sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* DETECTOR M_D
+xmd0 sense vss pre pre sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ three units: drive for the sense node at ss_hot, threshold still 0 to 60 mV at code 31
+xmd1 sense vss pre pre sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2 sense vss pre pre sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* COUPLING C_c
+* About six times the own capacitance of pre (well, DAC drains, M_D), so most of the anode step reaches M_D.
+xcc pre anode sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* PRE RESTORE
+* Pulled up only during the first part of rst, while the anode falls, so pre is not left low after reset.
+xpu pre pup_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_pair

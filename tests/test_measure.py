@@ -1,0 +1,247 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from thoquen.measure import (MeasureError, armed_at, average, band_entry, count_errors,
+                             crossings, edge_delay, lowest, reset_time, settle_time,
+                             threshold_from_sweeps, worst)
+from thoquen.raw import WaveformError, read_raw, read_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+NS = 1e-9
+
+
+def ramp(t, start, width, low=0.0, high=1.8):
+    return low + (high - low) * np.clip((t - start) / width, 0.0, 1.0)
+
+
+# EDGES
+
+def test_edge_of_known_delay():
+    t = np.arange(0, 5 * NS, 7 * PS)  # grid off the edges, so interpolation matters
+    a = ramp(t, 1.0 * NS, 0.1 * NS)
+    b = ramp(t, 1.8 * NS, 0.1 * NS)
+    assert edge_delay(t, a, b, 0.9, 0.9) == pytest.approx(0.8 * NS, abs=1 * PS)
+    assert edge_delay(t, a, b, 0.45, 1.35) == pytest.approx(0.85 * NS, abs=1 * PS)
+
+
+def test_swapped_edges_fail():
+    t = np.arange(0, 5 * NS, 7 * PS)
+    a = ramp(t, 1.0 * NS, 0.1 * NS)
+    b = ramp(t, 1.8 * NS, 0.1 * NS)
+    with pytest.raises(MeasureError):
+        edge_delay(t, b, a, 0.9, 0.9)
+
+
+def test_edge_after_and_falling():
+    t = np.arange(0, 20 * NS, 10 * PS)
+    a = ramp(t, 1 * NS, 0.1 * NS) - ramp(t, 5 * NS, 0.1 * NS) + ramp(t, 10 * NS, 0.1 * NS)
+    b = 1.8 - ramp(t, 10.3 * NS, 0.2 * NS)
+    assert crossings(t, a, 0.9, "rise") == pytest.approx([1.05 * NS, 10.05 * NS], abs=PS)
+    assert crossings(t, a, 0.9, "fall") == pytest.approx([5.05 * NS], abs=PS)
+    assert len(crossings(t, a, 0.9)) == 3
+    assert edge_delay(t, a, b, 0.9, 0.9, after=6 * NS, edge_b="fall") == pytest.approx(
+        0.35 * NS, abs=PS)
+    with pytest.raises(MeasureError):
+        edge_delay(t, a, a, 0.9, 0.9, after=11 * NS)
+
+
+# STATIC THRESHOLD
+
+def sweep(start, stop, trip):
+    v = np.arange(start, stop, 0.7e-3 if stop > start else -0.7e-3)
+    det = np.clip(0.9 + (v - trip) / 4e-3 * 1.8, 0.0, 1.8)
+    return v, det
+
+
+def test_threshold_either_order():
+    up = sweep(0.0, 0.3, 0.160)
+    down = sweep(0.3, 0.0, 0.140)
+    first = threshold_from_sweeps(*up, *down, 0.9)
+    second = threshold_from_sweeps(*down, *up, 0.9)
+    for result in (first, second):
+        assert result.up == pytest.approx(0.160, abs=1e-9)
+        assert result.down == pytest.approx(0.140, abs=1e-9)
+        assert result.mean == pytest.approx(0.150, abs=1e-9)
+
+
+def test_threshold_bad_sweeps_fail():
+    up = sweep(0.0, 0.3, 0.160)
+    down = sweep(0.3, 0.0, 0.140)
+    with pytest.raises(MeasureError):
+        threshold_from_sweeps(*up, *up, 0.9)
+    flat = (down[0], np.zeros_like(down[0]))
+    with pytest.raises(MeasureError):
+        threshold_from_sweeps(*up, *flat, 0.9)
+    inverted = (up[0], 1.8 - up[1])
+    with pytest.raises(MeasureError):
+        threshold_from_sweeps(*inverted, *down, 0.9)
+
+
+# WAVEFORM FILES
+
+def test_raw_binary_and_ascii_agree():
+    binary = read_raw(CASES / "rc_binary.raw")
+    text = read_raw(CASES / "rc_ascii.raw")
+    assert list(binary) == ["time", "v(a)", "v(b)"] == list(text)
+    for name in binary:
+        np.testing.assert_allclose(binary[name], text[name], rtol=1e-12, atol=1e-24)
+    assert binary["time"][-1] == pytest.approx(5 * NS)
+    assert binary["v(a)"][0] == 0.0 and binary["v(a)"][-1] == pytest.approx(1.8)
+    # 1 kOhm and 1 pF from a step at about 1.05 ns
+    assert binary["v(b)"][-1] == pytest.approx(1.8 * (1 - math.exp(-3.95)), rel=0.01)
+
+
+def test_wrdata_matches_raw():
+    binary = read_raw(CASES / "rc_binary.raw")
+    text = read_wrdata(CASES / "rc_wrdata.txt")
+    assert list(text) == ["time", "v(a)", "v(b)"]
+    for name in binary:
+        np.testing.assert_allclose(text[name], binary[name], rtol=1e-7, atol=1e-15)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_raw(tmp_path / "absent.raw")
+    with pytest.raises(FileNotFoundError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("name", ["rc_truncated.raw", "rc_bad_header.raw", "rc_nonnumeric.raw"])
+def test_garbled_waveform_fails(name):
+    with pytest.raises(WaveformError):
+        read_raw(CASES / name)
+
+
+def test_garbage_and_extra_plots(tmp_path):
+    binary = (CASES / "rc_binary.raw").read_bytes()
+    ascii_text = (CASES / "rc_ascii.raw").read_bytes()
+    cases = {"empty.raw": b"", "tail.raw": binary + b"\x00\x01junk", "text.raw": b"hello\n"}
+    for name, content in cases.items():
+        (tmp_path / name).write_bytes(content)
+        with pytest.raises(ValueError):
+            read_raw(tmp_path / name)
+
+    both = tmp_path / "both.raw"
+    both.write_bytes(binary + ascii_text)
+    with pytest.raises(WaveformError):
+        read_raw(both)
+    np.testing.assert_allclose(read_raw(both, plot=1)["v(b)"], read_raw(both, plot=0)["v(b)"])
+
+    wrdata = tmp_path / "short.txt"
+    wrdata.write_text("time v(a)\n0 0\n1e-9 0.5 7\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(wrdata)
+
+
+# RESET
+
+def reset_case():
+    waves = read_raw(CASES / "reset.raw")
+    t = waves["time"]
+    photons = crossings(t, waves["v(trig)"], 0.5, "rise")
+    rst_rise = crossings(t, waves["v(rst)"], 0.9, "rise")[0]
+    return waves, t, photons, rst_rise
+
+
+def test_reset_good_and_kicked():
+    waves, t, photons, rst_rise = reset_case()
+    assert photons == pytest.approx([10 * NS, 35 * NS], abs=PS)
+    assert rst_rise == pytest.approx(20 * NS, abs=PS)
+
+    # Rest is 20 mV, so entry is at 70 mV on the fall from 1.7 V.
+    good = reset_time(t, waves["v(good)"], photons[0], rst_rise, next_photon=photons[1])
+    assert good == pytest.approx(0.2 * NS + 1.63 / 1.68 * NS, abs=PS)
+
+    kicked = reset_time(t, waves["v(kick)"], photons[0], rst_rise, next_photon=photons[1])
+    assert kicked == pytest.approx(3.8 * NS, abs=PS)
+
+
+def test_reset_stalled_has_no_value():
+    waves, t, photons, rst_rise = reset_case()
+    with pytest.raises(MeasureError):
+        reset_time(t, waves["v(stall)"], photons[0], rst_rise, next_photon=photons[1])
+    with pytest.raises(MeasureError):
+        reset_time(t, waves["v(stall)"], photons[0], rst_rise, end=30 * NS)
+
+
+def test_reset_window_end_checked():
+    waves, t, photons, rst_rise = reset_case()
+    with pytest.raises(MeasureError):
+        reset_time(t, waves["v(good)"], photons[0], rst_rise)
+
+
+def test_band_never_left_fails():
+    t = np.linspace(0, 10 * NS, 101)
+    v = np.full_like(t, 0.01)
+    with pytest.raises(MeasureError):
+        band_entry(t, v, 0.0, 2 * NS, 8 * NS, 0.05)
+
+
+# SETTLING AND WORST
+
+def test_settle_from_both_sides():
+    t = np.arange(0, 20 * NS, 1 * PS)
+    rising = 1.0 - np.exp(-t / (1 * NS))
+    falling = 1.0 + 2.0 * np.exp(-t / (1 * NS))
+    slow = settle_time(t, falling, 0.0, 0.01, final=1.0)
+    fast = settle_time(t, rising, 0.0, 0.01, final=1.0)
+    assert fast == pytest.approx(math.log(100) * NS, abs=2 * PS)
+    assert slow == pytest.approx(math.log(200) * NS, abs=2 * PS)
+    assert worst([fast, slow]) == worst([slow, fast]) == slow
+    assert settle_time(t, np.ones_like(t), 1 * NS, 0.01) == 0.0
+    with pytest.raises(MeasureError):
+        settle_time(t, rising, 0.0, 0.01, final=0.5)
+
+
+def test_worst_either_order():
+    assert worst([1.2, 0.9]) == worst([0.9, 1.2]) == 1.2
+    assert worst([1.2, 0.9], "min") == worst([0.9, 1.2], "min") == 0.9
+    for values in ([], [1.0, None], [None, 1.0], [1.0, float("nan")]):
+        with pytest.raises(MeasureError):
+            worst(values)
+
+
+def test_window_helpers():
+    t = np.linspace(0, 10 * NS, 11)
+    v = np.array([3, 3, 2, 5, 5, 5, 1, 4, 4, 4, 4], dtype=float)
+    assert lowest(t, v, 0.5 * NS, 5.5 * NS) == 2.0
+    assert lowest(t, v, 5.5 * NS, 10 * NS) == 1.0
+    assert average(t, np.full_like(t, 2.5), 1 * NS, 4 * NS) == pytest.approx(2.5)
+    assert average(t, t / NS, 2 * NS, 6 * NS) == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        lowest(t, v, 5 * NS, 12 * NS)
+
+
+# COUNT ERRORS
+
+def test_count_errors_known_miss_and_extra():
+    photons = np.array([100, 270, 440, 610, 780]) * NS
+    armed = [False, True, True, False, True]  # in cal, armed, armed, in hold-off, armed
+    det = np.array([270.8, 780.7, 782.0, 900.0]) * NS
+    assert count_errors(photons, armed, det) == (1, 2)
+    assert count_errors(photons, armed, det[[0, 1, 3]]) == (1, 1)
+    assert count_errors(photons, armed, np.array([270.8, 440.6, 780.7]) * NS) == (0, 0)
+    assert count_errors(photons, armed, np.array([270.8, 440.6, 780.7]) * NS,
+                        window=0.5 * NS) == (3, 3)
+
+
+def test_count_errors_start_boundary():
+    photons = np.array([99.9, 270]) * NS
+    det = np.array([100.3, 270.5]) * NS
+    assert count_errors(photons, [True, True], det, start=100 * NS) == (0, 0)
+    assert count_errors(photons, [False, True], det, start=100 * NS) == (0, 1)
+    assert count_errors(photons, [True, True], det[1:], start=100 * NS) == (0, 0)
+
+
+def test_armed_from_waveforms():
+    t = np.linspace(0, 100 * NS, 1001)
+    excess = 0.6 - ramp(t, 40 * NS, 1 * NS, 0.0, 1.7) + ramp(t, 60 * NS, 1 * NS, 0.0, 1.7)
+    rst = ramp(t, 60 * NS, 0.1 * NS) - ramp(t, 63 * NS, 0.1 * NS)
+    cal = 1.8 - ramp(t, 10 * NS, 0.1 * NS)
+    times = np.array([5, 20, 50, 62, 80]) * NS
+    flags = armed_at(t, excess, rst, cal, times, vdd=1.8)
+    assert flags.tolist() == [False, True, False, False, True]

@@ -1,0 +1,248 @@
+import math
+from collections import namedtuple
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A figure that has no value; the bench that asked for it fails."""
+
+
+Threshold = namedtuple("Threshold", "mean up down")
+
+
+# WAVEFORM CHECKS
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"time and value shapes differ: {t.shape}, {v.shape}")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("non-finite samples")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time runs backwards")
+    return t, v
+
+
+def _crossing_points(x, y, level, edge):
+    above = y >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif edge == "fall":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    elif edge == "either":
+        index = np.flatnonzero(above[:-1] != above[1:])
+    else:
+        raise ValueError(f"edge must be 'rise', 'fall' or 'either', not {edge!r}")
+    x0, x1, y0, y1 = x[index], x[index + 1], y[index], y[index + 1]
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def _clip(t, v, start, stop):
+    """The waveform on [start, stop], with interpolated end points."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    return times, np.interp(times, t, v)
+
+
+# EDGES
+
+def crossings(t, v, level, edge="either"):
+    """Times at which v crosses level, linearly interpolated."""
+    t, v = _waveform(t, v)
+    return _crossing_points(t, v, level, edge)
+
+
+def edge_delay(t, a, b, level_a, level_b, after=None, edge_a="rise", edge_b="rise"):
+    """First edge of a after `after`, to the next edge of b at or after it."""
+    start_edges = crossings(t, a, level_a, edge_a)
+    if after is not None:
+        start_edges = start_edges[start_edges > after]
+    if start_edges.size == 0:
+        raise MeasureError(f"no {edge_a} edge of the first signal at {level_a}")
+    start = start_edges[0]
+
+    stop_edges = crossings(t, b, level_b, edge_b)
+    stop_edges = stop_edges[stop_edges >= start]
+    if stop_edges.size == 0:
+        raise MeasureError(f"no {edge_b} edge of the second signal at {level_b} "
+                           f"after {start:.4g} s")
+    return stop_edges[0] - start
+
+
+# SETTLING AND RESET
+
+def band_entry(t, v, rest, start, stop, band):
+    """Time of the last entry of v into rest +/- band within [start, stop].
+
+    v must leave the band at or after start and be back in it at stop.
+    """
+    t, v = _waveform(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the run")
+    times, values = _clip(t, v, start, stop)
+
+    outside = np.abs(values - rest) > band
+    if outside[-1]:
+        raise MeasureError(f"{values[-1]:.4g} V at {stop:.4g} s, outside "
+                           f"{rest:.4g} +/- {band:.4g} V")
+    if not outside.any():
+        raise MeasureError(f"never outside {rest:.4g} +/- {band:.4g} V after {start:.4g} s")
+
+    # Interpolate to the edge of the band on the side the waveform came from.
+    last = np.flatnonzero(outside)[-1]
+    edge = rest + band if values[last] > rest else rest - band
+    t0, t1, v0, v1 = times[last], times[last + 1], values[last], values[last + 1]
+    return t0 + (edge - v0) * (t1 - t0) / (v1 - v0)
+
+
+def reset_time(t, anode, photon, rst_rise, next_photon=None, band=0.05, end=None):
+    """From rst rising to the last entry of the anode into rest +/- band.
+
+    Rest is the last anode sample before the photon that started the event.
+    The window ends at the next armed photon, or at `end` (default the end
+    of the run).
+    """
+    t, anode = _waveform(t, anode)
+    before = np.flatnonzero(t < photon)
+    if before.size == 0:
+        raise MeasureError(f"no anode sample before the photon at {photon:.4g} s")
+    if rst_rise <= photon:
+        raise MeasureError("rst rose before the photon that started the event")
+    rest = anode[before[-1]]
+
+    stop = t[-1] if end is None else end
+    if next_photon is not None:
+        stop = min(stop, next_photon)
+    return band_entry(t, anode, rest, rst_rise, stop, band) - rst_rise
+
+
+def settle_time(t, v, start, tolerance, final=None):
+    """From start to the last entry of v into final +/- tolerance (default the last sample)."""
+    t, v = _waveform(t, v)
+    target = v[-1] if final is None else final
+    values = _clip(t, v, start, t[-1])[1]
+    if np.all(np.abs(values - target) <= tolerance):
+        return 0.0
+    return band_entry(t, v, target, start, t[-1], tolerance) - start
+
+
+# WINDOWS
+
+def lowest(t, v, start, stop):
+    """Lowest value of v on [start, stop]."""
+    t, v = _waveform(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the run")
+    return float(np.min(_clip(t, v, start, stop)[1]))
+
+
+def average(t, v, start, stop):
+    """Time average of v on [start, stop]."""
+    t, v = _waveform(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the run")
+    times, values = _clip(t, v, start, stop)
+    area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return float(area / (stop - start))
+
+
+def worst(values, sense="max"):
+    """Worst of several events' figures; any missing figure fails the lot."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no events to take a worst over")
+    for value in values:
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"an event has no value ({value})")
+    if sense == "max":
+        return max(values)
+    if sense == "min":
+        return min(values)
+    raise ValueError(f"sense must be 'max' or 'min', not {sense!r}")
+
+
+# STATIC THRESHOLD
+
+def threshold_from_sweeps(v_first, det_first, v_second, det_second, level, edge="rise"):
+    """Anode voltage at which det flips on the up and the down sweep, and their mean.
+
+    The sweeps may come in either order. `edge` is the edge of det on the up
+    sweep; the down sweep takes the opposite one ('either' takes any).
+    """
+    sweeps = [_sweep(v_first, det_first), _sweep(v_second, det_second)]
+    directions = [np.sign(v[-1] - v[0]) for v, _ in sweeps]
+    if sorted(directions) != [-1, 1]:
+        raise MeasureError("need one up sweep and one down sweep")
+    up_sweep, down_sweep = sweeps if directions[0] > 0 else sweeps[::-1]
+
+    opposite = {"rise": "fall", "fall": "rise", "either": "either"}
+    if edge not in opposite:
+        raise ValueError(f"edge must be 'rise', 'fall' or 'either', not {edge!r}")
+    up = _flip(*up_sweep, level, edge, "up")
+    down = _flip(*down_sweep, level, opposite[edge], "down")
+    return Threshold((up + down) / 2, up, down)
+
+
+def _sweep(v, det):
+    v = np.asarray(v, dtype=float)
+    det = np.asarray(det, dtype=float)
+    if v.ndim != 1 or v.shape != det.shape or v.size < 2:
+        raise ValueError("a sweep needs two equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(det))):
+        raise ValueError("non-finite samples in a sweep")
+    return v, det
+
+
+def _flip(v, det, level, edge, name):
+    flips = _crossing_points(v, det, level, edge)
+    if flips.size == 0:
+        raise MeasureError(f"det never flips on the {name} sweep")
+    return float(flips[0])
+
+
+# COUNT ERRORS
+
+def armed_at(t, excess, rst, cal, times, vdd, excess_min=0.1):
+    """Whether the pixel is armed at each of `times` (excess above excess_min, rst and cal low)."""
+    t, excess = _waveform(t, excess)
+    _, rst = _waveform(t, rst)
+    _, cal = _waveform(t, cal)
+    times = np.asarray(times, dtype=float)
+    return ((np.interp(times, t, excess) > excess_min)
+            & (np.interp(times, t, rst) < vdd / 2)
+            & (np.interp(times, t, cal) < vdd / 2))
+
+
+def count_errors(photons, armed, det_rises, window=5e-9, start=None, stop=None):
+    """Missed and extra detections, as (missed, extra).
+
+    Every armed photon must be answered by exactly one det rising edge within
+    `window` after it. Unarmed photons are ignored. Only photons and edges
+    within [start, stop] are counted, but edges are matched over the whole
+    run so that a photon just before start cannot leave an extra behind.
+    """
+    photons = np.asarray(photons, dtype=float)
+    armed = np.asarray(armed, dtype=bool)
+    edges = np.sort(np.asarray(det_rises, dtype=float))
+    if photons.shape != armed.shape:
+        raise ValueError("one armed flag per photon")
+    low = -np.inf if start is None else start
+    high = np.inf if stop is None else stop
+
+    # Earliest free edge first, which is a maximum matching for equal windows.
+    matched = np.zeros(edges.size, dtype=bool)
+    missed = 0
+    for photon in np.sort(photons[armed]):
+        free = np.flatnonzero(~matched & (edges >= photon) & (edges <= photon + window))
+        if free.size:
+            matched[free[0]] = True
+        elif low <= photon <= high:
+            missed += 1
+
+    counted = (edges >= low) & (edges <= high)
+    extra = int(np.sum(counted & ~matched))
+    return missed, extra

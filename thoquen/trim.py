@@ -1,0 +1,98 @@
+"""Static decks of the pixel held in calibration: SAR by operating points, sweeps, noise."""
+import os
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TARGET = 0.15
+SWEEP = (-0.2, 0.6, 0.002)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or printed an error."""
+
+
+def set_code(expression):
+    """Control lines that load the code held in `expression` into the b4..b0 parameters."""
+    return f"""let rest = {expression}
+foreach b 4 3 2 1 0
+  let weight = 2^$b
+  let high = floor(rest/weight)
+  let rest = rest - high*weight
+  alterparam b$b = $&high
+end
+reset
+"""
+
+
+def sar(vdd):
+    """Control lines of the engine's search: a bit is cleared when det is high at the target."""
+    return f"""let code = 0
+foreach bit 4 3 2 1 0
+  let trial = code + 2^$bit
+{set_code("trial")}  op
+  let decide = v(det)
+  if decide lt {vdd / 2}
+    let code = trial
+  end
+end
+echo "trimmed code $&code"
+"""
+
+
+def deck(vdd, control, extra=""):
+    """The pixel's blocks as they stand in calibration, the anode driven from vref.
+
+    The hold-off block is left out: with cal high its outputs rst and q_on are held low, and
+    its latches only slow the operating points down. Quench, reset and keeper stay as loads.
+    """
+    bits = "\n".join(f".param b{bit}=0\nvcode{bit} code{bit} 0 {{b{bit}*{vdd}}}" for bit in range(5))
+    return f"""Thoquen pixel held in calibration
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.option num_threads=1
+vdd vdd 0 {vdd}
+iiref iref 0 1u
+vref vref 0 {TARGET}
+vcal cal 0 {vdd}
+vrst rst 0 0
+vq_on q_on 0 0
+vpup_b pup_b 0 {vdd}
+{bits}
+xdac vdd 0 iref code4 code3 code2 code1 code0 pre vbn vbho bias_dac
+xpair vdd 0 pre anode sense pup_b bias_pair
+xcomp vdd 0 sense vbn vbho rst det comparator
+xquench vdd 0 q_on anode quench_switch
+xreset vdd 0 rst cal anode reset_switch
+xcal vdd 0 cal vref anode cal_switch
+{extra}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+quit 0
+.endc
+.end
+"""
+
+
+def run(folder, name, text):
+    """Run a deck in `folder`; returns its output, raises on any failure or error line."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or "error" in output.lower():
+        raise SimulationError(f"{name}: ngspice failed, see {folder}/{name}.log")
+    return result.stdout
+
+
+def value(output, label):
+    """The number after `label` on the one line that starts with it."""
+    lines = [line for line in output.splitlines() if line.startswith(label)]
+    if len(lines) != 1:
+        raise SimulationError(f"expected one line '{label} ...', found {len(lines)}")
+    return float(lines[0].split()[-1])
