@@ -23,7 +23,7 @@ canode anode 0 100f
 
 xdac vdd 0 iref code4 code3 code2 code1 code0 pre vbn vbho bias_dac
 xpair vdd 0 pre anode sense pup_b bias_pair
-xcomp vdd 0 sense vbn vbho rst det comparator
+xcomp vdd 0 sense vbn iref rst det comparator
 
 .control
 set num_threads=1

@@ -69,7 +69,7 @@ xdetbuf2 det2 0 0 vlogic vlogic det2_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save time anode cathode trigger det_pixel xpix.q_on xpix.rst xpix.pre xpix.sense cal ready enable
+save time anode cathode trigger det_pixel xpix.q_on xpix.rst xpix.pre xpix.sense xpix.vbho xpix.iref cal ready enable
 + code4 code3 code2 code1 code0 i(vdd) vdd anode2 det2
 tran 50p 5u 0 1n
 write pixel.raw

@@ -131,6 +131,6 @@ xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 
 
 * HOLD-OFF LINE
 * A diode of its own, so that the DAC's kick on iref at quench does not move the hold-off current.
-xfh vbho vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ half of the vbn diode by length, about 0.22 uA
+xfh vbho vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.8 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 0.24 uA, one hold-off unit; the L 1 diode is weaker than its length says, so this is not L 1.8
 xdh vbho vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ one hold-off unit
 .ends bias_dac

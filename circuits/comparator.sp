@@ -1,5 +1,5 @@
 * comparator: sense-node sink, reset discharge, low-threshold first stage and gated output
-.subckt comparator vdd vss sense vbn vbho rst det
+.subckt comparator vdd vss sense vbn vbp rst det
 
 * SINK I_L
 xsink0 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ ten copies of the vbn diode unit, I_L 4.2 uA; one unit so the ratio holds at every corner
@@ -17,10 +17,14 @@ xsink9 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=
 xdis sense rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.7 ps=1.42   $ small: only empties the sense node during rst
 
 * FIRST STAGE
-* An lvt NMOS against a 0.2 uA source trips near its V_T. An inverter trips higher, where M_D
-* has left saturation, and at ff_hot pre is only about 0.55 V at the trip.
-xn1 x sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ wide: discharges x within 0.3 ns of the sense node passing V_T
-xp1 x vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ one hold-off unit, 0.22 uA
+* An lvt NMOS against a 0.44 uA source trips near its V_T. An inverter trips higher, where M_D
+* has left saturation, and at ff_hot pre is only about 0.55 V at the trip. The source hangs on the
+* DAC line, not the hold-off line: x swings at every detection and would kick the hold-off current.
+xn1 x sense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ discharges x within 0.3 ns of the sense node passing V_T
+xp1a x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58       $ four DAC units, 0.44 uA: det recovers in tens of ns, trip stays low at ff_hot
+xp1b x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1c x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1d x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpr x rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ recharges x during rst, the source alone takes tens of ns
 
 * RST INVERTER
@@ -28,8 +32,8 @@ xn4 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xp4 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT NOR, det low during rst
-xp2 y x vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ series pair; wider loads x more than it gains on det
-xp3 det rst y vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp2 y x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ series pair; wider loads x more than it gains on det
+xp3 det rst y vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2 det x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn3 det rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends comparator

@@ -2,7 +2,7 @@
 .subckt pixel vdd vss anode vref iref det code4 code3 code2 code1 code0 cal sel1 sel0
 xdac vdd vss iref code4 code3 code2 code1 code0 pre vbn vbho bias_dac
 xpair vdd vss pre anode sense pup_b bias_pair
-xcomp vdd vss sense vbn vbho rst det comparator
+xcomp vdd vss sense vbn iref rst det comparator
 xhold vdd vss vbho det cal sel1 sel0 q_on rst pup_b holdoff_delay
 xquench vdd vss q_on anode quench_switch
 xreset vdd vss rst cal anode reset_switch

@@ -60,7 +60,7 @@ vpup_b pup_b 0 {vdd}
 {bits}
 xdac vdd 0 iref code4 code3 code2 code1 code0 pre vbn vbho bias_dac
 xpair vdd 0 pre anode sense pup_b bias_pair
-xcomp vdd 0 sense vbn vbho rst det comparator
+xcomp vdd 0 sense vbn iref rst det comparator
 xquench vdd 0 q_on anode quench_switch
 xreset vdd 0 rst cal anode reset_switch
 xcal vdd 0 cal vref anode cal_switch

@@ -1,0 +1,86 @@
+* holdoff_delay at setting 01 with its quench and reset loads
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* HOLD-OFF REFERENCE LINE
+xdiode1 vbho vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ reference diode, as in the DAC
+xdiode2 vbho vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ second device of the diode
+ibho vbho 0 0.5u
+
+* SETTING 01
+vsel1 sel1_source 0 0
+vsel0 sel0_source 0 {vdd}
+rsel1 sel1_source sel1 1k
+rsel0 sel0_source sel0 1k
+
+* CALIBRATION END
+vcal cal_source 0 pwl(0 {vdd} 7n {vdd} 7.1n 0)
+rcal cal_source cal_in 1k
+xcal cal_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+
+* DETECTIONS
+* Two toggles while cal is high, then two events. The latch drops det about 0.3 ns after rst rises and holds it low
+* until the source falls, as the comparator's own gating would.
+vdet det_source 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0 4n 0 4.1n {vdd} 5n {vdd} 5.1n 0
++ 12n 0 12.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 43n {vdd} 43.1n 0)
+rdet det_source det_in 1k
+xseen seen det_in rst 0 0 vdd vdd seen sky130_fd_sc_hd__a21o_1
+xgate seen det_in 0 0 vdd vdd det_gated sky130_fd_sc_hd__and2b_1
+xdet det_gated 0 0 vdd vdd det sky130_fd_sc_hd__buf_2
+
+* BLOCK
+xdut vdd 0 vbho det cal sel1 sel0 q_on rst pup_b holdoff_delay
+
+* LOADS
+xq vdd 0 q_on anode quench_switch
+canode anode 0 130f
+xr vdd 0 rst cal anode reset_switch
+crst rst 0 10f        $ comparator gates on rst
+cpup pup_b 0 3f       $ pre-bias pull-up gate
+
+.tran 10p 46n 0 10p
+.save v(vdd) v(det) v(cal) v(q_on) v(rst) v(pup_b)
+
+.control
+set num_threads=1
+run
+let half = v(vdd)[0] / 2
+
+* NOTHING WHILE CAL IS HIGH
+meas tran cal_q_on_peak max v(q_on) from=0 to=7n
+meas tran cal_rst_peak max v(rst) from=0 to=7n
+if cal_q_on_peak > half or cal_rst_peak > half
+  echo "error: q_on or rst asserted while cal was high"
+  quit
+end
+
+* FIRST EVENT
+meas tran holdoff_s trig v(det) val=$&half rise=1 td=11n targ v(rst) val=$&half rise=1 td=11n
+meas tran rst_width_s trig v(rst) val=$&half rise=1 td=11n targ v(rst) val=$&half fall=1 td=11n
+meas tran pup_width_s trig v(pup_b) val=$&half fall=1 td=11n targ v(pup_b) val=$&half rise=1 td=11n
+meas tran pup_lead_s trig v(pup_b) val=$&half rise=1 td=11n targ v(rst) val=$&half fall=1 td=11n
+meas tran quench_gap_s trig v(q_on) val=$&half fall=1 td=11n targ v(rst) val=$&half rise=1 td=11n
+meas tran cal_rst_width_s trig v(rst) val=$&half rise=1 targ v(rst) val=$&half fall=1
+
+* SECOND EVENT
+* It follows the first re-arming and must match the first hold-off.
+meas tran holdoff_again_s trig v(det) val=$&half rise=1 td=28n targ v(rst) val=$&half rise=1 td=28n
+
+let holdoff_ns = holdoff_s * 1e9
+let rst_width_ns = rst_width_s * 1e9
+let pup_width_ns = pup_width_s * 1e9
+let pup_lead_ns = pup_lead_s * 1e9
+let quench_gap_ns = quench_gap_s * 1e9
+let cal_rst_width_ns = cal_rst_width_s * 1e9
+let holdoff_again_ns = holdoff_again_s * 1e9
+echo "holdoff_ns = $&holdoff_ns"
+echo "rst_width_ns = $&rst_width_ns"
+echo "pup_width_ns = $&pup_width_ns"
+echo "pup_lead_ns = $&pup_lead_ns"
+echo "quench_gap_ns = $&quench_gap_ns"
+echo "cal_rst_width_ns = $&cal_rst_width_ns"
+echo "holdoff_again_ns = $&holdoff_again_ns"
+.endc
+.end
