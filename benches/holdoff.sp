@@ -24,7 +24,7 @@ xcal cal_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 * Two toggles while cal is high, then two events. The latch drops det about 0.3 ns after rst rises and holds it low
 * until the source falls, as the comparator's own gating would.
 vdet det_source 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0 4n 0 4.1n {vdd} 5n {vdd} 5.1n 0
-+ 12n 0 12.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 43n {vdd} 43.1n 0)
++ 16n 0 16.1n {vdd} 34n {vdd} 34.1n 0 40n 0 40.1n {vdd} 58n {vdd} 58.1n 0)
 rdet det_source det_in 1k
 xseen seen det_in rst 0 0 vdd vdd seen sky130_fd_sc_hd__a21o_1
 xgate seen det_in 0 0 vdd vdd det_gated sky130_fd_sc_hd__and2b_1
@@ -40,7 +40,7 @@ xr vdd 0 rst cal anode reset_switch
 crst rst 0 10f        $ comparator gates on rst
 cpup pup_b 0 3f       $ pre-bias pull-up gate
 
-.tran 10p 46n 0 10p
+.tran 10p 66n 0 10p
 .save v(vdd) v(det) v(cal) v(q_on) v(rst) v(pup_b)
 
 .control
@@ -57,16 +57,16 @@ if cal_q_on_peak > half or cal_rst_peak > half
 end
 
 * FIRST EVENT
-meas tran holdoff_s trig v(det) val=$&half rise=1 td=11n targ v(rst) val=$&half rise=1 td=11n
-meas tran rst_width_s trig v(rst) val=$&half rise=1 td=11n targ v(rst) val=$&half fall=1 td=11n
-meas tran pup_width_s trig v(pup_b) val=$&half fall=1 td=11n targ v(pup_b) val=$&half rise=1 td=11n
-meas tran pup_lead_s trig v(pup_b) val=$&half rise=1 td=11n targ v(rst) val=$&half fall=1 td=11n
-meas tran quench_gap_s trig v(q_on) val=$&half fall=1 td=11n targ v(rst) val=$&half rise=1 td=11n
+meas tran holdoff_s trig v(det) val=$&half rise=1 td=15n targ v(rst) val=$&half rise=1 td=15n
+meas tran rst_width_s trig v(rst) val=$&half rise=1 td=15n targ v(rst) val=$&half fall=1 td=15n
+meas tran pup_width_s trig v(pup_b) val=$&half fall=1 td=15n targ v(pup_b) val=$&half rise=1 td=15n
+meas tran pup_lead_s trig v(pup_b) val=$&half rise=1 td=15n targ v(rst) val=$&half fall=1 td=15n
+meas tran quench_gap_s trig v(q_on) val=$&half fall=1 td=15n targ v(rst) val=$&half rise=1 td=15n
 meas tran cal_rst_width_s trig v(rst) val=$&half rise=1 targ v(rst) val=$&half fall=1
 
 * SECOND EVENT
 * It follows the first re-arming and must match the first hold-off.
-meas tran holdoff_again_s trig v(det) val=$&half rise=1 td=28n targ v(rst) val=$&half rise=1 td=28n
+meas tran holdoff_again_s trig v(det) val=$&half rise=1 td=38n targ v(rst) val=$&half rise=1 td=38n
 
 let holdoff_ns = holdoff_s * 1e9
 let rst_width_ns = rst_width_s * 1e9

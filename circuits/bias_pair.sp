@@ -17,5 +17,5 @@ xcc pre anode sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * PRE RESTORE
 * Pulled up only during the first part of rst, while the anode falls, so pre is not left low after reset.
-xpu pre pup_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpu pre pup_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ no larger: at ff_hot pre must be back near rest before rst falls
 .ends bias_pair

@@ -78,11 +78,11 @@ xyn2 discharge_s clear_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xd0p ho_d0 ho vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, buffers ho from the long gates
 xd0n ho_d0 ho vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum
 xd1p ho_d1 ho_d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
-xd1n ho_d1 ho_d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ long gate loads the stage before, 2 ns over three stages
+xd1n ho_d1 ho_d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ long gate loads the stage before, 3.5 ns over three stages
 xd2p ho_d2 ho_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
-xd2n ho_d2 ho_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ as xd1n
+xd2n ho_d2 ho_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ as xd1n
 xd3p ho_late ho_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
-xd3n ho_late ho_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xd1n
+xd3n ho_late ho_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xd1n
 * rst can rise only once q_on is low, so quench and reset never overlap.
 xep1 ho_pulse_1 q_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1              $ three in series
 xep2 ho_pulse_2 ho_d0 ho_pulse_1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ three in series
@@ -97,9 +97,9 @@ xkn cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xf1p cal_d1 cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum
 xf1n cal_d1 cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum
 xf2p cal_d2 cal_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum
-xf2n cal_d2 cal_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ one long stage fewer, as this path has no q_on wait
+xf2n cal_d2 cal_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ one long stage fewer, as this path has no q_on wait
 xf3p cal_late_b cal_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
-xf3n cal_late_b cal_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ as xf2n
+xf3n cal_late_b cal_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ as xf2n
 xgp1 cal_pulse_1 cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ two in series
 xgp2 cal_pulse cal_late_b cal_pulse_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xgn1 cal_pulse cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ minimum

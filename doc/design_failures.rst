@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each note is a failure met while building the first cut, with its cause and the fix that went
+in. Runs are ``signoff sim`` on the schematic unless a note says otherwise.
+
+Threshold range narrower than planned, first pair sizing
+   The first pair (unequal widths in different bins) moved about 300 mV between ss_cold and
+   ff_hot at code 0. The cause was the narrow-width and bin terms of the lvt model, which do not
+   cancel between devices of different width. Both devices are now built from one unit
+   (pfet_01v8_lvt 0.5/0.6), with M_D three units and M_F two.
+
+Code 0 never tripped at ss_cold
+   With the comparator sink one NMOS 8.75 times wider than the bias diode, I_L was 23 % high at
+   ss_cold and exceeded I_0, so the threshold at code 0 was infinite. The sink is now ten copies
+   of the diode unit.
+
+Thresholds 100 to 160 mV above the pair's own trip point
+   A skewed inverter as first stage trips where M_D has left saturation (``pre`` is only about
+   0.55 V at the trip at ff_hot). The first stage is now an lvt NMOS against a current source,
+   which trips near its V_T. Measured range after the change: 313 to 376 mV at code 0 and 8 to
+   24 mV at code 31 over the four corners (``trim``).
+
+Static power over 15 uW
+   With a 143 nA DAC unit the pixel drew about 8.7 uA at the trim code. The reference diode is
+   now nine units (111 nA each), which gave 11.3 uW at tt (``pixel``).
+
+Detection delay 1.17 ns at tt
+   The detector at L 1.1 could not charge the sense node fast enough. The pair now uses L 0.6,
+   with I_L and I_0 moved to keep the range: 1.06 ns at ss_hot and 0.83 ns at tt at 0.6 V excess.
+
+SAR cleared a bit it should have kept
+   With a 0.22 uA pull-up on the first stage, ``det`` took about 85 ns to fall after a code
+   change, and a photon during calibration then held it high over both samples of a step
+   (code 7 in place of 10 at tt). The pull-up is now 0.44 uA with a wider lvt NMOS, so the trip
+   stays low, and the calibration switch is 46 to 86 kOhm so the anode recovers from a passive
+   avalanche within a cycle.
+
+Hold-off 1.5 to 3 ns shorter in the pixel than on its own bench
+   The hold-off line was fed at 0.34 uA a unit instead of 0.25, because the L 1 NMOS diode is
+   weaker than its drawn length says. The feeder is now L 2.8 (0.24 uA). The comparator's pull-up
+   was also moved off the hold-off line, because ``x`` swings at every detection.
+
+Reset took 22 ns at ss_cold
+   The pre-bias restore pulse ended while the anode was still falling, so ``pre`` was left about
+   0.37 V low and its refill lifted the anode to 120 mV after ``rst``. A stronger restore
+   transistor fixed ss_cold but left ``pre`` too high at ff_hot, where the pixel then fired again
+   by itself after every reset. The fix is a reset switch twice as wide, so the anode is down
+   while ``pre`` is still held, and a keeper of about 150 uS (L 0.8) that absorbs the remaining
+   refill.
+
+Mismatch: the trim misses on 9 of 20 samples
+   Twenty mismatch samples at tt (``signoff run``) gave no threshold on 9 samples, because code 0
+   never tripped or the range no longer reached 150 mV. I_0 - I_L is only about 0.25 uA, and a
+   16-seed operating-point run put the spread of I_L at 0.55 uA. The unit PMOS (0.5/2 at 111 nA)
+   works in moderate inversion at about 20 % current mismatch, and the I_L path goes through
+   four units and one small NMOS diode. Larger NMOS devices alone (1/8 diode, 10/8 sink) brought
+   the spread to 0.24 uA, still too much. A fix needs the I_L feeder and the NMOS mirror in
+   strong inversion with about ten times the area, which costs reference-line capacitance and
+   start-up time. This row is open.
