@@ -14,5 +14,5 @@ xr anode rg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * Off during calibration, so that a photon there cannot latch through the keeper and the reference is not divided.
 xn3 calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp3 calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk anode calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 150 uS: absorbs the refill of pre after reset, and holds the rest against quench leakage
+xk anode calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 100 uS: absorbs the refill of pre after reset; stronger steals avalanche current at ss_hot
 .ends reset_switch
