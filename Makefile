@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/Makefile.inc
 
-.PHONY: all deps pixel test signoff corners clean
+.PHONY: all deps pixel engine test signoff clean
 
 all: rtl
 
@@ -21,9 +21,9 @@ signoff: rtl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "PENDING"; cat signoff/pending
 
-# Shortest benches at the crossings of the specification's ranges, outside CI
-corners: rtl
-	bash tests/corners.sh
+# Engine alone in d_cosim against a stand-in comparator
+engine: rtl
+	ngspice -b benches/engine_cosim.sp
 
 clean:
 	rm -rf build

@@ -51,10 +51,21 @@ Reset took 22 ns at ss_cold
 
 Mismatch: the trim misses on 9 of 20 samples
    Twenty mismatch samples at tt (``signoff run``) gave no threshold on 9 samples, because code 0
-   never tripped or the range no longer reached 150 mV. I_0 - I_L is only about 0.25 uA, and a
-   16-seed operating-point run put the spread of I_L at 0.55 uA. The unit PMOS (0.5/2 at 111 nA)
-   works in moderate inversion at about 20 % current mismatch, and the I_L path goes through
-   four units and one small NMOS diode. Larger NMOS devices alone (1/8 diode, 10/8 sink) brought
-   the spread to 0.24 uA, still too much. A fix needs the I_L feeder and the NMOS mirror in
-   strong inversion with about ten times the area, which costs reference-line capacitance and
-   start-up time. This row is open.
+   never tripped, and one more reached only 98.5 mV at code 0. The top of the range relies on
+   I_0 being only a little above I_L at the trip, but a 16-seed operating-point run put the
+   spread of I_L at 0.55 uA. The unit PMOS (0.5/2 at 111 nA) works in moderate inversion at
+   about 20 % current mismatch, and the I_L path went through four units and one small NMOS
+   diode. Three attempts are recorded, and the committed design is the first:
+
+   1. The committed design: 10 of 20 samples trim to 151.5 to 159.5 mV, the rest fail as above.
+   2. Eight feeder units, an NMOS diode of 2/8 and a sink of 9.4/8, 41 offset units and binary
+      cells at L 2.4. The I_0 - I_L spread fell to 0.09 uA and all 20 samples trimmed to 150.6 to
+      162.0 mV, with every range row met at the four corners. The pair start-up then took 593 ns
+      (limit 300 ns), because the long sink puts about 0.5 pF on the NMOS line, and in the whole
+      pixel the hold-off grew to 11.6 to 14.1 ns and the 0.6 V runs lost detections after ready.
+   3. The same at L 4 for the NMOS pair: start-up 341 ns, and the balance of I_0 and I_L moved
+      with the corner, so code 0 no longer tripped at ss_cold and ss_hot.
+
+   A fix needs the offset current and I_L to come from one well-matched pair of mirrors whose
+   gate load stays off the reference lines, or a range that does not rest on I_0 - I_L near
+   zero. The row stays open with its best figure.

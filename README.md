@@ -57,9 +57,10 @@ them. The pixel bench runs the whole pixel with the engine in d_cosim.
 | Model agreement, logic bench, reset test, flow | see limits | not built | |
 
 Open items are listed in `signoff/pending`, which CI prints. The main one among the built parts
-is the trim over mismatch: on 20 fixed-seed samples at tt, several samples cannot reach 150 mV
-or never trip at code 0, because I_0 - I_L is only about 0.25 uA while the I_L mirror spreads by
-about 0.5 uA (see `doc/design_failures.rst`).
+is the trim over mismatch: of 20 fixed-seed samples at tt, 10 trim to 151.5 to 159.5 mV, one
+reaches only 98.5 mV at code 0, and 9 never trip at code 0, because the top of the range needs
+I_0 close to I_L while the I_L mirror spreads by about 0.5 uA. The three attempts so far are in
+`doc/design_failures.rst`.
 
 ## Running it
 
@@ -77,7 +78,7 @@ make test     # installs numpy and pytest if missing, then runs the measurement 
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the
 whole of CI: tools, build, `make test`, `signoff run`, and the pending list. CI wall time on the
-8-core machine: CI_TIME.
+8-core machine: 2 min 12 s for the whole of `.ci/run`, of which `signoff run` took 130 s.
 
 ## Pixel ports
 
