@@ -1,8 +1,3 @@
-"""Electronic timing jitter, estimated from .noise at the trimmed trip point.
-
-The anode is driven straight from a source, so the calibration switch adds no noise, and the
-input noise integrated at the sense node is divided by the anode slope of a 0.6 V avalanche.
-"""
 import os
 import sys
 
@@ -10,6 +5,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from thoquen.trim import TARGET, deck, run, sar, set_code, value
 
+# The anode is driven straight from a source, so the calibration switch adds no noise, and the
+# input noise at the sense node is divided by the anode slope of a 0.6 V avalanche.
 EXCESS = 0.6
 SPAD_RESISTANCE = 2e3
 ANODE_CAPACITANCE = 130e-15    # SPAD 100 fF with the pixel's own load, the budget estimate

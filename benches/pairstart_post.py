@@ -1,4 +1,3 @@
-"""Start-up figure of the bias pair: supply at 90 % to pre within 10 mV, worse of both starts."""
 import os
 import sys
 

@@ -1,4 +1,3 @@
-"""Figures of the whole-pixel bench, from the run's pixel.raw."""
 import os
 import sys
 

@@ -1,4 +1,3 @@
-"""Trim bench: SAR by operating points, then the static threshold by anode sweeps up and down."""
 import os
 import sys
 

@@ -1,4 +1,3 @@
-"""Static decks of the pixel held in calibration: SAR by operating points, sweeps, noise."""
 import os
 import subprocess
 
