@@ -60,11 +60,11 @@ def figures(path):
     events = photons[armed & (photons > ready)]
     if events.size == 0:
         raise MeasureError("no armed photon after ready")
+    above = crossings(t, anode, vex, "rise")
     delays, rises, holds, holdoffs, resets = [], [], [], [], []
     for onset in events:
         detect = first_after(det_rises, onset)
         end = first_after(rst_rises, onset)
-        above = crossings(t, anode, vex, "rise")
         quenched = first_after(above, onset)
         delays.append(detect - onset)
         rises.append(quenched - onset)
