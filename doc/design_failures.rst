@@ -46,8 +46,14 @@ Reset took 22 ns at ss_cold
    0.37 V low and its refill lifted the anode to 120 mV after ``rst``. A stronger restore
    transistor fixed ss_cold but left ``pre`` too high at ff_hot, where the pixel then fired again
    by itself after every reset. The fix is a reset switch twice as wide, so the anode is down
-   while ``pre`` is still held, and a keeper of about 150 uS (L 0.8) that absorbs the remaining
-   refill.
+   while ``pre`` is still held, and a keeper of about 100 uS (L 1.2) that absorbs the remaining
+   refill. A 150 uS keeper (L 0.8) also worked but cost 50 ps of detection delay at ss_hot. The rst one-shot was lengthened to 2.6 ns at ff_hot (5.3 ns at ss_hot) so that ``pre``
+   is back near rest when ``rst`` falls. The margin there is still thin: in the ff_hot run at
+   1.2 V excess ``pre`` is about 50 mV above rest when ``rst`` falls, the sense node peaks at
+   0.26 V just under the first stage's trip, and the anode is kicked to -37 mV by the reset
+   gate. ``det`` stays low, but this is the first place to look at the crossing corners.
+   The hold-off bench's events were moved later so that the longer calibration pulse is not
+   taken for the first event's ``rst``.
 
 Mismatch: the trim misses on 9 of 20 samples
    Twenty mismatch samples at tt (``signoff run``) gave no threshold on 9 samples, because code 0

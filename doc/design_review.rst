@@ -67,7 +67,7 @@ schematic runs named in the README.
        about 15 ns at ss_cold.
      - major
      - ``pup_b`` pulls ``pre`` up early in ``rst`` and is released at least 1 ns before ``rst``
-       ends; a 150 uS keeper absorbs what is left of the refill.
+       ends; a 100 uS keeper absorbs what is left of the refill.
      - ``pixel.reset_ns`` at ss_cold (row reset_settle).
    * - R9
      - If the hold-off capacitor is cleared as soon as ``det`` falls, ``rst`` ends 0.3 ns after
@@ -84,7 +84,7 @@ schematic runs named in the README.
      - At ff_hot the off-state leakage of a short quench PMOS lifts the anode's rest to 55 to
        203 mV against a weak keeper.
      - blocker
-     - High-V_T quench device (pfet_01v8_hvt) and a 150 uS keeper.
+     - High-V_T quench device (pfet_01v8_hvt) and a 100 uS keeper.
      - ``pixel.reset_ns`` and ``pixel.count_errors`` at ff_hot.
    * - S1
      - Quench lifts ``pre`` above vdd. The DAC cells push charge onto the reference line that
