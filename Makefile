@@ -1,11 +1,14 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+comma := ,
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 include rtl/Makefile.inc
 
-.PHONY: all deps pixel engine test signoff clean
+.PHONY: all deps pixel engine test signoff layout mismatch crossings clean
 
-all: rtl
+all: rtl layout
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
@@ -17,7 +20,30 @@ pixel: rtl
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+# Drawn blocks, one Magic script each
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+# Operating-point spread of the bias currents and the pair, 16 seeds at typical
+mismatch:
+	signoff sim signoff/records/mismatch.toml opspread --corner tt --samples 16 --out build/mismatch
+
+# Crossings of the supply and temperature ranges, once each, outside CI: make -j4 crossings
+CROSSINGS := ff_cold_hv ff_hot_lv ss_hot_hv sf_cold_lv fs_hot_hv ss_rc_low ff_rc_high
+CROSSING_BENCHES := trim holdoff pairstart pixel
+crossings: $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
+
+build/crossings/%.log: rtl layout
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings/thoquen_crossings.toml $(subst .,,$(suffix $*)) --corner $(basename $*) \
+		--samples 0 $(if $(filter %.pixel,$*),--at vex=0.6$(comma)1.2) --out build/crossings/$* > $@.part 2>&1; \
+		status=$$?; mv $@.part $@; exit $$status
+
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "PENDING"; cat signoff/pending
 

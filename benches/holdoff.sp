@@ -1,13 +1,15 @@
 * holdoff_delay at setting 01 with its quench and reset loads
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * HOLD-OFF REFERENCE LINE
-xdiode1 vbho vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ reference diode, as in the DAC
-xdiode2 vbho vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ second device of the diode
-ibho vbho 0 0.5u
+* The pixel's own bias block makes vbho from the 1 uA reference, so the NMOS mirror that feeds
+* the line moves with the corner as it does in the pixel. pre and sense sit at their rest levels.
+iiref iref 0 1u
+vpre pre 0 0.8
+vsense sense 0 0.1
+xbias vdd 0 iref 0 0 0 0 0 pre sense vbho bias_dac
 
 * SETTING 01
 vsel1 sel1_source 0 0
@@ -36,7 +38,7 @@ xdut vdd 0 vbho det cal sel1 sel0 q_on rst pup_b holdoff_delay
 * LOADS
 xq vdd 0 q_on anode quench_switch
 canode anode 0 130f
-xr vdd 0 rst cal anode reset_switch
+xr vdd 0 rst cal q_on anode reset_switch
 crst rst 0 10f        $ comparator gates on rst
 cpup pup_b 0 3f       $ pre-bias pull-up gate
 

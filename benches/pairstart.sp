@@ -21,9 +21,9 @@ vvref vref 0 0.15
 ranode vref anode 50k
 canode anode 0 100f
 
-xdac vdd 0 iref code4 code3 code2 code1 code0 pre vbn vbho bias_dac
+xdac vdd 0 iref code4 code3 code2 code1 code0 pre sense vbho bias_dac
 xpair vdd 0 pre anode sense pup_b bias_pair
-xcomp vdd 0 sense vbn iref rst det comparator
+xcomp vdd 0 sense iref rst det comparator
 
 .control
 set num_threads=1

@@ -5,14 +5,18 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from thoquen.measure import (armed_at, count_errors, crossings, lowest, average,
-                             reset_time, threshold_from_sweeps, worst, MeasureError)
+from thoquen.measure import (MeasureError, armed_at, average, count_errors, crossings,
+                             event_energy, highest, quench_margin, report, reset_time,
+                             threshold_from_sweeps, worst)
 from thoquen.raw import read_raw
 
 REFERENCE_CURRENT = 1e-6
 POWER_WINDOW = (4.4e-6, 4.9e-6)
 UP_SWEEP = (3.0e-6, 3.9e-6)
 DOWN_SWEEP = (3.9e-6, 4.8e-6)
+ENERGY_SPAN = 60e-9        # hold-off, reset and the recovery of the bias lines
+ENERGY_BASELINE = 20e-9
+REARM_SPAN = 30e-9         # after rst falls, where pre and sense return to rest
 
 
 def first_after(times, start):
@@ -27,83 +31,154 @@ def window(t, v, span):
     return v[inside]
 
 
-def figures(path):
-    waves = read_raw(path)
-    t = waves["time"]
-    vdd = float(waves["v(vdd)"][-1])
-    half = vdd / 2
-    anode = waves["v(anode)"]
-    vex = float(waves["v(cathode)"][-1])
-    rst = waves["v(xpix.rst)"]
-    cal = waves["v(cal)"]
+class Pixel:
+    """The waveforms of one pixel run and the events found in them."""
 
-    photons = crossings(t, waves["v(trigger)"], 0.5, "rise")
-    det_rises = crossings(t, waves["v(det_pixel)"], half, "rise")
-    rst_rises = crossings(t, rst, half, "rise")
-    enable = crossings(t, waves["v(enable)"], half, "rise")[0]
-    ready = crossings(t, waves["v(ready)"], half, "rise")[0]
-    cal_fall = crossings(t, cal, half, "fall")[0]
+    def __init__(self, path):
+        waves = read_raw(path)
+        self.waves = waves
+        self.t = waves["time"]
+        self.vdd = float(waves["v(vdd)"][-1])
+        self.half = self.vdd / 2
+        self.anode = waves["v(anode)"]
+        self.vex = float(waves["v(cathode)"][-1])
+        self.rst = waves["v(xpix.rst)"]
+        self.cal = waves["v(cal)"]
 
-    # COUNT AND START-UP
-    armed = armed_at(t, vex - anode, rst, cal, photons, vdd)
-    missed, extra = count_errors(photons, armed, det_rises, start=ready)
-    result = {
-        "count_errors": missed + extra,
-        "missed": missed,
-        "extra": extra,
-        "startup_us": (first_after(det_rises, ready) - enable) * 1e6,
-        "cal_photon_gap_ns": min(abs(photons - cal_fall)) * 1e9,
+        t, half = self.t, self.half
+        self.photons = crossings(t, waves["v(trigger)"], 0.5, "rise")
+        self.det_rises = crossings(t, waves["v(det_pixel)"], half, "rise")
+        self.rst_rises = crossings(t, self.rst, half, "rise")
+        self.rst_falls = crossings(t, self.rst, half, "fall")
+        self.armed = armed_at(t, self.vex - self.anode, self.rst, self.cal, self.photons, self.vdd)
+
+    def edge(self, name, edge="rise"):
+        found = crossings(self.t, self.waves[name], self.half, edge)
+        if found.size == 0:
+            raise MeasureError(f"{name} never has a {edge} edge")
+        return found[0]
+
+    def events(self):
+        """Every armed photon after ready, with its detection and its rst edges."""
+        ready = self.edge("v(ready)")
+        onsets = self.photons[self.armed & (self.photons > ready)]
+        if onsets.size == 0:
+            raise MeasureError("no armed photon after ready")
+        return [(onset, first_after(self.det_rises, onset), first_after(self.rst_rises, onset),
+                 first_after(self.rst_falls, onset)) for onset in onsets]
+
+    def next_photon(self, after):
+        later = self.photons[self.photons > after]
+        return later[0] if later.size else None
+
+
+def figures(pixel):
+    """Each figure as a function of its own, so that one without a value voids no other."""
+    t, anode, waves = pixel.t, pixel.anode, pixel.waves
+
+    def count():
+        missed, extra = count_errors(pixel.photons, pixel.armed, pixel.det_rises,
+                                     start=pixel.edge("v(ready)"))
+        return missed, extra
+
+    def startup():
+        ready = pixel.edge("v(ready)")
+        return (first_after(pixel.det_rises, ready) - pixel.edge("v(enable)")) * 1e6
+
+    def delays():
+        return [detect - onset for onset, detect, _, _ in pixel.events()]
+
+    def rises():
+        above = crossings(t, anode, pixel.vex, "rise")
+        return [first_after(above, onset) - onset for onset, _, _, _ in pixel.events()]
+
+    def holds():
+        return [quench_margin(t, anode, pixel.vex, onset, rise)
+                for onset, _, rise, _ in pixel.events()]
+
+    def holdoffs():
+        return [rise - detect for _, detect, rise, _ in pixel.events()]
+
+    def resets():
+        return [reset_time(t, anode, onset, rise, next_photon=pixel.next_photon(rise))
+                for onset, _, rise, _ in pixel.events()]
+
+    def energies():
+        current = -waves["i(vdd)"]
+        return [event_energy(t, current, pixel.vdd, onset, ENERGY_SPAN, ENERGY_BASELINE)
+                for onset, _, _, _ in pixel.events()]
+
+    def rearm_pre():
+        # pre when rst falls, against its rest just before the event's photon
+        pre = waves["v(xpix.pre)"]
+        return [np.interp(fall, t, pre) - np.interp(onset - 1e-9, t, pre)
+                for onset, _, _, fall in pixel.events()]
+
+    def copy_trip_sense():
+        # the sense level at which the copy's det flips on its slow up sweep
+        inside = (t >= UP_SWEEP[0]) & (t <= UP_SWEEP[1])
+        flips = crossings(t[inside], waves["v(det2)"][inside], pixel.half, "rise")
+        if flips.size == 0:
+            raise MeasureError("the copy's det never rises on the up sweep")
+        return float(np.interp(flips[0], t, waves["v(xcopy.sense)"]))
+
+    def rearm_margins():
+        trip = copy_trip_sense()
+        sense = waves["v(xpix.sense)"]
+        margins = []
+        for _, _, _, fall in pixel.events():
+            stop = fall + REARM_SPAN
+            photon = pixel.next_photon(fall)
+            if photon is not None:
+                stop = min(stop, photon)
+            margins.append(trip - highest(t, sense, fall, stop))
+        return margins
+
+    def idle_power():
+        current = -average(t, waves["i(vdd)"], *POWER_WINDOW)
+        return pixel.vdd * (current - REFERENCE_CURRENT) * 1e6
+
+    def code(prefix):
+        bits = [waves[f"v({prefix}{bit})"][-1] > pixel.half for bit in range(5)]
+        return sum(int(high) << bit for bit, high in enumerate(bits))
+
+    def trim_threshold():
+        threshold = threshold_from_sweeps(window(t, waves["v(anode2)"], UP_SWEEP),
+                                          window(t, waves["v(det2)"], UP_SWEEP),
+                                          window(t, waves["v(anode2)"], DOWN_SWEEP),
+                                          window(t, waves["v(det2)"], DOWN_SWEEP), pixel.half)
+        return threshold.mean * 1e3
+
+    return {
+        "count_errors": lambda: sum(count()),
+        "missed": lambda: count()[0],
+        "extra": lambda: count()[1],
+        "startup_us": startup,
+        "cal_photon_gap_ns": lambda: min(abs(pixel.photons - pixel.edge("v(cal)", "fall"))) * 1e9,
+        "events": lambda: len(pixel.events()),
+        "delay_ns": lambda: worst(delays()) * 1e9,
+        "first_delay_ns": lambda: delays()[0] * 1e9,
+        "quench_rise_ns": lambda: worst(rises()) * 1e9,
+        "quench_hold_mv": lambda: worst(holds(), "min") * 1e3,
+        "holdoff_ns": lambda: worst(holdoffs()) * 1e9,
+        "holdoff_min_ns": lambda: worst(holdoffs(), "min") * 1e9,
+        "reset_ns": lambda: worst(resets()) * 1e9,
+        "event_energy_pj": lambda: worst(energies()) * 1e12,
+        "rearm_pre_mv": lambda: worst(rearm_pre()) * 1e3,
+        "copy_trip_sense_mv": lambda: copy_trip_sense() * 1e3,
+        "rearm_margin_mv": lambda: worst(rearm_margins(), "min") * 1e3,
+        "idle_power_uw": idle_power,
+        "code": lambda: code("code"),
+        "copy_code": lambda: code("copy"),
+        "trim_threshold_mv": trim_threshold,
     }
-
-    # EVENTS AFTER READY
-    # Every armed photon after ready is an event, and each figure is the worst of them.
-    events = photons[armed & (photons > ready)]
-    if events.size == 0:
-        raise MeasureError("no armed photon after ready")
-    above = crossings(t, anode, vex, "rise")
-    delays, rises, holds, holdoffs, resets = [], [], [], [], []
-    for onset in events:
-        detect = first_after(det_rises, onset)
-        end = first_after(rst_rises, onset)
-        quenched = first_after(above, onset)
-        delays.append(detect - onset)
-        rises.append(quenched - onset)
-        holds.append(lowest(t, anode, quenched, end) - vex if quenched < end else None)
-        holdoffs.append(end - detect)
-        later = photons[photons > end]
-        resets.append(reset_time(t, anode, onset, end,
-                                 next_photon=later[0] if later.size else None))
-    result["delay_ns"] = worst(delays) * 1e9
-    result["first_delay_ns"] = delays[0] * 1e9
-    result["quench_rise_ns"] = worst(rises) * 1e9
-    # The window opens at the crossing itself, where the margin is zero by construction, so
-    # the figure is rounded to a microvolt to keep interpolation residue from reading as a miss.
-    result["quench_hold_mv"] = round(worst(holds, "min") * 1e3, 3) + 0.0
-    result["holdoff_ns"] = worst(holdoffs) * 1e9
-    result["holdoff_min_ns"] = worst(holdoffs, "min") * 1e9
-    result["reset_ns"] = worst(resets) * 1e9
-    result["events"] = events.size
-
-    # IDLE POWER
-    current = -average(t, waves["i(vdd)"], *POWER_WINDOW)
-    result["idle_power_uw"] = vdd * (current - REFERENCE_CURRENT) * 1e6
-
-    # CODE AND TRIMMED THRESHOLD ON THE COPY
-    bits = [waves[f"v(code{bit})"][-1] > half for bit in range(5)]
-    result["code"] = sum(int(high) << bit for bit, high in enumerate(bits))
-    threshold = threshold_from_sweeps(window(t, waves["v(anode2)"], UP_SWEEP),
-                                      window(t, waves["v(det2)"], UP_SWEEP),
-                                      window(t, waves["v(anode2)"], DOWN_SWEEP),
-                                      window(t, waves["v(det2)"], DOWN_SWEEP), half)
-    result["trim_threshold_mv"] = threshold.mean * 1e3
-    return result
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "pixel.raw")
-    for name, value in figures(path).items():
-        print(f"{name} = {value:.6g}")
+    pixel = Pixel(path)
+    report(figures(pixel), sys.stdout)
 
 
 if __name__ == "__main__":

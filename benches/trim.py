@@ -1,42 +1,83 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from thoquen.measure import threshold_from_sweeps
+from thoquen.measure import report, threshold_from_sweeps
 from thoquen.raw import read_wrdata
-from thoquen.trim import SWEEP, deck, run, sar, set_code, value
+from thoquen.trim import CODES, SWEEP, deck, run, sar, set_code, value
 
-CASES = (("trim", "code", "threshold_mv"), ("low", "31", "threshold_low_mv"),
-         ("high", "0", "threshold_high_mv"))
+PROBES = "v(anode) v(det) v(pre) v(sense)"
 
 
-def sweeps(folder):
-    lines = []
-    for name, code, _ in CASES:
-        lines.append(set_code(code))
-        lines.append(f"dc vref {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}")
-        lines.append(f"wrdata {folder}/up_{name}.txt v(anode) v(det)")
-        lines.append(set_code(code))
-        lines.append(f"dc vref {SWEEP[1]} {SWEEP[0]} -{SWEEP[2]}")
-        lines.append(f"wrdata {folder}/down_{name}.txt v(anode) v(det)")
-    return "\n".join(lines)
+def sweep_pair(folder, name, code):
+    """Control lines for an up and a down sweep at `code`, written to up_NAME and down_NAME."""
+    return f"""{set_code(code)}dc vref {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}
+wrdata {folder}/up_{name}.txt {PROBES}
+{set_code(code)}dc vref {SWEEP[1]} {SWEEP[0]} -{SWEEP[2]}
+wrdata {folder}/down_{name}.txt {PROBES}
+"""
+
+
+def highest(folder, vdd):
+    """Step up from code 0 to the first code whose up sweep trips, and sweep it both ways."""
+    codes = " ".join(str(code) for code in range(CODES))
+    return f"""set found = 0
+set high = none
+foreach step {codes}
+  if $found eq 0
+{set_code("$step")}    dc vref {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}
+    if vecmax(v(det)) gt {vdd / 2}
+      set found = 1
+      set high = $step
+    end
+  end
+end
+echo "high code $high"
+if $found eq 1
+{sweep_pair(folder, "high", "$high")}end
+"""
+
+
+def read_sweeps(folder, name):
+    return [read_wrdata(os.path.join(folder, f"{direction}_{name}.txt"))
+            for direction in ("up", "down")]
+
+
+def threshold(folder, name, vdd):
+    up, down = read_sweeps(folder, name)
+    return threshold_from_sweeps(up["v(anode)"], up["v(det)"],
+                                 down["v(anode)"], down["v(det)"], vdd / 2)
+
+
+def headroom(folder, vdd):
+    """Detector drain-source voltage (pre minus sense) where det flips on the trimmed up sweep."""
+    up, _ = read_sweeps(folder, "trim")
+    trip = threshold(folder, "trim", vdd).up
+    return float(np.interp(trip, up["v(anode)"], up["v(pre)"] - up["v(sense)"]))
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    output = run(folder, "trim", deck(vdd, sar(vdd) + sweeps(folder)))
+    control = (sar(vdd) + sweep_pair(folder, "trim", "code") + sweep_pair(folder, "low", CODES - 1)
+               + highest(folder, vdd))
+    output = run(folder, "trim", deck(vdd, control))
 
-    figures = {"code": int(value(output, "trimmed code"))}
-    for name, _, figure in CASES:
-        up = read_wrdata(os.path.join(folder, f"up_{name}.txt"))
-        down = read_wrdata(os.path.join(folder, f"down_{name}.txt"))
-        threshold = threshold_from_sweeps(up["v(anode)"], up["v(det)"],
-                                          down["v(anode)"], down["v(det)"], vdd / 2)
-        figures[figure] = threshold.mean * 1e3
-    for name, number in figures.items():
-        print(f"{name} = {number:.6g}")
+    # Each figure stands on its own, so one without a value leaves the others printed.
+    code = int(value(output, "trimmed code"))
+    figures = {
+        "code": lambda: code,
+        "code_margin": lambda: min(code, CODES - 1 - code),
+        "threshold_mv": lambda: threshold(folder, "trim", vdd).mean * 1e3,
+        "headroom_mv": lambda: headroom(folder, vdd) * 1e3,
+        "threshold_low_mv": lambda: threshold(folder, "low", vdd).mean * 1e3,
+        "high_code": lambda: int(value(output, "high code")),
+        "threshold_high_mv": lambda: threshold(folder, "high", vdd).mean * 1e3,
+    }
+    report(figures, sys.stdout)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
-* bias_dac: PMOS reference diode, offset and binary cells into pre, bias lines for I_L and the hold-off
-.subckt bias_dac vdd vss iref code4 code3 code2 code1 code0 pre vbn vbho
+* bias_dac: reference diode, offset and binary cells into pre, the I_L sink and the hold-off line
+.subckt bias_dac vdd vss iref code4 code3 code2 code1 code0 pre sense vbho
 
 * REFERENCE DIODE
-* Every PMOS here is the same unit (0.5/2, 111 nA), so all ratios are unit counts.
+* Every PMOS here is one unit (0.5/2, 111 nA), so every ratio is a unit count.
 xref0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 9 units carry the 1 uA bench reference; fewer would break the static power budget
 xref1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xref2 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -14,7 +14,8 @@ xref7 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1
 xref8 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OFFSET I_0
-* 40 units, 4.44 uA: about 0.25 uA above I_L, the top of the threshold range.
+* 36 units, 4.0 uA, about 0.44 uA below I_L: the codes that leave I_T under I_L never trip,
+* so the trimmed code sits mid-range with room for mismatch either way.
 xoff0 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff1 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff2 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -51,10 +52,6 @@ xoff32 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1
 xoff33 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff34 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff35 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff36 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff37 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff38 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff39 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CELL 0, 1 unit
 xinv0n c0b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,14 +120,36 @@ xc4_14 pre g4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.5
 xc4_15 pre g4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * NMOS LINE FOR I_L
-xfn0 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 4 units, 0.44 uA: the comparator sink is 9 times this
+* Ten feeder units into a two-unit diode, one NMOS unit (0.5/4) for diode, sink and hold-off
+* feeder, so I_L is 4 times the diode current at every corner. The long unit keeps the mirror in
+* strong inversion, where its mismatch is about 3 % a unit, and its gate load light enough for
+* the pair start-up.
+xfn0 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 1.1 uA, which charges the NMOS gates within the start-up limit at ss_cold
 xfn1 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xfn2 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xfn3 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfn4 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfn5 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfn6 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfn7 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfn8 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfn9 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* SINK I_L
+xsink0 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 4.4 uA, sized from the sense-node charge at ss_hot
+xsink1 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink2 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink5 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink6 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink7 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HOLD-OFF LINE
 * A diode of its own, so that the DAC's kick on iref at quench does not move the hold-off current.
-xfh vbho vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.8 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 0.24 uA, one hold-off unit; the L 1 diode is weaker than its length says, so this is not L 1.8
-xdh vbho vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ one hold-off unit
+xfh vbho vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 0.55 uA, the unit of the I_L mirror
+xdh0 vbho vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ two hold-off units, 0.28 uA each
+xdh1 vbho vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends bias_dac

@@ -1,21 +1,24 @@
-* bias_pair: lvt follower and detector in one n-well tied to pre, coupling capacitor
+* bias_pair: lvt follower and detector in one n-well, coupling capacitor
 .subckt bias_pair vdd vss pre anode sense pup_b
 
 * FOLLOWER M_F
 * One unit device for M_F and M_D, so that V_T, its corner shift and the narrow-width terms cancel.
-xmf0 vss anode pre pre sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ two units: V_ov,F spans about 0.3 V over the DAC range
-xmf1 vss anode pre pre sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The well is tied to vdd, not to pre. Both devices share source and body, so their V_T still
+* cancel, and the body effect lifts pre by 0.1 to 0.15 V, which keeps M_D saturated at the trip when
+* a hot lvt PMOS has a lower V_T than the first stage's NMOS (fs at 125 C).
+xmf0 vss anode pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ two units: V_ov,F spans about 0.3 V over the DAC range
+xmf1 vss anode pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DETECTOR M_D
-xmd0 sense vss pre pre sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ three units: drive for the sense node at ss_hot, threshold still 0 to 60 mV at code 31
-xmd1 sense vss pre pre sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmd2 sense vss pre pre sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd0 sense vss pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ three units: drive for the sense node at ss_hot, threshold still 0 to 60 mV at code 31
+xmd1 sense vss pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd2 sense vss pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * COUPLING C_c
-* About six times the own capacitance of pre (well, DAC drains, M_D), so most of the anode step reaches M_D.
+* About six times the own capacitance of pre (DAC drains, pair sources), so most of the anode step reaches M_D.
 xcc pre anode sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * PRE RESTORE
 * Pulled up only during the first part of rst, while the anode falls, so pre is not left low after reset.
-xpu pre pup_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ no larger: at ff_hot pre must be back near rest before rst falls
+xpu pre pup_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ no larger: at ff_hot pre must be back near rest before rst falls
 .ends bias_pair

@@ -29,7 +29,7 @@ xstartp ramp clear charge vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.121
 xclear ramp discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum, holds the ramp against the units' dump
 * The dynamic trip of the threshold inverter stays near 0.83 V at every corner instead of following vdd, so a MIM cap
 * (about +25 % and -20 % at this size) would not be compensated. The gate oxide moves only 4 %.
-xcap ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ about 3.5 fF of the 8 fF on the ramp, 8.5 ns at 1 uA
+xcap ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.4 ad=0.406 as=0.406 pd=3.38 ps=3.38    $ about 3.5 fF of the 8 fF on the ramp, 8.5 ns at 1 uA
 
 * THRESHOLD
 xtp ho_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum, least Miller load on the ramp
@@ -78,11 +78,11 @@ xyn2 discharge_s clear_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xd0p ho_d0 ho vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, buffers ho from the long gates
 xd0n ho_d0 ho vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum
 xd1p ho_d1 ho_d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
-xd1n ho_d1 ho_d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ long gate loads the stage before, 3.5 ns over three stages
+xd1n ho_d1 ho_d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ long gate loads the stage before, 3.5 ns over three stages
 xd2p ho_d2 ho_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
-xd2n ho_d2 ho_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ as xd1n
+xd2n ho_d2 ho_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ as xd1n
 xd3p ho_late ho_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
-xd3n ho_late ho_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xd1n
+xd3n ho_late ho_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xd1n
 * rst can rise only once q_on is low, so quench and reset never overlap.
 xep1 ho_pulse_1 q_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1              $ three in series
 xep2 ho_pulse_2 ho_d0 ho_pulse_1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ three in series
@@ -122,11 +122,11 @@ xsn rst rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * PULL-UP PULSE
 xu1p rst_d1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ minimum
-xu1n rst_d1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ long gate, 0.5 ns over three stages
+xu1n rst_d1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ long gate, 0.5 ns over three stages
 xu2p rst_d2 rst_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum
-xu2n rst_d2 rst_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as xu1n
+xu2n rst_d2 rst_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as xu1n
 xu3p rst_late_b rst_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
-xu3n rst_late_b rst_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as xu1n
+xu3n rst_late_b rst_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as xu1n
 xvp1 pup_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26               $ twice minimum, 3 fF load
 xvp2 pup_b rst_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ as xvp1
 xvn1 pup_b rst pup_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26             $ two in series

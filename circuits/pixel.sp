@@ -1,11 +1,11 @@
 * pixel: Thoquen front end with estimated wire loads between blocks
 .subckt pixel vdd vss anode vref iref det code4 code3 code2 code1 code0 cal sel1 sel0
-xdac vdd vss iref code4 code3 code2 code1 code0 pre vbn vbho bias_dac
+xdac vdd vss iref code4 code3 code2 code1 code0 pre sense vbho bias_dac
 xpair vdd vss pre anode sense pup_b bias_pair
-xcomp vdd vss sense vbn iref rst det comparator
+xcomp vdd vss sense iref rst det comparator
 xhold vdd vss vbho det cal sel1 sel0 q_on rst pup_b holdoff_delay
 xquench vdd vss q_on anode quench_switch
-xreset vdd vss rst cal anode reset_switch
+xreset vdd vss rst cal q_on anode reset_switch
 xcal vdd vss cal vref anode cal_switch
 
 * WIRE LOADS
@@ -16,7 +16,6 @@ cw_det det vss 3f
 cw_q_on q_on vss 2f
 cw_rst rst vss 3f
 cw_pup_b pup_b vss 1f
-cw_vbn vbn vss 2f
 cw_vbho vbho vss 3f
 cw_iref iref vss 5f
 .ends pixel

@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 from thoquen.measure import (MeasureError, armed_at, average, band_entry, count_errors,
-                             crossings, edge_delay, lowest, reset_time, settle_time,
-                             threshold_from_sweeps, worst)
+                             crossings, edge_delay, event_energy, highest, lowest,
+                             quench_margin, reset_time, settle_time, threshold_from_sweeps,
+                             worst)
 from thoquen.raw import WaveformError, read_raw, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -245,3 +246,63 @@ def test_armed_from_waveforms():
     times = np.array([5, 20, 50, 62, 80]) * NS
     flags = armed_at(t, excess, rst, cal, times, vdd=1.8)
     assert flags.tolist() == [False, True, False, False, True]
+
+
+# QUENCH HOLD
+
+def quench_case(dip=0.0):
+    """Onset at 10 ns, anode above 0.6 V at 11 ns and at 1.7 V from 12 ns, rst at 20 ns.
+
+    A dip of `dip` volts below the excess bias sits at 16 ns, inside the window.
+    """
+    t = np.arange(0, 30 * NS, 10 * PS)
+    anode = ramp(t, 10 * NS, 2 * NS, 0.0, 1.7)
+    if dip:
+        depth = 1.7 - 0.6 + dip
+        anode = anode - depth * np.clip(1 - np.abs(t - 16 * NS) / (0.5 * NS), 0.0, 1.0)
+    return t, anode
+
+
+def test_quench_margin_known_and_dip():
+    t, anode = quench_case()
+    assert quench_margin(t, anode, 0.6, 10 * NS, 20 * NS) == pytest.approx(1.1, abs=1e-9)
+    t, dipped = quench_case(dip=0.08)
+    assert quench_margin(t, dipped, 0.6, 10 * NS, 20 * NS) == pytest.approx(-0.08, abs=1e-9)
+    # rst at 15 ns closes the window before the dip
+    assert quench_margin(t, dipped, 0.6, 10 * NS, 15 * NS) == pytest.approx(1.1, abs=1e-9)
+
+
+def test_quench_margin_no_value():
+    t, anode = quench_case()
+    late = ramp(t, 10 * NS, 4 * NS, 0.0, 1.7)          # 1.0625 V at 12.5 ns
+    slow = ramp(t, 10 * NS, 8 * NS, 0.0, 1.7)          # 0.53 V at 12.5 ns, under the excess
+    assert quench_margin(t, late, 0.6, 10 * NS, 20 * NS) == pytest.approx(0.4625, abs=1e-9)
+    with pytest.raises(MeasureError):
+        quench_margin(t, slow, 0.6, 10 * NS, 20 * NS)
+    with pytest.raises(MeasureError):
+        quench_margin(t, anode, 0.6, 10 * NS, 12 * NS)
+
+
+# EVENT ENERGY
+
+def test_event_energy_known_charge():
+    t = np.arange(0, 200 * NS, 50 * PS)
+    idle = 6e-6
+    current = np.full_like(t, idle)
+    pulse = (t >= 100 * NS) & (t < 110 * NS)
+    current[pulse] += 50e-6                           # 0.5 pC above idle
+    assert event_energy(t, current, 1.8, 99 * NS, 60 * NS, 20 * NS) == pytest.approx(
+        1.8 * 0.5e-12, rel=0.01)
+    # a pulse outside the span, or inside the baseline, is not the event's
+    assert event_energy(t, current, 1.8, 115 * NS, 60 * NS, 5 * NS) == pytest.approx(0, abs=1e-16)
+    assert event_energy(t, current, 1.8, 105 * NS, 20 * NS, 20 * NS) < 0
+    with pytest.raises(MeasureError):
+        event_energy(t, current, 1.8, 150 * NS, 60 * NS, 20 * NS)
+
+
+def test_highest_and_lowest_agree():
+    t = np.linspace(0, 10 * NS, 11)
+    v = np.array([3, 3, 2, 5, 5, 5, 1, 4, 4, 4, 4], dtype=float)
+    assert highest(t, v, 0.5 * NS, 2.5 * NS) == pytest.approx(3.5)
+    assert highest(t, v, 5.5 * NS, 10 * NS) == 4.0
+    assert highest(t, -v, 0, 10 * NS) == -lowest(t, v, 0, 10 * NS)

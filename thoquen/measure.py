@@ -140,6 +140,11 @@ def lowest(t, v, start, stop):
     return float(np.min(_clip(t, v, start, stop)[1]))
 
 
+def highest(t, v, start, stop):
+    """Highest value of v on [start, stop]."""
+    return -lowest(t, -np.asarray(v, dtype=float), start, stop)
+
+
 def average(t, v, start, stop):
     """Time average of v on [start, stop]."""
     t, v = _waveform(t, v)
@@ -148,6 +153,32 @@ def average(t, v, start, stop):
     times, values = _clip(t, v, start, stop)
     area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
     return float(area / (stop - start))
+
+
+def quench_margin(t, anode, excess, onset, rst_rise, limit=2.5e-9):
+    """Lowest anode voltage above the excess bias from onset + limit to rst rising.
+
+    No value if the anode is still below the excess bias at onset + limit,
+    since the quench has then missed its own limit.
+    """
+    t, anode = _waveform(t, anode)
+    opens = onset + limit
+    if rst_rise <= opens:
+        raise MeasureError(f"rst rose {(rst_rise - onset) * 1e9:.3g} ns after onset, "
+                           f"inside the quench limit")
+    if np.interp(opens, t, anode) < excess:
+        raise MeasureError(f"anode below the excess bias {limit * 1e9:.3g} ns after onset")
+    return lowest(t, anode, opens, rst_rise) - excess
+
+
+def event_energy(t, current, supply, onset, span, baseline):
+    """Supply energy of one event above the idle draw.
+
+    The idle draw is the mean current over the `baseline` seconds before
+    onset; the energy is supply times the excess charge over [onset, onset + span].
+    """
+    idle = average(t, current, onset - baseline, onset)
+    return supply * (average(t, current, onset, onset + span) - idle) * span
 
 
 def worst(values, sense="max"):
@@ -246,3 +277,17 @@ def count_errors(photons, armed, det_rises, window=5e-9, start=None, stop=None):
     counted = (edges >= low) & (edges <= high)
     extra = int(np.sum(counted & ~matched))
     return missed, extra
+
+
+# REPORT
+
+def report(figures, out):
+    """Print each figure as 'name = value', or 'name: no value (why)' where it has none.
+
+    Each figure is a function of its own, so one without a value voids no other.
+    """
+    for name, measure in figures.items():
+        try:
+            out.write(f"{name} = {measure():.6g}\n")
+        except (MeasureError, ValueError, KeyError, IndexError, OSError) as error:
+            out.write(f"{name}: no value ({error})\n")

@@ -3,6 +3,7 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET = 0.15
+CODES = 32
 SWEEP = (-0.2, 0.6, 0.002)
 
 
@@ -57,11 +58,11 @@ vrst rst 0 0
 vq_on q_on 0 0
 vpup_b pup_b 0 {vdd}
 {bits}
-xdac vdd 0 iref code4 code3 code2 code1 code0 pre vbn vbho bias_dac
+xdac vdd 0 iref code4 code3 code2 code1 code0 pre sense vbho bias_dac
 xpair vdd 0 pre anode sense pup_b bias_pair
-xcomp vdd 0 sense vbn iref rst det comparator
+xcomp vdd 0 sense iref rst det comparator
 xquench vdd 0 q_on anode quench_switch
-xreset vdd 0 rst cal anode reset_switch
+xreset vdd 0 rst cal q_on anode reset_switch
 xcal vdd 0 cal vref anode cal_switch
 {extra}
 .control

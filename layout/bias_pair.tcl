@@ -1,0 +1,137 @@
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc via {layer x y size pad lower upper} {
+    set h [expr {$size / 2.0}]
+    set p [expr {$pad / 2.0}]
+    rect $lower [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $upper [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y} { via via1 $x $y 0.26 0.32 metal1 metal2 }
+proc via2 {x y} { via via2 $x $y 0.28 0.38 metal2 metal3 }
+proc via3 {x y} { via via3 $x $y 0.32 0.44 metal3 metal4 }
+
+proc device {cell generator parameters} {
+    load $cell
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
+}
+
+proc place {cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make
+}
+
+# DEVICE CELLS
+device bias_pair_unit sky130_fd_pr__pfet_01v8_lvt {w 0.5 l 0.6 nf 1 guard 0 topc 1 botc 0}
+device bias_pair_restore sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
+device bias_pair_cap sky130_fd_pr__cap_mim_m3_1 {w 8.5 l 8.5 bconnect 0}
+
+load bias_pair
+snap internal
+
+# PAIR ROW
+# Unit pads: drain at x-0.445, source at x+0.445, gate at the top (y 0.275 to 0.505).
+set pitch 1.5
+set roles {dummy D F D F D dummy}
+for {set i 0} {$i < 7} {incr i} {
+    place bias_pair_unit [expr {$i * $pitch}] 0
+}
+
+# dummies tied to vdd
+foreach i {0 6} {
+    set x [expr {$i * $pitch}]
+    rect metal1 [expr {$x - 0.56}] -3.145 [expr {$x + 0.56}] 0.505
+}
+
+# sources to pre, drains to sense or vss, gates to vss or anode
+for {set i 1} {$i < 6} {incr i} {
+    set x [expr {$i * $pitch}]
+    set role [lindex $roles $i]
+    set source [expr {$x + 0.445}]
+    set drain [expr {$x - 0.445}]
+    rect metal1 [expr {$source - 0.16}] -1.01 [expr {$source + 0.16}] 0.07
+    via1 $source -0.85
+    via2 $source -0.85
+    if {$role eq "D"} {
+        rect metal1 [expr {$drain - 0.16}] -1.73 [expr {$drain + 0.16}] 0.07
+        via1 $drain -1.57
+        rect metal1 [expr {$x - 0.28}] 0.23 [expr {$x + 0.28}] 0.55
+        via1 $x 0.39
+    } else {
+        rect metal1 [expr {$drain - 0.16}] -2.45 [expr {$drain + 0.16}] 0.07
+        via1 $drain -2.29
+        rect metal1 [expr {$x - 0.16}] 0.275 [expr {$x + 0.16}] 1.09
+        via1 $x 0.93
+    }
+}
+
+# RESTORE DEVICE
+set restore 10.3
+place bias_pair_restore $restore 0
+rect metal1 [expr {$restore - 0.385}] -1.01 [expr {$restore - 0.065}] 0.32
+via1 [expr {$restore - 0.225}] -0.85
+via2 [expr {$restore - 0.225}] -0.85
+rect metal1 [expr {$restore + 0.105}] -3.145 [expr {$restore + 0.335}] 0.32
+
+rect metal1 [expr {$restore - 0.2}] 1.025 [expr {$restore + 0.2}] 1.255
+
+# BUSES
+rect metal3 1.755 -1.07 [expr {$restore - 0.035}] -0.63 ;# pre
+rect metal2 0.895 -1.73 7.215 -1.41                     ;# sense
+rect metal2 -1.1 -2.45 6.215 -2.13                     ;# vss, F drains
+rect metal2 -1.1 0.23 7.8 0.55                         ;# vss, D gates
+rect metal2 2.7 0.77 6.3 1.09                           ;# anode
+
+# vss link outside the dummy
+rect metal1 -1.1 -2.45 -0.78 0.55
+via1 -0.94 -2.29
+via1 -0.94 0.39
+
+# N-WELL AND TAP
+rect nwell -0.8 -3.4 11.1 0.85
+rect nsd -0.12 -3.205 [expr {$restore + 0.455}] -2.795
+rect nsc 0 -3.085 [expr {$restore + 0.335}] -2.915
+rect locali -0.08 -3.165 [expr {$restore + 0.415}] -2.835
+rect viali 0 -3.085 [expr {$restore + 0.335}] -2.915
+rect metal1 -0.06 -3.145 [expr {$restore + 0.395}] -2.855
+
+# SUBSTRATE TAP
+rect psd -1.705 -1.62 -1.295 -0.38
+rect psc -1.585 -1.5 -1.415 -0.5
+rect locali -1.665 -1.58 -1.335 -0.42
+rect viali -1.585 -1.5 -1.415 -0.5
+rect metal1 -1.645 -1.56 -1.355 -0.44
+rect metal1 -1.645 -0.9 -0.78 -0.6
+
+# COUPLING CAPACITOR
+# The capacitor sits above the row. Its metal3 plate (anode) reaches down onto the anode bus,
+# and the pre stack stays 1.34 um clear of the MIM edge (capm.11).
+set capx 4.98
+set capy 5.45
+place bias_pair_cap $capx $capy
+via2 4.5 0.93
+rect metal3 4.32 0.75 4.68 [expr {$capy - 4.3}]
+via3 4.5 -0.85
+rect metal4 4.35 -0.85 4.65 [expr {$capy - 3.9}]
+
+# PORTS
+pin vdd metal1 0 -3.145 2 -2.855
+pin vss metal2 -1.1 0.23 0.5 0.55
+pin pre metal3 8.0 -1.03 9.0 -0.67
+pin anode metal2 2.7 0.77 4.2 1.09
+pin sense metal2 1.0 -1.73 2.0 -1.41
+pin pup_b metal1 [expr {$restore - 0.2}] 1.025 [expr {$restore + 0.2}] 1.255
+
+file mkdir build/layout
+gds write build/layout/bias_pair.gds
+quit -noprompt
