@@ -33,7 +33,7 @@ mismatch:
 	signoff sim signoff/records/mismatch.toml opspread --corner tt --samples 16 --out build/mismatch
 
 # Crossings of the supply and temperature ranges, once each, outside CI: make -j4 crossings
-CROSSINGS := ff_cold_hv ff_hot_lv ss_hot_hv sf_cold_lv fs_hot_hv ss_rc_low ff_rc_high
+CROSSINGS := ff_cold_hv ff_hot_lv ss_hot_hv sf_cold_lv fs_hot_hv fs_hot_lv ss_rc_low ff_rc_high
 CROSSING_BENCHES := trim holdoff pairstart pixel
 crossings: $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 

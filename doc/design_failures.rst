@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each note is a failure met while building the first cut, with its cause and the fix that went
-in. Runs are ``signoff sim`` on the schematic unless a note says otherwise.
+Each note is a failure met while building the pixel, with its cause and the fix that went in.
+Runs are ``signoff sim`` on the schematic unless a note says otherwise. The notes under "Second
+pass" come from closing the first cut's review (R12 to R21) and from drawing the core.
 
 Threshold range narrower than planned, first pair sizing
    The first pair (unequal widths in different bins) moved about 300 mV between ss_cold and
@@ -74,4 +75,59 @@ Mismatch: the trim misses on 9 of 20 samples
 
    A fix needs the offset current and I_L to come from one well-matched pair of mirrors whose
    gate load stays off the reference lines, or a range that does not rest on I_0 - I_L near
-   zero. The row stays open with its best figure.
+   zero. The fourth attempt, below, met the row.
+
+Second pass
+-----------
+
+Trim at code 31 at fs 1.98 V 125 C (R14)
+   With the pair's well tied to ``pre``, a hot lvt PMOS needs only about 0.3 V of V_SG to carry
+   I_L, while the first stage trips the sense node at 0.42 V. M_D then worked in triode with
+   0.12 V across it, and the whole threshold curve moved up by about 170 mV: the search ended at
+   code 31 at fs hot and at code 5 at sf 1.62 V -40 C. The well is now tied to vdd. Both devices
+   still share source and body, so their V_T still cancel, and the body effect lifts ``pre`` by
+   0.1 to 0.15 V. The trimmed code then moved to 8 to 15 over the four corners and four
+   crossings (``trim``, ``--samples 0``).
+
+Mismatch, fourth attempt (R13)
+   The I_L sink moved into ``bias_dac`` with a mirror of one NMOS unit (nfet_01v8 0.5/4): two
+   diode units fed by ten PMOS units, eight sink units, one unit for the hold-off line. I_0 is
+   now 36 units, below I_L, so the lowest codes never trip and the trimmed code sits near the
+   middle of the range. 20 samples at tt trimmed to 151 to 165 mV at codes 5 to 15.
+
+Pair start-up 305 ns at ss_cold
+   The first version of that mirror fed its diode with eight PMOS units (0.89 uA) into about
+   0.2 pF of NMOS gate. Ten feeder units and a sink of eight (ratio 4) gave 278 ns.
+
+Reset 11.6 ns at ss_cold after the well change
+   With the well on vdd, ``pre`` rests about 0.1 V higher and no longer carries the well
+   capacitance, and the old restore pulse (W 1, about 0.5 ns) left it 0.57 V low after the anode
+   fell. Its refill through I_T lifted the floating anode to 55 mV. The restore PMOS is now W 2,
+   its pulse about 0.85 to 1.3 ns, and ``rst`` about 4.6 to 7.5 ns long, so ``pre`` is pulled
+   above rest and relaxes through the pair while the anode is still held (0.37 ns at ss_cold).
+
+Hold-off 6.7 ns at tt
+   The new hold-off feeder carries 0.28 uA a unit instead of 0.24, and the shortest event at tt
+   read 6.69 ns. The ramp's MOS capacitor went from W 1 to W 1.4 (9.1 ns at tt in the pixel).
+
+First DAC layout unusable
+   The first common-centroid DAC (interleaved units, five metal2 tracks in every row) passed DRC
+   and LVS, but its extracted wiring put 67 fF on ``pre``, 122 fF on ``iref`` and 68 fF on
+   ``vbn``. In the pixel at ss_hot the detection delay went from 0.98 to 2.23 ns (1.77 ns with
+   only the DAC drawn, 1.38 ns with 69 fF added to ``pre`` on the schematic), the calibration
+   settled at code 7 (231 mV), and the pair start-up at ss_cold went to 439 ns. The DAC units
+   went from L 2 to L 1, which halves the gate load on ``iref`` (start-up 167 ns on the
+   schematic at ss_cold, for a code spread of 3.8 in place of 3.0 over 20 samples), and the array
+   was redrawn with ``pre`` in a compact core.
+
+Comparator slower drawn than on the schematic
+   The first comparator layout carried 2.4 fF of wiring on ``x``, and its own bench was 25 to
+   32 % slower than the schematic. With the layout of the pair also adding about 0.1 ns, the
+   extracted delay budget at ss_hot was gone. The output NOR's PMOS went from W 1 to W 2 (50 ps
+   at ss_hot) and the comparator was redrawn around a short ``x``.
+
+Code 31 at 79 mV at fs 1.62 V 125 C (fresh review, C1)
+   At low supply the body effect is smaller, ``pre`` sits at 0.62 V at the trip, and M_D was again
+   near triode with 0.18 V across it. The first stage's pull-up went from four units to two
+   (0.22 uA), which lowers the sense-node trip: 48.8 mV at code 31 and 201 mV across M_D there.
+   A wider first-stage NMOS (W 3) also lowered the trip but cost 25 ps of delay at ss_hot.

@@ -6,6 +6,13 @@ plan, and again later from the plan alone. Each row below is a fault they showed
 case. The last column names the run that now covers it. Figures quoted here come from the
 schematic runs named in the README.
 
+R12 to R21 were found by reading the first cut and running its benches at the crossings. Closing
+them changed the architecture (pair well on vdd, the I_L mirror inside the DAC, the keeper gated
+by ``q_on``, a longer ``pre`` restore), so the changed plan went to one more reviewer who had
+only the specification and that plan. That review (C1) ran while the first layouts were already
+being drawn, not before. Its one finding changed only the comparator's sizes, and the comparator
+was redrawn afterwards.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 27
@@ -95,3 +102,84 @@ schematic runs named in the README.
        comparator's pull-up hangs on the DAC line instead. The hold-off is taken from the whole
        pixel as well.
      - Project row holdoff_in_pixel (``pixel.holdoff_ns``) at every corner.
+   * - R12
+     - tt, 20 mismatch samples: where code 0 never trips, the trim bench exited and lost
+       ``threshold_mv`` although the search had landed.
+     - blocker
+     - Every figure of ``trim`` is measured on its own. ``threshold_high_mv`` is the first code
+       from 0 upwards that trips inside the sweep (to 0.6 V), printed with ``high_code``, and
+       ``code_margin`` is printed.
+     - ``tests/test_trim_bench.py`` (behavioural cells whose codes 0 and 1 never trip, and a case
+       where nothing trips); rows threshold_trimmed_mismatch and trim_code_margin_mismatch.
+   * - R13
+     - tt sample 7 reached only 98.5 mV at code 0: the top of the range rested on an I_0 - I_L of
+       0.25 uA against a spread of about 0.5 uA.
+     - blocker
+     - I_L sink moved into ``bias_dac`` with a mirror of one NMOS unit (0.5/4), ten feeder
+       units, and I_0 below I_L, so the trimmed code sits mid-range. ``make mismatch`` prints the
+       spread of I_L, I_0, I_0 - I_L and the pair's trip over 16 seeds; the budget is in the
+       README.
+     - threshold_trimmed_mismatch and trim_code_margin_mismatch (20 samples);
+       function_mismatch and threshold_trimmed_engine_mismatch (5 whole-pixel samples).
+   * - R14
+     - fs 1.98 V 125 C: code 31 gave 158 mV and the search ended at code 31, because M_D worked
+       in triode with 0.12 V across it.
+     - major
+     - Pair well tied to vdd (body effect lifts ``pre`` by 0.1 to 0.15 V), reviewed as a change
+       of architecture (C1 below). ``trim`` prints ``headroom_mv``.
+     - Rows detector_headroom (at least 150 mV) and trim_code_margin (at least 3) at every
+       corner; the crossing runs in ``doc/crossings.rst``.
+   * - R15
+     - fs 1.98 V 125 C: hold-off 11.07 ns on its bench and 11.52 ns in the pixel.
+     - major
+     - One NMOS unit (0.5/4) for the diode and the hold-off feeder, so the feeder ratio holds at
+       every corner; the hold-off bench now takes ``vbho`` from the pixel's own ``bias_dac``.
+     - ``holdoff`` and holdoff_in_pixel at every corner; the crossing runs.
+   * - R16
+     - ff_hot, 1.2 V: ``pre`` 50 mV above rest when ``rst`` fell, and the sense node peaked near
+       the first stage's trip.
+     - major
+     - Stronger and longer ``pre`` restore and a longer ``rst`` (4.6 ns at ff_hot). ``pre`` is
+       still 60 to 100 mV above rest when ``rst`` falls at tt and ff_hot (``rearm_pre_mv``), so
+       the fix is the measured margin, not a ``pre`` at rest.
+     - Row rearm_margin (``pixel.rearm_margin_mv``, at least 50 mV) at every corner and both
+       excess biases; function_mismatch.
+   * - R17
+     - ``quench_hold_mv`` read 0 mV at every corner by construction.
+     - minor
+     - Window from 2.5 ns after onset to ``rst`` rising; no value if the anode has not crossed
+       the excess bias by then.
+     - ``tests/test_measure.py`` (a dip below the excess bias inside the window); row quench_hold.
+   * - R18
+     - tt: the keeper fought the quench PMOS for the whole hold-off, about 0.7 pJ an event.
+     - minor
+     - Keeper gate is NOR(``cal``, ``q_on``).
+     - Row event_energy (``pixel.event_energy_pj``, at most 3 pJ) at every corner.
+   * - R19
+     - 7 % of detection-delay margin at ss_hot before layout.
+     - risk
+     - Detection path drawn compact, NOR PMOS widened, first DAC layout redrawn; each drawn
+       block's ``wiring_fF`` printed.
+     - detect_delay on the extracted blocks at every corner.
+   * - R20
+     - Benches named the standard-cell SPICE by an absolute path.
+     - minor
+     - The cells come in through ``[spice] include`` with ``$PDK_ROOT``.
+     - The clean-clone CI run.
+   * - R21
+     - Under mismatch the copy pixel measured the main pixel's code on other devices (55.8 to
+       232 mV).
+     - minor
+     - The copy is trimmed by an engine of its own (``rtl/cal_engine_pair_cosim.sv``), and
+       every figure of ``pixel_post.py`` is measured on its own.
+     - threshold_trimmed_engine_mismatch (5 whole-pixel samples at tt).
+   * - C1
+     - Fresh review of the changed plan: at fs 1.62 V 125 C ``pre`` is 0.62 V at the trip, M_D
+       has 0.18 V across it, and code 31 gives 79 mV against at most 60 mV. The same review
+       found no fault in the threshold cancellation with the well on vdd, the codes that never
+       trip, the single-unit mirror, the keeper gating or the start-up sequence, and did not
+       check the re-arm race or the delay.
+     - major
+     - First-stage pull-up halved to 0.22 uA, which lowers the sense-node trip: 48.8 mV at code
+       31 and 201 mV across M_D at that crossing.
+     - The crossing fs 1.62 V 125 C in ``doc/crossings.rst``; row detector_headroom.

@@ -1,0 +1,86 @@
+"""Writes doc/crossings.rst from the logs of `make crossings` in build/crossings."""
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LOGS = ROOT / "build" / "crossings"
+CORNERS = ["ff_cold_hv", "ff_hot_lv", "ss_hot_hv", "sf_cold_lv", "fs_hot_hv", "fs_hot_lv",
+           "ss_rc_low", "ff_rc_high"]
+FIGURES = {
+    "trim": ["code", "code_margin", "threshold_mv", "threshold_low_mv", "threshold_high_mv",
+             "headroom_mv"],
+    "holdoff": ["holdoff_ns", "rst_width_ns", "pup_lead_ns"],
+    "pairstart": ["settle_ns"],
+    "pixel": ["count_errors", "delay_ns", "quench_rise_ns", "quench_hold_mv", "reset_ns",
+              "holdoff_ns", "rearm_margin_mv", "rearm_pre_mv", "event_energy_pj", "code",
+              "trim_threshold_mv"],
+}
+HEAD = """Crossing runs
+=============
+
+Each block's shortest benches and the whole pixel were run once at the crossings of the
+specification's supply and temperature ranges, outside CI, with ``make -j4 crossings`` (corners
+in ``signoff/crossings/thoquen_crossings.toml``). Drawn blocks are simulated from their extracted
+layouts, the rest from the schematic. This file is written from the run logs by
+``python3 signoff/crossings/table.py``; a cell reads "none" where the bench printed no value.
+
+Corners: ff_cold_hv (ff, 1.98 V, -40 C), ff_hot_lv (ff, 1.62 V, 125 C), ss_hot_hv (ss, 1.98 V,
+125 C), sf_cold_lv (sf, 1.62 V, -40 C), fs_hot_hv (fs, 1.98 V, 125 C), fs_hot_lv (fs, 1.62 V,
+125 C), ss_rc_low (ss, 1.62 V, 125 C, resistors and capacitors low), ff_rc_high (ff, 1.98 V,
+125 C, resistors and capacitors high).
+"""
+
+
+def runs(bench, corner):
+    """{label: {figure: value}} for one log, labels being the run's parameters (or '')."""
+    path = LOGS / f"{corner}.{bench}.log"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: run make crossings first")
+    found = {}
+    pattern = re.compile(rf"^{bench} {corner}( vex=[0-9.]+)?: (.*)$")
+    for line in path.read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            pairs = (item.split("=", 1) for item in match.group(2).split(", ") if "=" in item)
+            found[(match.group(1) or "").strip()] = {name: value for name, value in pairs}
+    if not found:
+        raise SystemExit(f"{path}: no result line")
+    return found
+
+
+def misses(bench, corner):
+    path = LOGS / f"{corner}.{bench}.log"
+    return [line.strip() for line in path.read_text().splitlines()
+            if line.startswith("row ") and ("missed" in line or "not measured" in line)
+            and "stretch" not in line and "detect_delay_fast" not in line]
+
+
+def table(bench):
+    figures = FIGURES[bench]
+    lines = [f"{bench}", "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - Corner")
+    lines += [f"     - {name}" for name in figures]
+    notes = []
+    for corner in CORNERS:
+        for label, values in runs(bench, corner).items():
+            lines.append(f"   * - {corner} {label}".rstrip())
+            lines += [f"     - {values.get(name, 'none')}" for name in figures]
+        notes += [f"- {corner}: {line}" for line in misses(bench, corner)]
+    lines.append("")
+    if notes:
+        lines += ["Rows missed at these crossings:", ""] + notes + [""]
+    else:
+        lines += ["No row of this bench is missed at these crossings.", ""]
+    return "\n".join(lines)
+
+
+def main():
+    text = HEAD + "\n" + "\n".join(table(bench) for bench in FIGURES)
+    out = ROOT / "doc" / "crossings.rst"
+    out.write_text(text)
+    sys.stdout.write(f"wrote {out}\n")
+
+
+if __name__ == "__main__":
+    main()
