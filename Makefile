@@ -14,7 +14,7 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
 # Whole pixel with the engine at typical, both excess biases
-pixel: rtl
+pixel: rtl layout
 	signoff sim signoff/thoquen.toml pixel --corner tt --at vex=0.6,1.2
 
 test: deps

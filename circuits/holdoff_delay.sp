@@ -29,7 +29,7 @@ xstartp ramp clear charge vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.121
 xclear ramp discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum, holds the ramp against the units' dump
 * The dynamic trip of the threshold inverter stays near 0.83 V at every corner instead of following vdd, so a MIM cap
 * (about +25 % and -20 % at this size) would not be compensated. The gate oxide moves only 4 %.
-xcap ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.4 ad=0.377 as=0.377 pd=3.18 ps=3.18    $ about 4.5 fF of the 9 fF on the ramp, 9 ns at 1.1 uA
+xcap ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ about 3.5 fF of the 8 fF on the ramp, 8.5 ns at 1.1 uA
 
 * THRESHOLD
 xtp ho_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum, least Miller load on the ramp

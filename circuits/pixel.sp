@@ -8,7 +8,9 @@ xquench vdd vss q_on anode quench_switch
 xreset vdd vss rst cal q_on anode reset_switch
 xcal vdd vss cal vref anode cal_switch
 
-* WIRE LOADS
+* WIRE LOADS BETWEEN BLOCKS
+* Estimates of the wires that join the blocks. The wiring inside the drawn blocks comes from
+* their extracted layouts, so none of it is counted here.
 cw_anode anode vss 5f
 cw_pre pre vss 2f
 cw_sense sense vss 1f

@@ -131,3 +131,35 @@ Code 31 at 79 mV at fs 1.62 V 125 C (fresh review, C1)
    near triode with 0.18 V across it. The first stage's pull-up went from four units to two
    (0.22 uA), which lowers the sense-node trip: 48.8 mV at code 31 and 201 mV across M_D there.
    A wider first-stage NMOS (W 3) also lowered the trip but cost 25 ps of delay at ss_hot.
+
+Hold-off 11.4 ns at fs 1.98 V 125 C (crossing)
+   The threshold inverter of the ramp trips near half the supply, 1.0 V at 1.98 V against 0.72 V
+   at sf 1.62 V -40 C, and the slow PMOS units lose current as the ramp rises. The hold-off bench
+   read 11.44 ns and the pixel 11.57 ns there. The ramp capacitor went from W 1.4 to W 1, which
+   scales every corner by about 0.9: the crossings now read 6.8 to 10.3 ns on the hold-off bench
+   and 6.8 to 10.5 ns in the pixel (``doc/crossings.rst``). The spread over the crossings, about
+   1.5 to 1, is left as it is.
+
+Detection delay over 1.2 ns at three crossings (extracted)
+   The first crossing run on the extracted blocks gave 1.229 ns at fs 1.98 V 125 C, 1.529 ns at
+   fs 1.62 V 125 C and 1.369 ns at ss 1.62 V 125 C with resistors and capacitors low, against
+   1.118 ns at ss_hot. At the slow-PMOS corners the detector's current discharges ``pre`` and,
+   through C_c, pulls the still floating anode back down from about 0.46 V before the first stage
+   has switched, and the output NOR's PMOS is slow. With the capacitors low, C_c is 11.5 % smaller
+   and less of the anode step reaches ``pre``. Three attempts, on the schematic at the crossing:
+
+   1. NOR PMOS W 3 in place of W 2: 0.926 ns against 0.886 ns, no gain.
+   2. C_c 10 x 10 um in place of 8.5 x 8.5: 0.840 ns, but the re-arm margin at ff_hot fell from 87
+      to 51 mV, because the larger ``pre`` node relaxes more slowly after the restore pulse.
+   3. C_c 12 x 12 um: 0.798 ns, but ``pre`` was 170 mV above rest when ``rst`` fell at ff_hot,
+      the re-arm margin went negative and the reset took 9 ns.
+
+   The delay is bound to the re-arm through C_c: a larger C_c needs a restore of ``pre`` that does
+   not rely on the pair relaxing it. The design stays at 8.5 x 8.5 um, and the crossing misses
+   stand in ``signoff/pending``.
+
+Re-arm margin 40 mV at ff 1.98 V 125 C with resistors and capacitors high (crossing)
+   With C_c 11.5 % larger, ``pre`` relaxes more slowly after the restore pulse, and the sense
+   node came within 40 mV of the first stage's trip after ``rst`` fell (project row at least
+   50 mV). No photon was missed or counted twice there. It stands in ``signoff/pending`` with the
+   delay misses, since both come from the same restore.

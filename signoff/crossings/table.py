@@ -16,6 +16,8 @@ FIGURES = {
               "holdoff_ns", "rearm_margin_mv", "rearm_pre_mv", "event_energy_pj", "code",
               "trim_threshold_mv"],
 }
+# Rows that the specification sets at typical only, which a run at another corner still prints
+TYPICAL_ONLY = ["detect_delay_fast", "static_power", "function_typical", "jitter"]
 HEAD = """Crossing runs
 =============
 
@@ -53,7 +55,7 @@ def misses(bench, corner):
     path = LOGS / f"{corner}.{bench}.log"
     return [line.strip() for line in path.read_text().splitlines()
             if line.startswith("row ") and ("missed" in line or "not measured" in line)
-            and "stretch" not in line and "detect_delay_fast" not in line]
+            and not any(f"row {name}," in line for name in TYPICAL_ONLY)]
 
 
 def table(bench):

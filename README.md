@@ -12,73 +12,111 @@ At power-up a SAR engine in SystemVerilog trims the comparator threshold to 150 
                        |
    cathode         [quench_switch]<--q_on---------+
       |                |                          |
-    SPAD ---anode------+---[reset_switch]<--rst---+
-      |   (100 fF)     |        (keeper, off in cal)   [holdoff_delay]<-- sel1:0, vbho
-  vref --[cal_switch]--+                          ^  ^  pup_b
-            ^ cal      |                          |  |    |
+    SPAD ---anode------+---[reset_switch]<--rst---+   keeper gate: NOR(cal, q_on)
+      |   (100 fF)     |                          |
+  vref --[cal_switch]--+                     [holdoff_delay]<-- sel1:0, vbho
+            ^ cal      |                          ^  ^   pup_b
             |     [bias_pair]--sense--[comparator]+--+-> det
-            |          ^ pre <------------------------ pup_b
-            |     [bias_dac]<-- code4:0, iref (1 uA); vbn, vbho lines
+            |      ^  ^ pre     ^  |       ^ vbp (iref line)
+            |      |  |         |  +--- I_L sink (inside bias_dac)
+            |     [bias_dac]<-- code4:0, iref (1 uA); vbho line
             |          ^
        [cal_engine] (SystemVerilog, 10 MHz, d_cosim) <-- det, enable
 ```
 
-The threshold is the difference of two overdrives of one pfet_01v8_lvt unit device in one well
-tied to `pre`: V_th = V_ov,D(I_L) - V_ov,F(I_T - I_L). V_T and its corner shift cancel, and the
-DAC current I_T moves the pre-bias. The first stage is an lvt NMOS against a 0.44 uA source, so
-it trips while the detector is still saturated, even at ff_hot where `pre` is only about 0.55 V.
+The threshold is the difference of two overdrives of one pfet_01v8_lvt unit device:
+V_th = V_ov,D(I_L) - V_ov,F(I_T - I_L). M_D and M_F share their source (`pre`) and their well,
+which is tied to vdd, so their V_T and its corner shift cancel, and the body effect keeps `pre`
+high enough for M_D to stay saturated at the trip when a hot lvt PMOS has a lower V_T than the
+first stage's NMOS. The DAC current I_T moves the pre-bias. I_L comes from a mirror of one NMOS
+unit inside `bias_dac`, with its feeders in the same common-centroid array as the DAC, and I_0
+sits below I_L, so the lowest codes never trip and the trimmed code lands mid-range.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run
-signoff/thoquen.toml` on this commit, worst over the four corners (tt 1.8 V 27 C, ss_cold
-1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C) and both excess biases where the row has
-them. The pixel bench runs the whole pixel with the engine in d_cosim.
+Every figure below is from `signoff run signoff/thoquen.toml` on this commit, worst over the four
+corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C) and both
+excess biases where the row has them. The five drawn blocks (`bias_dac`, `bias_pair`,
+`comparator`, `quench_switch`, `reset_switch`) are simulated from their extracted layouts, and
+`holdoff_delay` and `cal_switch` from the schematic, with estimated wire loads between blocks.
+The pixel bench runs the whole pixel with the engine in d_cosim.
 
-| Row | Limit | Worst (schematic) | Where |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| Detection delay, 0.6 V excess | at most 1.2 ns | 1.113 ns (0.850 ns at tt) | ss_hot |
-| Detection delay at tt, stretch | at most 0.6 ns | 0.850 ns, missed | tt |
-| Quench rise, 1.2 V excess | at most 2.5 ns | 1.125 ns | ss_cold |
-| Anode above the excess bias until hold-off ends | at least 0 mV | 0 mV (the crossing itself) | all |
-| Reset, within 50 mV of rest | at most 3 ns | 0.429 ns | ss_hot |
-| Hold-off at 01, hold-off bench | 6 to 11 ns | 8.45 to 9.24 ns | ss_cold |
-| Hold-off at 01, whole pixel (project row) | 6 to 11 ns | 8.60 to 9.62 ns | ss_hot |
-| Threshold after trim, trim bench | 115 to 185 mV | 150.96 to 157.33 mV | ff_hot |
-| Threshold after trim, 20 mismatch samples | 115 to 185 mV | unmet: 9 samples give no value, one 98.5 mV | tt |
-| Threshold with the engine's code, whole pixel | 115 to 185 mV | 152.0 to 160.6 mV | ss_hot |
-| Threshold at code 31 | at most 60 mV | 8.4 to 24.3 mV | ff_hot |
-| Threshold at code 0 | at least 240 mV | 312.9 to 376.4 mV | ss_cold |
-| Pair start-up | at most 300 ns | 240 ns | ss_cold |
+| Detection delay, 0.6 V excess | at most 1.2 ns | 1.118 ns | ss_hot |
+| Detection delay at tt, stretch | at most 0.6 ns | 0.970 ns, missed | tt |
+| Quench rise, 1.2 V excess | at most 2.5 ns | 1.110 ns | ss_cold |
+| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 370 mV | ss_cold |
+| Reset, within 50 mV of rest | at most 3 ns | 0.925 ns | ss_hot |
+| Hold-off at 01, hold-off bench | 6 to 11 ns | 8.74 to 9.90 ns | ss_cold |
+| Hold-off at 01, whole pixel (project row) | 6 to 11 ns | 8.64 to 9.77 ns | ss_cold |
+| Threshold after trim, trim bench | 115 to 185 mV | 155.0 to 161.9 mV | ff_hot |
+| Threshold after trim, 20 mismatch samples at tt | 115 to 185 mV | 150.3 to 163.1 mV | tt |
+| Trimmed code from the nearer end, corners / 20 samples (project rows) | at least 3 / 2 | 7 / 7 | ff_hot / tt |
+| Threshold with the engine's code, whole pixel | 115 to 185 mV | 154.4 to 160.7 mV | ff_hot |
+| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 152.4 to 165.6 mV | tt |
+| Threshold at code 31 | at most 60 mV | -15.6 to 19.0 mV | ss_cold |
+| Highest threshold over the codes | at least 240 mV | 305 to 336 mV | tt |
+| Detector headroom at the trip (project row) | at least 150 mV | 379 mV | ss_cold |
+| Pair start-up | at most 300 ns | 220 ns | ss_cold |
 | Start-up, enable to first detection | at most 4 us | 2.721 us | ss_hot |
-| Photons missed or counted twice | 0 | 0 at every corner | all |
-| Static power at tt | at most 15 uW | 11.28 uW | tt |
-| Jitter, estimated from .noise, stretch | at most 15 ps | 3.98 ps | tt |
+| Photons missed or counted twice, corners and 5 mismatch samples | 0 | 0 | all |
+| Re-arm margin of the sense node (project row) | at least 50 mV | 68.6 mV | ff_hot |
+| Energy of one detection (project row) | at most 3 pJ | 2.41 pJ | ff_hot |
+| Static power at tt | at most 15 uW | 12.04 uW | tt |
+| Jitter, estimated from .noise, stretch | at most 15 ps | 2.96 ps | tt |
 | Model agreement, logic bench, reset test, flow | see limits | not built | |
 
-Open items are listed in `signoff/pending`, which CI prints. The main one among the built parts
-is the trim over mismatch: of 20 fixed-seed samples at tt, 10 trim to 151.5 to 159.5 mV, one
-reaches only 98.5 mV at code 0, and 9 never trip at code 0, because the top of the range needs
-I_0 close to I_L while the I_L mirror spreads by about 0.5 uA. The three attempts so far are in
-`doc/design_failures.rst`.
+Each drawn block has a configuration of its own (`signoff/BLOCK.toml`, tt, ss_cold and ff_hot),
+which judges DRC (KLayout and Magic), LVS and one row on the block alone:
+
+| Block | Area | Wiring | Row (extracted) |
+|---|---|---|---|
+| `bias_dac` | 855 um2 | 187 fF | code 0, code 16, span and sink currents within their bands |
+| `bias_pair` | 172 um2 | 27 fF | coupling of an anode step onto `pre` at least 0.8 (0.895 worst) |
+| `comparator` | 44 um2 | 9.4 fF | sense step to `det` at most 1.7 ns (1.51 ns at ss_cold) |
+| `quench_switch` | 37 um2 | 8.3 fF | `q_on` to anode at 1.2 V into 130 fF at most 1.2 ns (1.04 ns at ss_cold) |
+| `reset_switch` | 62 um2 | 12.0 fF | `rst` to anode within 50 mV at most 0.5 ns (0.29 ns at ss_cold) |
+
+Layout pictures are in `doc/layout/` (rendered by `python3 layout/render.py` after `make
+layout`). The crossing runs are in `doc/crossings.rst`. Open items are listed in
+`signoff/pending`, which CI prints: the model, the logic bench, reset test and flow, two of the
+four planted faults, and the datasheet.
+
+## Mismatch budget
+
+`make mismatch` runs 16 seeds at tt (`signoff/records/mismatch.toml`, drawn blocks extracted)
+and prints the spread of the bias currents and of the pair's trip on ideal currents:
+
+| Quantity | Sigma | In codes of 111 nA |
+|---|---|---|
+| I_L (sink, 4.4 uA) | 0.32 uA | |
+| I_0 (offset, 4.0 uA) | 0.23 uA | |
+| I_0 - I_L | 0.22 uA | 2.0 |
+| Pair trip | 13.8 mV | about 1.2 (about 12 mV a code near 150 mV) |
+
+Together about 2.3 codes. The 20 trim samples at tt land at codes 7 to 18 around the nominal
+code 10 (extracted, `signoff run`), a spread of about 3 codes rms. The trimmed code is 7 to 11 over the corners and 8 to 16 over
+the crossings, so the range keeps at least 7 codes at either end at every corner.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice 45 with d_cosim and `ivlng.vpi`, Icarus Verilog, the SKY130 kit in `$PDK_ROOT`, and
-Python 3 with numpy and pytest. Only a `signoff run` whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means every failure is on the pending list.
+ngspice 45 with d_cosim and `ivlng.vpi`, Icarus Verilog, Magic, the SKY130 kit in `$PDK_ROOT`,
+and Python 3 with numpy and pytest. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means every failure is on the pending list.
 
 On a fresh machine:
 
 ```
-make pixel    # builds the engine and runs the whole-pixel bench at typical, 0.6 and 1.2 V excess
+make pixel    # builds the engine and the layouts, runs the whole pixel at typical, 0.6 and 1.2 V excess
 make test     # installs numpy and pytest if missing, then runs the measurement tests
 ```
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the
-whole of CI: tools, build, `make test`, `signoff run`, and the pending list. CI wall time on the
-8-core machine: 2 min 12 s for the whole of `.ci/run`, of which `signoff run` took 130 s.
+`make layout` draws the five blocks into `build/layout/` from their Magic scripts, `make signoff`
+runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the whole of CI:
+tools, build, `make test`, `signoff run`, and the pending list. `make -j4 crossings` and `make
+mismatch` are records outside CI.
 
 ## Pixel ports
 
@@ -101,20 +139,37 @@ after the last decision and `ready` rises one cycle later, 2.65 us after `enable
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `pixel` | whole pixel and engine, photons every 170 ns from 0.1 us (some during calibration, one 2 ns after `cal` falls, one inside a hold-off), and a copy held in calibration with the engine's code and a slow `vref` ramp | `startup_us`, `count_errors`, `delay_ns` (worst over every armed photon after `ready`), `quench_rise_ns`, `quench_hold_mv`, `holdoff_ns`, `reset_ns`, `idle_power_uw`, `code`, `trim_threshold_mv` |
-| `holdoff` | `holdoff_delay` at 01 driven by a kit buffer, loaded by the quench and reset switches | `holdoff_ns`, `rst_width_ns`, `pup_lead_ns`, `quench_gap_ns` |
-| `trim` | SAR by operating points in one ngspice session, then up and down anode sweeps | `threshold_mv`, `threshold_low_mv` (code 31), `threshold_high_mv` (code 0), `code` |
+| `pixel` | whole pixel and its engine, photons every 170 ns from 0.1 us (some during calibration, one 2 ns after `cal` falls, one inside a hold-off), and a copy pixel held in calibration, trimmed by an engine of its own and then swept by a slow `vref` ramp | `startup_us`, `count_errors`, `delay_ns` (worst over every armed photon after `ready`), `quench_rise_ns`, `quench_hold_mv`, `holdoff_ns`, `reset_ns`, `event_energy_pj`, `rearm_pre_mv`, `rearm_margin_mv`, `idle_power_uw`, `code`, `copy_code`, `trim_threshold_mv` |
+| `holdoff` | `holdoff_delay` at 01 fed from the pixel's own `bias_dac`, driven by kit buffers, loaded by the quench and reset switches | `holdoff_ns`, `rst_width_ns`, `pup_lead_ns`, `quench_gap_ns` |
+| `trim` | SAR by operating points in one ngspice session, then up and down anode sweeps at the trimmed code, at code 31, and at the first code from 0 that trips | `code`, `code_margin`, `threshold_mv`, `headroom_mv`, `threshold_low_mv`, `high_code`, `threshold_high_mv` |
 | `pairstart` | DAC and pair at code 10000 from a supply ramp, `pre` starting at 0 and at vdd | `settle_ns` |
 | `jitter` | trim, then `.noise` at the trip point, input noise over the anode slope of a 0.6 V avalanche | `jitter_ps` (an estimate from `.noise`) |
+| `opspread` | bias currents and the pair's trip on ideal currents, for `make mismatch` | `i_l_ua`, `i_0_ua`, `i_u_na`, `i_0_minus_i_l_ua`, `pair_trip_mv` |
+
+`rearm_margin_mv` is the sense-node level at which the copy pixel's first stage trips on its
+slow sweep, less the highest sense-node level of the main pixel within 30 ns after `rst` falls.
+`event_energy_pj` is vdd times the supply charge of one event over 60 ns above the mean of the
+20 ns before it. Each figure of `pixel` and `trim` is measured on its own, and one without a value
+is printed as `name: no value (reason)` while the others stand.
 
 The SPAD model (`benches/spad.sp`) is a switch with 2 kOhm in series and 100 fF on the anode. It
 closes on a trigger while the excess is above 0.1 V and opens when the excess falls below 0.1 V,
 which is the 50 uA latching current. Measurements are in `thoquen/measure.py` and are tested in
-`tests/test_measure.py`.
+`tests/test_measure.py`; `tests/test_trim_bench.py` runs the trim bench on behavioural cells with
+a known answer.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Hold-off group switch on `sel0` in place of `sel1` | `tests/faults/holdoff_setting_swap.patch` | row holdoff in `signoff/thoquen.toml` |
+| A detector unit of the pair drawn in the follower's role | `tests/faults/pair_unit_role.patch` | LVS in `signoff/bias_pair.toml` |
 
 ## Repository
 
-`circuits/` one block a file, `rtl/` engine and d_cosim wrapper, `benches/` decks, SPAD model and
-post scripts, `thoquen/` Python measurement and the static trim decks, `signoff/` configuration,
-locked limits copy and pending list, `tests/` pytest and its cases, `doc/` design review and
-design failures.
+`circuits/` one block a file, `rtl/` engine and d_cosim wrappers, `benches/` decks, SPAD model
+and post scripts, `layout/` one Magic script a drawn block and the picture renderer, `thoquen/`
+Python measurement and the static trim decks, `signoff/` configurations, locked limits copy and
+pending list (`crossings/` and `records/` hold the runs kept outside CI), `tests/` pytest, its
+cases and the planted faults, `doc/` design review, design failures, crossing runs and layout
+pictures.
