@@ -46,10 +46,10 @@ The pixel bench runs the whole pixel with the engine in d_cosim.
 | Detection delay, 0.6 V excess | at most 1.2 ns | 1.118 ns | ss_hot |
 | Detection delay at tt, stretch | at most 0.6 ns | 0.970 ns, missed | tt |
 | Quench rise, 1.2 V excess | at most 2.5 ns | 1.110 ns | ss_cold |
-| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 370 mV | ss_cold |
-| Reset, within 50 mV of rest | at most 3 ns | 0.925 ns | ss_hot |
-| Hold-off at 01, hold-off bench | 6 to 11 ns | 8.74 to 9.90 ns | ss_cold |
-| Hold-off at 01, whole pixel (project row) | 6 to 11 ns | 8.64 to 9.77 ns | ss_cold |
+| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 370 mV above | ss_cold |
+| Reset, within 50 mV of rest | at most 3 ns | 0.921 ns | ss_hot |
+| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.76 to 8.82 ns | ss_cold |
+| Hold-off at 01, whole pixel (project row) | 6 to 11 ns | 7.47 to 8.79 ns | ss_cold |
 | Threshold after trim, trim bench | 115 to 185 mV | 155.0 to 161.9 mV | ff_hot |
 | Threshold after trim, 20 mismatch samples at tt | 115 to 185 mV | 150.3 to 163.1 mV | tt |
 | Trimmed code from the nearer end, corners / 20 samples (project rows) | at least 3 / 2 | 7 / 7 | ff_hot / tt |
@@ -61,8 +61,8 @@ The pixel bench runs the whole pixel with the engine in d_cosim.
 | Pair start-up | at most 300 ns | 220 ns | ss_cold |
 | Start-up, enable to first detection | at most 4 us | 2.721 us | ss_hot |
 | Photons missed or counted twice, corners and 5 mismatch samples | 0 | 0 | all |
-| Re-arm margin of the sense node (project row) | at least 50 mV | 68.6 mV | ff_hot |
-| Energy of one detection (project row) | at most 3 pJ | 2.41 pJ | ff_hot |
+| Re-arm margin of the sense node (project row) | at least 50 mV | 69.3 mV | ff_hot |
+| Energy of one detection (project row) | at most 3 pJ | 2.39 pJ | ff_hot |
 | Static power at tt | at most 15 uW | 12.04 uW | tt |
 | Jitter, estimated from .noise, stretch | at most 15 ps | 2.96 ps | tt |
 | Model agreement, logic bench, reset test, flow | see limits | not built | |
@@ -79,25 +79,21 @@ which judges DRC (KLayout and Magic), LVS and one row on the block alone:
 | `reset_switch` | 62 um2 | 12.0 fF | `rst` to anode within 50 mV at most 0.5 ns (0.29 ns at ss_cold) |
 
 Layout pictures are in `doc/layout/` (rendered by `python3 layout/render.py` after `make
-layout`). The crossing runs are in `doc/crossings.rst`. Open items are listed in
-`signoff/pending`, which CI prints: the model, the logic bench, reset test and flow, two of the
-four planted faults, and the datasheet.
+layout`). Open items are listed in `signoff/pending`, which CI prints: the model, the logic
+bench, reset test and flow, two of the four planted faults, the datasheet, and two misses at the
+crossings of the supply and temperature ranges (`doc/crossings.rst`, extracted): the detection
+delay reaches 1.229 ns at fs 1.98 V 125 C, 1.529 ns at fs 1.62 V 125 C and 1.369 ns at ss 1.62 V
+125 C with the capacitors low, and the re-arm margin falls to 40.6 mV at ff 1.98 V 125 C with the
+capacitors high. Both are tied to the restore of `pre` after reset, which limits C_c (three
+attempts in `doc/design_failures.rst`). Every other crossing figure, hold-off and trim included,
+is inside its limit, and no photon is missed or counted twice at any crossing.
 
 ## Mismatch budget
 
-`make mismatch` runs 16 seeds at tt (`signoff/records/mismatch.toml`, drawn blocks extracted)
-and prints the spread of the bias currents and of the pair's trip on ideal currents:
-
-| Quantity | Sigma | In codes of 111 nA |
-|---|---|---|
-| I_L (sink, 4.4 uA) | 0.32 uA | |
-| I_0 (offset, 4.0 uA) | 0.23 uA | |
-| I_0 - I_L | 0.22 uA | 2.0 |
-| Pair trip | 13.8 mV | about 1.2 (about 12 mV a code near 150 mV) |
-
-Together about 2.3 codes. The 20 trim samples at tt land at codes 7 to 18 around the nominal
-code 10 (extracted, `signoff run`), a spread of about 3 codes rms. The trimmed code is 7 to 11 over the corners and 8 to 16 over
-the crossings, so the range keeps at least 7 codes at either end at every corner.
+`make mismatch` prints the spread of I_L, I_0 and the pair's trip over 16 seeds at tt; the
+budget is in `doc/mismatch.rst`. I_0 - I_L spreads by 0.22 uA rms (2.0 codes) and the pair by
+13.8 mV (about 1.2 codes), and the 20 trim samples at tt land at codes 7 to 18 around the nominal
+code 10.
 
 ## Running it
 
@@ -115,7 +111,9 @@ make test     # installs numpy and pytest if missing, then runs the measurement 
 
 `make layout` draws the five blocks into `build/layout/` from their Magic scripts, `make signoff`
 runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the whole of CI:
-tools, build, `make test`, `signoff run`, and the pending list. `make -j4 crossings` and `make
+tools, build, `make test`, `signoff run`, and the pending list. On the 8-core machine the whole
+of `.ci/run` took 9 min 11 s on a clean clone with an empty HOME, of which `signoff run` on the
+six configurations took 545 s. `make -j4 crossings` and `make
 mismatch` are records outside CI.
 
 ## Pixel ports
