@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from thoquen.trim import run, value
+from thoquen.trim import code_sources, run, value
 
 # The pair alone is fed ideal currents, so its trip moves only with its own mismatch.
 PAIR_CURRENT = 5e-6
@@ -11,14 +11,13 @@ SINK_CURRENT = 4.4e-6
 
 
 def deck(vdd):
-    bits = "\n".join(f".param b{bit}=0\nvcode{bit} code{bit} 0 {{b{bit}*{vdd}}}" for bit in range(5))
     return f"""Bias currents and pair offset at one mismatch draw
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .option num_threads=1
 vdd vdd 0 {vdd}
 iiref iref 0 1u
-{bits}
+{code_sources(vdd)}
 
 * DAC INTO FIXED PRE AND SENSE
 vpre pre 0 0.8

@@ -1,5 +1,6 @@
 import os
 import sys
+from functools import cached_property
 
 import numpy as np
 
@@ -58,10 +59,14 @@ class Pixel:
             raise MeasureError(f"{name} never has a {edge} edge")
         return found[0]
 
+    @cached_property
+    def ready(self):
+        return self.edge("v(ready)")
+
+    @cached_property
     def events(self):
         """Every armed photon after ready, with its detection and its rst edges."""
-        ready = self.edge("v(ready)")
-        onsets = self.photons[self.armed & (self.photons > ready)]
+        onsets = self.photons[self.armed & (self.photons > self.ready)]
         if onsets.size == 0:
             raise MeasureError("no armed photon after ready")
         return [(onset, first_after(self.det_rises, onset), first_after(self.rst_rises, onset),
@@ -78,41 +83,40 @@ def figures(pixel):
 
     def count():
         missed, extra = count_errors(pixel.photons, pixel.armed, pixel.det_rises,
-                                     start=pixel.edge("v(ready)"))
+                                     start=pixel.ready)
         return missed, extra
 
     def startup():
-        ready = pixel.edge("v(ready)")
-        return (first_after(pixel.det_rises, ready) - pixel.edge("v(enable)")) * 1e6
+        return (first_after(pixel.det_rises, pixel.ready) - pixel.edge("v(enable)")) * 1e6
 
     def delays():
-        return [detect - onset for onset, detect, _, _ in pixel.events()]
+        return [detect - onset for onset, detect, _, _ in pixel.events]
 
     def rises():
         above = crossings(t, anode, pixel.vex, "rise")
-        return [first_after(above, onset) - onset for onset, _, _, _ in pixel.events()]
+        return [first_after(above, onset) - onset for onset, _, _, _ in pixel.events]
 
     def holds():
         return [quench_margin(t, anode, pixel.vex, onset, rise)
-                for onset, _, rise, _ in pixel.events()]
+                for onset, _, rise, _ in pixel.events]
 
     def holdoffs():
-        return [rise - detect for _, detect, rise, _ in pixel.events()]
+        return [rise - detect for _, detect, rise, _ in pixel.events]
 
     def resets():
         return [reset_time(t, anode, onset, rise, next_photon=pixel.next_photon(rise))
-                for onset, _, rise, _ in pixel.events()]
+                for onset, _, rise, _ in pixel.events]
 
     def energies():
         current = -waves["i(vdd)"]
         return [event_energy(t, current, pixel.vdd, onset, ENERGY_SPAN, ENERGY_BASELINE)
-                for onset, _, _, _ in pixel.events()]
+                for onset, _, _, _ in pixel.events]
 
     def rearm_pre():
         # pre when rst falls, against its rest just before the event's photon
         pre = waves["v(xpix.pre)"]
         return [np.interp(fall, t, pre) - np.interp(onset - 1e-9, t, pre)
-                for onset, _, _, fall in pixel.events()]
+                for onset, _, _, fall in pixel.events]
 
     def copy_trip_sense():
         # the sense level at which the copy's det flips on its slow up sweep
@@ -126,7 +130,7 @@ def figures(pixel):
         trip = copy_trip_sense()
         sense = waves["v(xpix.sense)"]
         margins = []
-        for _, _, _, fall in pixel.events():
+        for _, _, _, fall in pixel.events:
             stop = fall + REARM_SPAN
             photon = pixel.next_photon(fall)
             if photon is not None:
@@ -155,7 +159,7 @@ def figures(pixel):
         "extra": lambda: count()[1],
         "startup_us": startup,
         "cal_photon_gap_ns": lambda: min(abs(pixel.photons - pixel.edge("v(cal)", "fall"))) * 1e9,
-        "events": lambda: len(pixel.events()),
+        "events": lambda: len(pixel.events),
         "delay_ns": lambda: worst(delays()) * 1e9,
         "first_delay_ns": lambda: delays()[0] * 1e9,
         "quench_rise_ns": lambda: worst(rises()) * 1e9,

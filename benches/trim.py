@@ -47,16 +47,20 @@ def read_sweeps(folder, name):
 
 
 def threshold(folder, name, vdd):
-    up, down = read_sweeps(folder, name)
+    return flip(read_sweeps(folder, name), vdd)
+
+
+def flip(sweeps, vdd):
+    up, down = sweeps
     return threshold_from_sweeps(up["v(anode)"], up["v(det)"],
                                  down["v(anode)"], down["v(det)"], vdd / 2)
 
 
 def headroom(folder, vdd):
     """Detector drain-source voltage (pre minus sense) where det flips on the trimmed up sweep."""
-    up, _ = read_sweeps(folder, "trim")
-    trip = threshold(folder, "trim", vdd).up
-    return float(np.interp(trip, up["v(anode)"], up["v(pre)"] - up["v(sense)"]))
+    sweeps = read_sweeps(folder, "trim")
+    up = sweeps[0]
+    return float(np.interp(flip(sweeps, vdd).up, up["v(anode)"], up["v(pre)"] - up["v(sense)"]))
 
 
 def main():

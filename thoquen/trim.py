@@ -24,6 +24,11 @@ reset
 """
 
 
+def code_sources(vdd):
+    """Sources for code4..code0, each set by a parameter b4..b0 that alterparam can change."""
+    return "\n".join(f".param b{bit}=0\nvcode{bit} code{bit} 0 {{b{bit}*{vdd}}}" for bit in range(5))
+
+
 def sar(vdd):
     """Control lines of the engine's search: a bit is cleared when det is high at the target."""
     return f"""let code = 0
@@ -45,7 +50,7 @@ def deck(vdd, control, extra=""):
     The hold-off block is left out: with cal high its outputs rst and q_on are held low, and
     its latches only slow the operating points down. Quench, reset and keeper stay as loads.
     """
-    bits = "\n".join(f".param b{bit}=0\nvcode{bit} code{bit} 0 {{b{bit}*{vdd}}}" for bit in range(5))
+    bits = code_sources(vdd)
     return f"""Thoquen pixel held in calibration
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
