@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 include rtl/Makefile.inc
 
-.PHONY: all deps pixel engine test signoff layout mismatch crossings clean
+.PHONY: all deps pixel engine test signoff layout mismatch crossings countloss spread holdoff model datasheet clean
 
 all: rtl layout
 
@@ -31,6 +31,38 @@ build/layout/%.gds: layout/%.tcl
 # Operating-point spread of the bias currents and the pair, 16 seeds at typical
 mismatch:
 	signoff sim signoff/records/mismatch.toml opspread --corner tt --samples 16 --out build/mismatch
+
+# RECORDS
+# Each writes doc/records/TARGET.txt with the command that made it and its exit status, failures
+# too, and fails when its command fails.
+RECORDS := countloss spread holdoff model
+CORNERS := tt,ss_cold,ss_hot,ff_hot
+record = @mkdir -p doc/records; ( echo "$$ make $@"; $(1); status=$$?; \
+	echo "exit status $$status"; exit $$status ) > doc/records/$@.txt 2>&1
+
+# Count loss of the pixel on a seeded 50 Mcps train against the model, at tt
+countloss: rtl layout
+	$(call record,signoff sim signoff/records/countloss.toml countloss --corner tt --out build/countloss)
+
+# Threshold before and after trim over 10,000 model samples, sigmas from the transistors
+spread: rtl layout
+	$(call record,signoff sim signoff/thoquen.toml model --corner tt --out build/spread_model && \
+	  signoff sim signoff/records/mismatch.toml opspread --corner tt --samples 16 --out build/spread_mismatch && \
+	  signoff sim signoff/thoquen.toml trim --corner tt --samples 20 --out build/spread_trim && \
+	  $(PYTHON) benches/spread.py build/spread_model build/spread_mismatch build/spread_trim)
+
+# Hold-off at its four settings
+holdoff: rtl layout
+	$(call record,signoff sim signoff/records/holdoff.toml holdoff_settings --corner $(CORNERS) --out build/holdoff_settings)
+
+# The model's fits at the four corners
+model: rtl layout
+	$(call record,signoff sim signoff/thoquen.toml model --corner $(CORNERS) --out build/model_corners)
+
+# Datasheet plots from the records and the model
+datasheet:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py
 
 # Crossings of the supply and temperature ranges, once each, outside CI: make -j4 crossings
 CROSSINGS := ff_cold_hv ff_hot_lv ss_hot_hv sf_cold_lv fs_hot_hv fs_hot_lv ss_rc_low ff_rc_high

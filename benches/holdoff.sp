@@ -1,4 +1,4 @@
-* holdoff_delay at setting 01 with its quench and reset loads
+* holdoff_delay with its quench and reset loads
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -11,9 +11,12 @@ vpre pre 0 0.8
 vsense sense 0 0.1
 xbias vdd 0 iref 0 0 0 0 0 pre sense vbho bias_dac
 
-* SETTING 01
-vsel1 sel1_source 0 0
-vsel0 sel0_source 0 {vdd}
+* SETTING
+* 1 (01) unless a record sweeps it with --at setting=0,1,2,3
+.param setting=1
+.param span={setting > 1.5 ? 40n : 18n}
+vsel1 sel1_source 0 {floor(setting/2)*vdd}
+vsel0 sel0_source 0 {(setting - 2*floor(setting/2))*vdd}
 rsel1 sel1_source sel1 1k
 rsel0 sel0_source sel0 1k
 
@@ -23,10 +26,12 @@ rcal cal_source cal_in 1k
 xcal cal_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 
 * DETECTIONS
-* Two toggles while cal is high, then two events. The latch drops det about 0.3 ns after rst rises and holds it low
-* until the source falls, as the comparator's own gating would.
+* Two toggles while cal is high, then two events, each longer than the hold-off. The latch drops
+* det about 0.3 ns after rst rises and holds it low until the source falls, as the comparator's
+* own gating would.
 vdet det_source 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0 4n 0 4.1n {vdd} 5n {vdd} 5.1n 0
-+ 16n 0 16.1n {vdd} 34n {vdd} 34.1n 0 40n 0 40.1n {vdd} 58n {vdd} 58.1n 0)
++ 16n 0 16.1n {vdd} {16n+span} {vdd} {16.1n+span} 0 {22n+span} 0 {22.1n+span} {vdd}
++ {22n+2*span} {vdd} {22.1n+2*span} 0)
 rdet det_source det_in 1k
 xseen seen det_in rst 0 0 vdd vdd seen sky130_fd_sc_hd__a21o_1
 xgate seen det_in 0 0 vdd vdd det_gated sky130_fd_sc_hd__and2b_1
@@ -42,8 +47,8 @@ xr vdd 0 rst cal q_on anode reset_switch
 crst rst 0 10f        $ comparator gates on rst
 cpup pup_b 0 3f       $ pre-bias pull-up gate
 
-.tran 10p 66n 0 10p
-.save v(vdd) v(det) v(cal) v(q_on) v(rst) v(pup_b)
+.tran 10p {30n+2*span} 0 10p
+.save v(vdd) v(det) v(det_source) v(cal) v(q_on) v(rst) v(pup_b)
 
 .control
 set num_threads=1
@@ -68,7 +73,8 @@ meas tran cal_rst_width_s trig v(rst) val=$&half rise=1 targ v(rst) val=$&half f
 
 * SECOND EVENT
 * It follows the first re-arming and must match the first hold-off.
-meas tran holdoff_again_s trig v(det) val=$&half rise=1 td=38n targ v(rst) val=$&half rise=1 td=38n
+meas tran first_end when v(det_source)=$&half fall=3
+meas tran holdoff_again_s trig v(det) val=$&half rise=1 td=$&first_end targ v(rst) val=$&half rise=1 td=$&first_end
 
 let holdoff_ns = holdoff_s * 1e9
 let rst_width_ns = rst_width_s * 1e9

@@ -10,6 +10,7 @@ from thoquen.raw import read_wrdata
 from thoquen.trim import CODES, SWEEP, deck, run, sar, set_code, value
 
 PROBES = "v(anode) v(det) v(pre) v(sense)"
+UNTRIMMED = 10      # the code that trims the pixel at tt without mismatch
 
 
 def sweep_pair(folder, name, code):
@@ -67,7 +68,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     control = (sar(vdd) + sweep_pair(folder, "trim", "code") + sweep_pair(folder, "low", CODES - 1)
-               + highest(folder, vdd))
+               + sweep_pair(folder, "untrimmed", UNTRIMMED) + highest(folder, vdd))
     output = run(folder, "trim", deck(vdd, control))
 
     # Each figure stands on its own, so one without a value leaves the others printed.
@@ -78,6 +79,7 @@ def main():
         "threshold_mv": lambda: threshold(folder, "trim", vdd).mean * 1e3,
         "headroom_mv": lambda: headroom(folder, vdd) * 1e3,
         "threshold_low_mv": lambda: threshold(folder, "low", vdd).mean * 1e3,
+        "untrimmed_mv": lambda: threshold(folder, "untrimmed", vdd).mean * 1e3,
         "high_code": lambda: int(value(output, "high code")),
         "threshold_high_mv": lambda: threshold(folder, "high", vdd).mean * 1e3,
     }

@@ -163,3 +163,29 @@ Re-arm margin 40 mV at ff 1.98 V 125 C with resistors and capacitors high (cross
    node came within 40 mV of the first stage's trip after ``rst`` fell (project row at least
    50 mV). No photon was missed or counted twice there. It stands in ``signoff/pending`` with the
    delay misses, since both come from the same restore.
+
+Model and records
+-----------------
+
+Model delay 15 % short of the transistors at tt, first delay form
+   The first delay model took the response after the threshold crossing as t_0 + sqrt(2 Q / (G S))
+   for an anode slope S, fitted on ramps, and an anode capacitance measured at 1 MHz. It predicted
+   0.73 ns against 0.86 ns at tt (model bench on the detection blocks alone). Two causes: at 1 MHz
+   the follower holds ``pre`` still, so the whole of C_c loads the anode (208 fF in all), while on
+   the avalanche's edge ``pre`` follows through C_c and the anode sees about 140 fF; and the
+   avalanche's anode levels off near 0.5 V against the keeper, where a ramp keeps rising. The model
+   now takes the anode's load at 1 GHz with the keeper's conductance, and collects the sense node's
+   charge from a transfer capacitance and the pair's static excess current (``thoquen/model.py``).
+   Agreement with the whole pixel after the change: 0.8 to 5.8 % over the four corners.
+
+Model count 6 % above the transistors at 50 Mcps, dead time alone
+   A dead time from onset to the SPAD's re-arming (8.9 ns at tt) gave 66 counts on the seeded
+   train against 62 in the pixel. A photon that lands while ``rst`` is still high fires the SPAD,
+   but the reset switch holds the anode down, so it is detected when ``rst`` falls and its own dead
+   time starts there. The model now has that reset window (5.4 ns at tt), and gives 62.
+
+Planted C_c fault disconnected the capacitor in its first version
+   Shrinking the MIM cell in ``layout/bias_pair.tcl`` alone left the plate stubs short of the
+   smaller plates, so the capacitor was open and the pixel never detected. The planted patch
+   keeps the lower edge and the stubs on the plates, so LVS reports only the area (36 against
+   72.25 um2), and the detection delay reaches 1.754 ns at ss_hot.

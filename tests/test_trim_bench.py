@@ -38,6 +38,7 @@ def test_trim_known_answer_with_codes_that_never_trip(tmp_path):
     # points are 2 mV apart
     assert values["threshold_mv"] == pytest.approx(155 - 1.8, abs=0.5)
     assert values["threshold_low_mv"] == pytest.approx(125 - 1.8, abs=0.5)
+    assert values["untrimmed_mv"] == pytest.approx(335 - 1.8, abs=0.5)
     # codes 0 and 1 never trip, so the highest threshold is that of code 2
     assert values["high_code"] == 2
     assert values["threshold_high_mv"] == pytest.approx(415 - 1.8, abs=0.5)
@@ -52,7 +53,7 @@ def test_trim_figure_without_value_leaves_the_others(tmp_path):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["code"] == 31 and values["code_margin"] == 0
-    for name in ("threshold_mv", "threshold_low_mv", "threshold_high_mv"):
+    for name in ("threshold_mv", "threshold_low_mv", "untrimmed_mv", "threshold_high_mv"):
         assert name not in values
         assert f"{name}: no value" in result.stdout
 

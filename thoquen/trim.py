@@ -44,11 +44,12 @@ echo "trimmed code $&code"
 """
 
 
-def deck(vdd, control, extra=""):
+def deck(vdd, control, extra="", calibrating=True):
     """The pixel's blocks as they stand in calibration, the anode driven from vref.
 
     The hold-off block is left out: with cal high its outputs rst and q_on are held low, and
     its latches only slow the operating points down. Quench, reset and keeper stay as loads.
+    With `calibrating` false, cal is low and the keeper holds the anode as in detection.
     """
     bits = code_sources(vdd)
     return f"""Thoquen pixel held in calibration
@@ -58,7 +59,7 @@ def deck(vdd, control, extra=""):
 vdd vdd 0 {vdd}
 iiref iref 0 1u
 vref vref 0 {TARGET}
-vcal cal 0 {vdd}
+vcal cal 0 {vdd if calibrating else 0}
 vrst rst 0 0
 vq_on q_on 0 0
 vpup_b pup_b 0 {vdd}
@@ -69,6 +70,33 @@ xcomp vdd 0 sense iref rst det comparator
 xquench vdd 0 q_on anode quench_switch
 xreset vdd 0 rst cal q_on anode reset_switch
 xcal vdd 0 cal vref anode cal_switch
+{extra}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+quit 0
+.endc
+.end
+"""
+
+
+def pixel_deck(vdd, control, extra):
+    """The whole pixel out of calibration at hold-off setting 01, its code set by b4..b0."""
+    return f"""Thoquen pixel in detection
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {os.path.join(ROOT, 'circuits', 'pixel.sp')}
+.option num_threads=1
+vdd vdd 0 {vdd}
+iiref iref 0 1u
+vref vref 0 {TARGET}
+vcal cal 0 0
+vsel1 sel1 0 0
+vsel0 sel0 0 {vdd}
+{code_sources(vdd)}
+xpix vdd 0 anode vref iref det code4 code3 code2 code1 code0 cal sel1 sel0 pixel
 {extra}
 .control
 set num_threads=1

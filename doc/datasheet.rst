@@ -1,0 +1,489 @@
+Thoquen SPAD front end
+======================
+
+Thoquen is an active-quench, active-reset front end for one SPAD pixel on SKY130 1.8 V devices.
+An avalanche lifts the anode, and a comparator held just below its trip by a self-biased PMOS
+pair flips within about a nanosecond. A PMOS then pulls the anode above the excess bias, a
+current-starved delay holds it there for a set hold-off, and an NMOS returns it to ground. At
+power-up a successive-approximation engine ties the anode to a 150 mV reference and trims the
+comparator's threshold through a 5-bit current DAC, so the pixel detects photons whose avalanche
+lifts the anode by 150 mV whatever the process, supply and temperature.
+
+The threshold is the difference of two overdrives of one pfet_01v8_lvt unit device, the detector
+at the sink current I_L against the follower at the rest of the DAC current. Both share source and
+well, so their V_T and its corner shift cancel, and the DAC code moves the threshold over 300 mV
+with no trim of V_T.
+
+Sources
+-------
+
+Each figure names where it comes from:
+
+- **extracted**: ``signoff run signoff/thoquen.toml`` of this commit, with the five drawn blocks
+  (``bias_dac``, ``bias_pair``, ``comparator``, ``quench_switch``, ``reset_switch``) simulated from
+  their extracted layouts and ``holdoff_delay`` and ``cal_switch`` from the schematic, with
+  estimated wire loads between blocks. This is the run that CI makes.
+- **record**: a make target outside CI, run on this commit with the same netlists, whose output is
+  kept in ``doc/records/`` with its command (``make model``, ``make spread``, ``make countloss``,
+  ``make holdoff``).
+- **model**: ``thoquen/model.py`` with parameters fitted by the model bench at the same corner.
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_hot
+(ff, 1.98 V, 125 C). Outside them the crossings of the supply and temperature ranges were run once
+(``doc/crossings.rst``), and two of their figures miss (see Open items).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - ``anode``
+     - inout
+     - 0 to vdd
+     - SPAD anode; the cathode sits at breakdown plus the excess bias
+   * - ``det``
+     - out
+     - CMOS
+     - high from detection to the start of reset
+   * - ``vref``
+     - in
+     - 150 mV
+     - calibration reference, through its own source impedance
+   * - ``iref``
+     - out
+     - about vdd - 0.85 V
+     - 1 uA reference current sunk by the system
+   * - ``code4`` to ``code0``
+     - in
+     - CMOS
+     - DAC code from the engine, a larger code gives a lower threshold
+   * - ``cal``
+     - in
+     - CMOS
+     - 1 ties the anode to ``vref`` and holds quench, reset, keeper and hold-off off
+   * - ``sel1``, ``sel0``
+     - in
+     - CMOS
+     - hold-off setting, 01 nominal
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for the pixel
+
+The engine (``rtl/cal_engine.sv``) has ``clk`` (10 MHz), ``enable`` (asynchronous, active high),
+``det`` in, and ``code[4:0]``, ``cal`` and ``ready`` out. With ``enable`` low it holds code 10000
+and ``cal`` high. After ``enable`` rises it waits four cycles, decides each of the five bits on two
+fresh samples of ``det`` (a bit is cleared only when both are high, so a single avalanche during
+calibration cannot clear it), drops ``cal`` after the last decision and raises ``ready`` one cycle
+later.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - SPAD excess bias
+     - 0.6
+     -
+     - 1.2
+     - V
+   * - Reference current into ``iref``
+     -
+     - 1
+     -
+     - uA
+   * - Calibration reference ``vref``
+     -
+     - 150
+     -
+     - mV
+   * - Engine clock
+     -
+     - 10
+     -
+     - MHz
+
+The SPAD is taken as 100 fF on the anode and (excess bias)/2 kOhm of avalanche current, which stops
+below 50 uA.
+
+Characteristics
+---------------
+
+Minimum and maximum are over the four corners (and both excess biases where a row has them), and
+typical is tt. Limits are the specification's, or the project's own where marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 8 8 8 6 12 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Detection delay, onset to ``det``
+     - 0.6 V excess
+     - 0.957
+     - 0.970
+     - 1.118
+     - ns
+     - at most 1.2
+     - extracted
+   * - Detection delay, onset to ``det``
+     - 1.2 V excess
+     - 0.532
+     - 0.538
+     - 0.637
+     - ns
+     -
+     - extracted
+   * - Quench, onset to anode above the excess bias
+     - 1.2 V excess
+     - 0.795
+     - 0.865
+     - 1.110
+     - ns
+     - at most 2.5
+     - extracted
+   * - Anode above the excess bias until hold-off ends, margin
+     - 1.2 V excess
+     - 370
+     - 583
+     - 722
+     - mV
+     - at least 0
+     - extracted
+   * - Hold-off, setting 01, hold-off bench
+     -
+     - 7.76
+     - 7.76
+     - 8.83
+     - ns
+     - 6 to 11
+     - extracted
+   * - Hold-off, setting 01, in the pixel
+     - 0.6 and 1.2 V
+     - 7.47
+     - 7.84
+     - 8.79
+     - ns
+     - 6 to 11 (project)
+     - extracted
+   * - Reset, hold-off end to anode within 50 mV of rest
+     - 0.6 and 1.2 V
+     - 0.415
+     - 0.480
+     - 0.921
+     - ns
+     - at most 3
+     - extracted
+   * - Threshold after trim, trimmed at the same corner
+     -
+     - 155.0
+     - 155.0
+     - 161.9
+     - mV
+     - 115 to 185
+     - extracted
+   * - Threshold after trim, 20 mismatch samples
+     - tt
+     - 150.3
+     -
+     - 163.1
+     - mV
+     - 115 to 185
+     - extracted
+   * - Threshold with the engine's code, whole pixel
+     - 0.6 V
+     - 154.4
+     - 155.2
+     - 160.7
+     - mV
+     - 115 to 185
+     - extracted
+   * - Trimmed code
+     -
+     - 7
+     - 10
+     - 11
+     -
+     - 3 from either end (project)
+     - extracted
+   * - Threshold at code 31 (lowest)
+     -
+     - -15.6
+     - 15.0
+     - 19.0
+     - mV
+     - at most 60
+     - extracted
+   * - Highest threshold over the codes
+     -
+     - 305
+     - 305
+     - 336
+     - mV
+     - at least 240
+     - extracted
+   * - Threshold step at the trimmed code
+     -
+     - 11.0
+     - 11.2
+     - 13.0
+     - mV
+     -
+     - model, record
+   * - Start-up, ``enable`` to first detection
+     - 10 MHz clock
+     - 2.720
+     - 2.720
+     - 2.721
+     - us
+     - at most 4
+     - extracted
+   * - Pair start-up, supply on to ``pre`` within 10 mV
+     -
+     - 177
+     - 200
+     - 220
+     - ns
+     - at most 300
+     - extracted
+   * - Static power, no events, reference excluded
+     - tt
+     -
+     - 12.04
+     -
+     - uW
+     - at most 15
+     - extracted
+   * - Static power at the other corners
+     -
+     - 10.6
+     -
+     - 18.8
+     - uW
+     -
+     - extracted
+   * - Energy of one detection above idle
+     - 0.6 and 1.2 V
+     - 1.16
+     - 1.79
+     - 2.39
+     - pJ
+     - at most 3 (project)
+     - extracted
+   * - Input-referred noise at the trip
+     -
+     - 4.38
+     - 5.05
+     - 5.79
+     - mV rms
+     -
+     - record
+   * - Timing jitter, estimated from ``.noise``
+     - tt, 0.6 V
+     -
+     - 2.96
+     -
+     - ps rms
+     - at most 15 (stretch)
+     - extracted
+   * - Photons missed or counted twice
+     - every corner, 5 mismatch samples
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - extracted
+   * - Model against transistors, detection delay
+     - 0.6 V
+     - 0.8
+     - 0.8
+     - 5.8
+     - %
+     - at most 15
+     - extracted
+
+Typical is tt at 0.6 V where a row has both excess biases. The detection delay at tt misses the
+specification's 0.6 ns stretch row (0.970 ns), and is 0.538 ns at 1.2 V excess. The specification
+holds static power at 1.8 V and 27 C only. The rise to 18.8 uW at ff_hot was not broken down by
+block.
+
+Threshold and trim
+------------------
+
+.. image:: datasheet/threshold.png
+
+The model bench fits the threshold curve to transistor sweeps at eight codes at each corner
+(``make model``, within 0.52 mV rms of the sweeps). Codes 0 to 3 never trip, because the DAC's
+offset current I_0 lies below I_L, so the trimmed code lands mid-range. Circles mark the trimmed
+code, which the engine's search and the model's search agree on at every corner.
+
+.. image:: datasheet/spread.png
+
+Before trim (code 10, which trims a pixel without mismatch at tt) and after trim, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Before trim
+     - After trim
+   * - Model, 10,000 samples
+     - mean 158 mV, sigma 30.0 mV, 22 % outside 115 to 185 mV
+     - mean 156 mV, sigma 4.3 mV, 1 sample outside (189 mV)
+   * - Transistors, 20 samples
+     - mean 180 mV, sigma 47.8 mV, 6 outside
+     - mean 156 mV, sigma 4.1 mV, 150.3 to 163.0 mV
+
+The model draws I_0 - I_L (0.215 uA rms), the pair's trip (13.4 mV rms) and the DAC units (12.8 %
+of 107 nA each), with the sigmas of 16 transistor samples of ``opspread`` (``make spread``). After
+trim the two agree. Before trim the 20 transistor samples spread more than the model does: on the
+model's own distribution, 20 samples show a sigma of 47.8 mV or more about once in a hundred draws,
+so the model leaves out part of the untrimmed spread. Its one sample of 10,000 outside the band
+after trim was trimmed to code 7 on a steep part of its own curve, where one code step is more
+than 39 mV.
+
+Detection delay
+---------------
+
+.. image:: datasheet/delay.png
+
+Lines are the model at each corner against excess bias, circles the whole pixel on transistors at
+0.6 and 1.2 V excess, from the model bench (``make model``). The model collects the sense node's
+charge through a transfer capacitance and the pair's static excess current, plus a fixed part for
+the first stage and the output gate, with every parameter fitted to ramps on the same blocks. It
+agrees with the transistors within 5.8 % at 0.6 V and 3.7 % at 1.2 V over the four corners. The
+pixel bench's own figures (table above) are up to 0.03 ns longer, because they are the worst over
+nine photons with the engine and the reference lines in the loop.
+
+Count loss
+----------
+
+.. image:: datasheet/countloss.png
+
+The SPAD is blind for 8.93 ns after onset at tt, until the reset has pulled the anode back. A photon
+in the next 5.45 ns, while ``rst`` is still high, fires the SPAD but is held until ``rst`` falls,
+so its detection and its own dead time start there. On one seeded train of 96 photons at 50 Mcps
+the whole pixel counted 62 and the model, on the same train, 62 (``make countloss``, tt). The
+model's loss at 50 Mcps is 32.5 %, 1 % of the photons are lost at 1.1 Mcps and 10 % at 12 Mcps.
+
+Hold-off
+--------
+
+.. image:: datasheet/holdoff.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 00
+     - 3.11 ns
+     - 4.12 ns
+     - 3.29 ns
+     - 3.25 ns
+   * - 01 (nominal)
+     - 7.76 ns
+     - 8.83 ns
+     - 8.50 ns
+     - 7.85 ns
+   * - 10
+     - 14.9 ns
+     - 16.2 ns
+     - 15.9 ns
+     - 14.0 ns
+   * - 11
+     - 28.8 ns
+     - 30.2 ns
+     - 29.9 ns
+     - 24.0 ns
+
+From the hold-off bench at each setting (``make holdoff``, schematic of ``holdoff_delay``). The
+specification's 6 to 11 ns applies to 01.
+
+Calibration engine
+------------------
+
+The engine passes its self-checking Icarus bench against the model (73 cases: every final code 0
+to 31, a curve whose low codes never trip, and photons at one sample of every step and in seeded
+trains) with no failure, and its reset test with no unknown output. The stock sky130_fd_sc_hd
+OpenROAD flow routes it (129 cells with taps) with no routing, antenna or GDS DRC violation. Its
+worst slack is 0.157 ns of hold at ff -40 C 1.95 V, and its worst setup slack 1.26 ns at ss -40 C
+1.60 V, against a 20 ns clock with a 5 % derate (``signoff run``).
+
+Layout
+------
+
+The five drawn blocks, from their Magic scripts (``layout/``). The DAC is a common-centroid array
+and the pair's units are interleaved in one well with dummies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Picture
+   * - ``bias_dac``
+     - 855 um2
+     - .. image:: layout/bias_dac.png
+   * - ``bias_pair``
+     - 172 um2
+     - .. image:: layout/bias_pair.png
+   * - ``comparator``
+     - 44 um2
+     - .. image:: layout/comparator.png
+   * - ``quench_switch``
+     - 37 um2
+     - .. image:: layout/quench_switch.png
+   * - ``reset_switch``
+     - 62 um2
+     - .. image:: layout/reset_switch.png
+
+Open items
+----------
+
+These stand in ``signoff/pending``:
+
+- Detection delay at the crossings, extracted: 1.229 ns at fs 1.98 V 125 C, 1.529 ns at fs 1.62 V
+  125 C and 1.369 ns at ss 1.62 V 125 C with resistors and capacitors low, against the
+  specification's 1.2 ns. Three attempts are recorded in ``doc/design_failures.rst``. A larger C_c
+  would speed detection, but it first needs a restore of ``pre`` that does not rely on the pair
+  relaxing it.
+- Re-arm margin at ff 1.98 V 125 C with resistors and capacitors high, extracted: 40.6 mV against
+  the project's 50 mV. No photon was missed or counted twice there.
+
+Not run: no crossing was run under mismatch, and ``holdoff_delay`` and ``cal_switch`` are not
+drawn, so they are simulated from their schematics with estimated wire loads.
+
+The plots are made by ``make datasheet`` (``doc/plots.py``) from the records in ``doc/records/`` and
+the model.

@@ -65,7 +65,11 @@ The pixel bench runs the whole pixel with the engine in d_cosim.
 | Energy of one detection (project row) | at most 3 pJ | 2.39 pJ | ff_hot |
 | Static power at tt | at most 15 uW | 12.04 uW | tt |
 | Jitter, estimated from .noise, stretch | at most 15 ps | 2.96 ps | tt |
-| Model agreement, logic bench, reset test, flow | see limits | not built | |
+| Model detection delay against the transistors, 0.6 V excess | at most 15 % | 5.8 % | ss_hot |
+| Engine's self-checking bench against the model, failures | 0 | 0 (73 cases) | Icarus |
+| Unknown outputs after reset | 0 | 0 | Icarus |
+| Worst setup or hold slack of the routed engine, 5 % derate | at least 0 ns | 0.157 ns (hold) | ff -40 C 1.95 V |
+| Routing, antenna and GDS DRC violations of the routed engine | 0 | 0 | OpenROAD, KLayout |
 
 Each drawn block has a configuration of its own (`signoff/BLOCK.toml`, tt, ss_cold and ff_hot),
 which judges DRC (KLayout and Magic), LVS and one row on the block alone:
@@ -79,8 +83,8 @@ which judges DRC (KLayout and Magic), LVS and one row on the block alone:
 | `reset_switch` | 62 um2 | 12.0 fF | `rst` to anode within 50 mV at most 0.5 ns (0.29 ns at ss_cold) |
 
 Layout pictures are in `doc/layout/` (rendered by `python3 layout/render.py` after `make
-layout`). Open items are listed in `signoff/pending`, which CI prints: the model, the logic
-bench, reset test and flow, two of the four planted faults, the datasheet, and two misses at the
+layout`). The datasheet is `doc/datasheet.rst`. Open items are listed in `signoff/pending`,
+which CI prints: two misses at the
 crossings of the supply and temperature ranges (`doc/crossings.rst`, extracted): the detection
 delay reaches 1.229 ns at fs 1.98 V 125 C, 1.529 ns at fs 1.62 V 125 C and 1.369 ns at ss 1.62 V
 125 C with the capacitors low, and the re-arm margin falls to 40.6 mV at ff 1.98 V 125 C with the
@@ -95,11 +99,36 @@ budget is in `doc/mismatch.rst`. I_0 - I_L spreads by 0.22 uA rms (2.0 codes) an
 13.8 mV (about 1.2 codes), and the 20 trim samples at tt land at codes 7 to 18 around the nominal
 code 10.
 
+## Model
+
+`thoquen/model.py` holds the pixel's equations: the static threshold against the code (the EKV
+overdrives of the pair's two devices), the engine's search, the detection delay (the anode's
+climb, then the sense node's charge from a transfer capacitance and the pair's static excess
+current, plus a fixed part), jitter as noise over the anode slope, count loss against photon
+rate (a dead time and a reset window), and the threshold spread before and after trim. The
+bench `model` fits it at each corner to runs of the blocks through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`: threshold sweeps at eight codes, the excess current with the sense node held,
+the anode's load at 1 GHz, anode ramps at six slopes and `.noise` at the trip. It then predicts
+the whole pixel's detection delay at 0.6 V excess and compares it with a SPAD run of the whole
+pixel in the same bench. The records too long for CI use the model (`doc/records/`, each with
+its command):
+
+| Record | What it runs | Result |
+|---|---|---|
+| `make model` | the model bench at the four corners | delay agreement 0.8 to 5.8 % at 0.6 V and within 3.7 % at 1.2 V |
+| `make spread` | 16 `opspread` and 20 `trim` transistor samples, then 10,000 model samples with their sigmas | after trim sigma 4.3 mV (model) and 4.1 mV (transistors); before trim 30.0 and 47.8 mV |
+| `make countloss` | the whole pixel on a seeded 50 Mcps train of 96 photons, against the model on the same train | 62 counted by both |
+| `make holdoff` | the hold-off bench at its four settings and four corners | 3.1 to 4.1, 7.8 to 8.8, 14.0 to 16.2 and 24.0 to 30.2 ns |
+
+`make datasheet` draws the datasheet's plots from these records (`doc/plots.py`, needs
+matplotlib, which it installs if missing).
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice 45 with d_cosim and `ivlng.vpi`, Icarus Verilog, Magic, the SKY130 kit in `$PDK_ROOT`,
-and Python 3 with numpy and pytest. Only a `signoff run` whose last line is SIGNOFF PASS is
+ngspice 45 with d_cosim and `ivlng.vpi`, Icarus Verilog, Magic, KLayout, OpenROAD and Yosys with
+the OpenROAD flow scripts in `$FLOW_HOME`, the SKY130 kit in `$PDK_ROOT`, and Python 3 with numpy
+and pytest. Only a `signoff run` whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means every failure is on the pending list.
 
 On a fresh machine:
@@ -113,8 +142,8 @@ make test     # installs numpy and pytest if missing, then runs the measurement 
 runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the whole of CI:
 tools, build, `make test`, `signoff run`, and the pending list. On the 8-core machine the whole
 of `.ci/run` took 8 min 54 s on a clean clone with an empty HOME, of which `signoff run` on the
-six configurations took 526 s. `make -j4 crossings` and `make
-mismatch` are records outside CI.
+six configurations took 526 s. `make -j4 crossings`, `make
+mismatch` and the model's records above run outside CI.
 
 ## Pixel ports
 
@@ -138,11 +167,15 @@ after the last decision and `ready` rises one cycle later, 2.65 us after `enable
 | Bench | What it runs | Figures |
 |---|---|---|
 | `pixel` | whole pixel and its engine, photons every 170 ns from 0.1 us (some during calibration, one 2 ns after `cal` falls, one inside a hold-off), and a copy pixel held in calibration, trimmed by an engine of its own and then swept by a slow `vref` ramp | `startup_us`, `count_errors`, `delay_ns` (worst over every armed photon after `ready`), `quench_rise_ns`, `quench_hold_mv`, `holdoff_ns`, `reset_ns`, `event_energy_pj`, `rearm_pre_mv`, `rearm_margin_mv`, `idle_power_uw`, `code`, `copy_code`, `trim_threshold_mv` |
-| `holdoff` | `holdoff_delay` at 01 fed from the pixel's own `bias_dac`, driven by kit buffers, loaded by the quench and reset switches | `holdoff_ns`, `rst_width_ns`, `pup_lead_ns`, `quench_gap_ns` |
-| `trim` | SAR by operating points in one ngspice session, then up and down anode sweeps at the trimmed code, at code 31, and at the first code from 0 that trips | `code`, `code_margin`, `threshold_mv`, `headroom_mv`, `threshold_low_mv`, `high_code`, `threshold_high_mv` |
+| `holdoff` | `holdoff_delay` at 01 (or any setting, for `make holdoff`) fed from the pixel's own `bias_dac`, driven by kit buffers, loaded by the quench and reset switches | `holdoff_ns`, `rst_width_ns`, `pup_lead_ns`, `quench_gap_ns` |
+| `trim` | SAR by operating points in one ngspice session, then up and down anode sweeps at the trimmed code, at code 31, at code 10 and at the first code from 0 that trips | `code`, `code_margin`, `threshold_mv`, `headroom_mv`, `threshold_low_mv`, `untrimmed_mv`, `high_code`, `threshold_high_mv` |
 | `pairstart` | DAC and pair at code 10000 from a supply ramp, `pre` starting at 0 and at vdd | `settle_ns` |
 | `jitter` | trim, then `.noise` at the trip point, input noise over the anode slope of a 0.6 V avalanche | `jitter_ps` (an estimate from `.noise`) |
 | `opspread` | bias currents and the pair's trip on ideal currents, for `make mismatch` | `i_l_ua`, `i_0_ua`, `i_u_na`, `i_0_minus_i_l_ua`, `pair_trip_mv` |
+| `model` | the model's fits from block runs, and the whole pixel with the SPAD at 0.6 and 1.2 V excess | `delay_ns`, `transistor_delay_ns`, `delay_error_pct`, the fitted parameters, `jitter_ps` |
+| `logic` | the engine in Icarus on behavioural pixels that follow the model's threshold curves, and its reset test | `failures`, `reset_unknowns`, `cases` |
+| `flow` | the stock sky130_fd_sc_hd OpenROAD flow on the engine (`flow/`), then OpenSTA at ss and ff, -40 and 100 C, with a 5 % derate, antennas, unrouted nets and KLayout DRC of the GDS | `worst_slack_ns`, `violations`, slack at each corner |
+| `countloss` | the whole pixel on a seeded photon train, for `make countloss` | `counted`, `model_counted`, `dead_time_ns`, `window_ns` |
 
 `rearm_margin_mv` is the sense-node level at which the copy pixel's first stage trips on its
 slow sweep, less the highest sense-node level of the main pixel within 30 ns after `rst` falls.
@@ -154,7 +187,10 @@ The SPAD model (`benches/spad.sp`) is a switch with 2 kOhm in series and 100 fF 
 closes on a trigger while the excess is above 0.1 V and opens when the excess falls below 0.1 V,
 which is the 50 uA latching current. Measurements are in `thoquen/measure.py` and are tested in
 `tests/test_measure.py`; `tests/test_trim_bench.py` runs the trim bench on behavioural cells with
-a known answer.
+a known answer. `tests/test_model.py` checks the model's equations on known answers,
+`tests/test_model_bench.py` the model and count-loss benches' measurements on synthetic
+waveforms, `tests/test_logic_bench.py` the engine's bench on the engine and on a planted copy, and
+`tests/test_flow_parse.py` the flow's report parsing.
 
 ## Planted faults
 
@@ -162,12 +198,15 @@ a known answer.
 |---|---|---|
 | Hold-off group switch on `sel0` in place of `sel1` | `tests/faults/holdoff_setting_swap.patch` | row holdoff in `signoff/thoquen.toml` |
 | A detector unit of the pair drawn in the follower's role | `tests/faults/pair_unit_role.patch` | LVS in `signoff/bias_pair.toml` |
+| C_c drawn at half its area (moves the model's delay from 1.03 to 1.24 ns at ss_hot) | `tests/faults/coupling_half_area.patch` | row detect_delay in `signoff/thoquen.toml` (1.754 ns at ss_hot) |
+| The engine clears a bit on one sample of `det` | `tests/faults/engine_one_sample.patch` | row logic_bench (10 failures) |
 
 ## Repository
 
-`circuits/` one block a file, `rtl/` engine and d_cosim wrappers, `benches/` decks, SPAD model
-and post scripts, `layout/` one Magic script a drawn block and the picture renderer, `thoquen/`
-Python measurement and the static trim decks, `signoff/` configurations, locked limits copy and
-pending list (`crossings/` and `records/` hold the runs kept outside CI), `tests/` pytest, its
-cases and the planted faults, `doc/` design review, design failures, crossing runs and layout
-pictures.
+`circuits/` one block a file, `rtl/` engine and d_cosim wrappers, `benches/` decks, SPAD model,
+post scripts, command benches and the engine's Icarus benches (`benches/logic/`), `flow/` the
+OpenROAD flow script and its constraints, `layout/` one Magic script a drawn block and the picture
+renderer, `thoquen/` Python measurement, the model and the static decks, `signoff/`
+configurations, locked limits copy and pending list (`crossings/` and `records/` hold the runs
+kept outside CI), `tests/` pytest, its cases and the planted faults, `doc/` datasheet and its
+plots, records, design review, design failures, crossing runs and layout pictures.
