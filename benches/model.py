@@ -21,8 +21,8 @@ EDGE_FREQUENCY = 1e9       # the avalanche's edge, tau about 0.3 ns
 
 
 # STATIC RUN
-# Threshold sweeps at the fit codes, then at the code found by the engine's search the excess
-# current with the sense node held at the first stage's trip, and the input noise at the trip.
+# Threshold sweeps at the fit codes. At the code that the engine's search finds, the excess current
+# with the sense node held at the first stage's trip, and the input noise at the trip.
 
 def static_control(folder, vdd):
     lines = [sar(vdd)]

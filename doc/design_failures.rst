@@ -158,6 +158,17 @@ Detection delay over 1.2 ns at three crossings (extracted)
    not rely on the pair relaxing it. The design stays at 8.5 x 8.5 um, and the crossing misses
    stand in ``signoff/pending``.
 
+   The model bench, run later at the three crossings (``signoff sim
+   signoff/crossings/thoquen_crossings.toml model``), gives 1.179 ns at fs 1.62 V 125 C, 1.169 ns
+   at ss 1.62 V 125 C with the capacitors low and 1.122 ns at fs 1.98 V 125 C for one photon in the
+   whole pixel at the code of its own search (16 at fs 1.62 V 125 C, 151.9 mV). The pixel bench's
+   engine chose code 15 there, whose threshold is one step (8.7 mV) higher, and every event then
+   took 1.529 ns. The delay is that steep in the code because the anode only reaches about 0.46 V:
+   the keeper (about 70 uS there) and the detector's pull on ``pre`` through C_c take current from
+   the avalanche, and the anode sags before the first stage trips. A keeper that is weak while the
+   pixel is armed and strong only while ``pre`` refills after reset would raise that overdrive. It
+   changes the reset block and its layout, and it would need a fresh review first.
+
 Re-arm margin 40 mV at ff 1.98 V 125 C with resistors and capacitors high (crossing)
    With C_c 11.5 % larger, ``pre`` relaxes more slowly after the restore pulse, and the sense
    node came within 40 mV of the first stage's trip after ``rst`` fell (project row at least
