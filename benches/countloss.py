@@ -1,5 +1,6 @@
 import os
 import sys
+from functools import cache
 
 import numpy as np
 
@@ -41,6 +42,7 @@ xspad cathode anode trigger spad
 """
 
 
+@cache
 def dead_time(folder):
     """Onset of an isolated photon to the anode's return below the level at which the SPAD re-arms."""
     wave = read_wrdata(os.path.join(folder, "isolated.txt"))
@@ -52,6 +54,7 @@ def dead_time(folder):
     return falls[0] - ISOLATED
 
 
+@cache
 def window(folder, vdd):
     """Re-arming of the SPAD to the fall of rst, while the reset switch still holds the anode."""
     wave = read_wrdata(os.path.join(folder, "isolated.txt"))
@@ -62,6 +65,7 @@ def window(folder, vdd):
     return falls[0] - ISOLATED - dead_time(folder)
 
 
+@cache
 def detections(folder, vdd):
     wave = read_wrdata(os.path.join(folder, "train.txt"))
     rises = crossings(wave["time"], wave["v(det)"], vdd / 2, "rise")

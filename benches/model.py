@@ -1,15 +1,16 @@
 import os
 import sys
-from functools import cached_property
+from functools import cache, cached_property
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from thoquen import model
-from thoquen.measure import MeasureError, crossings, report, threshold_from_sweeps
+from thoquen.measure import MeasureError, crossings, report
 from thoquen.raw import read_wrdata
-from thoquen.trim import ROOT, SWEEP, TARGET, deck, pixel_deck, run, sar, set_code, value
+from thoquen.trim import (ROOT, SWEEP, TARGET, deck, pixel_deck, run, sar, set_code, sweep_pair,
+                          threshold, value)
 
 TOP_EXCESS = 1.2          # top of the SPAD's range, for the delay curve
 FIT_CODES = (6, 8, 10, 12, 16, 20, 24, 31)
@@ -27,11 +28,7 @@ EDGE_FREQUENCY = 1e9       # the avalanche's edge, tau about 0.3 ns
 def static_control(folder, vdd):
     lines = [sar(vdd)]
     for code in FIT_CODES:
-        lines.append(f"""{set_code(code)}dc vanode {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}
-wrdata {folder}/up_{code}.txt v(anode) v(det)
-dc vanode {SWEEP[1]} {SWEEP[0]} -{SWEEP[2]}
-wrdata {folder}/down_{code}.txt v(anode) v(det)
-""")
+        lines.append(sweep_pair(folder, str(code), code, source="vanode"))
     lines.append(f"""alterparam hold = 1
 {set_code("code")}dc vanode 0 {RAMP_TOP} 0.005
 wrdata {folder}/excess.txt i(vhold)
@@ -57,11 +54,8 @@ vhold held 0 {vdd / 4}
 def thresholds(folder, vdd):
     codes, levels = [], []
     for code in FIT_CODES:
-        sweeps = [read_wrdata(os.path.join(folder, f"{direction}_{code}.txt"))
-                  for direction in ("up", "down")]
         try:
-            level = threshold_from_sweeps(sweeps[0]["v(anode)"], sweeps[0]["v(det)"],
-                                          sweeps[1]["v(anode)"], sweeps[1]["v(det)"], vdd / 2)
+            level = threshold(folder, str(code), vdd)
         except MeasureError:
             continue    # a code that never trips within the sweep
         codes.append(code)
@@ -140,6 +134,7 @@ def responses(folder, level, vdd):
     return np.array(times)
 
 
+@cache
 def spad_delay(folder, vdd, excess):
     wave = read_wrdata(os.path.join(folder, f"spad_{excess}.txt"))
     det = crossings(wave["time"], wave["v(det)"], vdd / 2, "rise")

@@ -5,21 +5,11 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from thoquen.measure import report, threshold_from_sweeps
-from thoquen.raw import read_wrdata
-from thoquen.trim import CODES, SWEEP, deck, run, sar, set_code, value
+from thoquen.measure import report
+from thoquen.trim import (CODES, SWEEP, deck, flip, read_sweeps, run, sar, set_code, sweep_pair,
+                          threshold, value)
 
-PROBES = "v(anode) v(det) v(pre) v(sense)"
 UNTRIMMED = 10      # the code that trims the pixel at tt without mismatch
-
-
-def sweep_pair(folder, name, code):
-    """Control lines for an up and a down sweep at `code`, written to up_NAME and down_NAME."""
-    return f"""{set_code(code)}dc vref {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}
-wrdata {folder}/up_{name}.txt {PROBES}
-{set_code(code)}dc vref {SWEEP[1]} {SWEEP[0]} -{SWEEP[2]}
-wrdata {folder}/down_{name}.txt {PROBES}
-"""
 
 
 def highest(folder, vdd):
@@ -40,21 +30,6 @@ echo "high code $high"
 if $found eq 1
 {sweep_pair(folder, "high", "$high")}end
 """
-
-
-def read_sweeps(folder, name):
-    return [read_wrdata(os.path.join(folder, f"{direction}_{name}.txt"))
-            for direction in ("up", "down")]
-
-
-def threshold(folder, name, vdd):
-    return flip(read_sweeps(folder, name), vdd)
-
-
-def flip(sweeps, vdd):
-    up, down = sweeps
-    return threshold_from_sweeps(up["v(anode)"], up["v(det)"],
-                                 down["v(anode)"], down["v(det)"], vdd / 2)
 
 
 def headroom(folder, vdd):

@@ -1,10 +1,14 @@
 import os
 import subprocess
 
+from thoquen.measure import threshold_from_sweeps
+from thoquen.raw import read_wrdata
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET = 0.15
 CODES = 32
 SWEEP = (-0.2, 0.6, 0.002)
+PROBES = "v(anode) v(det) v(pre) v(sense)"
 
 
 class SimulationError(RuntimeError):
@@ -42,6 +46,31 @@ foreach bit 4 3 2 1 0
 end
 echo "trimmed code $&code"
 """
+
+
+def sweep_pair(folder, name, code, source="vref"):
+    """Control lines for an up and a down sweep at `code`, written to up_NAME and down_NAME."""
+    return f"""{set_code(code)}dc {source} {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}
+wrdata {folder}/up_{name}.txt {PROBES}
+{set_code(code)}dc {source} {SWEEP[1]} {SWEEP[0]} -{SWEEP[2]}
+wrdata {folder}/down_{name}.txt {PROBES}
+"""
+
+
+def read_sweeps(folder, name):
+    return [read_wrdata(os.path.join(folder, f"{direction}_{name}.txt"))
+            for direction in ("up", "down")]
+
+
+def flip(sweeps, vdd):
+    """The anode levels at which det flips on an up and a down sweep, and their mean."""
+    up, down = sweeps
+    return threshold_from_sweeps(up["v(anode)"], up["v(det)"],
+                                 down["v(anode)"], down["v(det)"], vdd / 2)
+
+
+def threshold(folder, name, vdd):
+    return flip(read_sweeps(folder, name), vdd)
 
 
 def deck(vdd, control, extra="", calibrating=True):
