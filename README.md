@@ -141,8 +141,8 @@ make test     # installs numpy and pytest if missing, then runs the measurement 
 `make layout` draws the five blocks into `build/layout/` from their Magic scripts, `make signoff`
 runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the whole of CI:
 tools, build, `make test`, `signoff run`, and the pending list. On the 8-core machine the whole
-of `.ci/run` took 11 min 10 s on a clean clone with an empty HOME, of which `signoff run` on the
-six configurations took 658 s. `make -j4 crossings`, `make
+of `.ci/run` took 12 min 27 s on a clean clone with an empty HOME, of which `signoff run` on the
+six configurations took 735 s. `make -j4 crossings`, `make
 mismatch` and the model's records above run outside CI.
 
 ## Pixel ports
