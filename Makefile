@@ -36,7 +36,7 @@ mismatch:
 # Each writes doc/records/TARGET.txt with the command that made it and its exit status, failures
 # too, and fails when its command fails.
 RECORDS := countloss spread holdoff model
-CORNERS := tt,ss_cold,ss_hot,ff_hot
+CORNERS := tt,ss_cold,ss_hot,ff_hot,fs_hot
 record = @mkdir -p doc/records; ( echo "$$ make $@"; $(1); status=$$?; \
 	echo "exit status $$status"; exit $$status ) > doc/records/$@.txt 2>&1
 
@@ -55,7 +55,7 @@ spread: rtl layout
 holdoff: rtl layout
 	$(call record,signoff sim signoff/records/holdoff.toml holdoff_settings --corner $(CORNERS) --out build/holdoff_settings)
 
-# The model's fits at the four corners
+# The model's fits at the five corners
 model: rtl layout
 	$(call record,signoff sim signoff/thoquen.toml model --corner $(CORNERS) --out build/model_corners)
 

@@ -26,12 +26,13 @@ rcal cal_source cal_in 1k
 xcal cal_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 
 * DETECTIONS
-* Two toggles while cal is high, then two events, each longer than the hold-off. The latch drops
+* Two toggles while cal is high, then two events, each longer than the hold-off, the first
+* after the calibration pulse and the second after the first re-arm. The latch drops
 * det about 0.3 ns after rst rises and holds it low until the source falls, as the comparator's
 * own gating would.
 vdet det_source 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0 4n 0 4.1n {vdd} 5n {vdd} 5.1n 0
-+ 16n 0 16.1n {vdd} {16n+span} {vdd} {16.1n+span} 0 {22n+span} 0 {22.1n+span} {vdd}
-+ {22n+2*span} {vdd} {22.1n+2*span} 0)
++ 36n 0 36.1n {vdd} {36n+span} {vdd} {36.1n+span} 0 {56n+span} 0 {56.1n+span} {vdd}
++ {56n+2*span} {vdd} {56.1n+2*span} 0)
 rdet det_source det_in 1k
 xseen seen det_in rst 0 0 vdd vdd seen sky130_fd_sc_hd__a21o_1
 xgate seen det_in 0 0 vdd vdd det_gated sky130_fd_sc_hd__and2b_1
@@ -47,7 +48,7 @@ xr vdd 0 rst cal q_on anode reset_switch
 crst rst 0 10f        $ comparator gates on rst
 cpup pup_b 0 3f       $ pre-bias pull-up gate
 
-.tran 10p {30n+2*span} 0 10p
+.tran 10p {70n+2*span} 0 10p
 .save v(vdd) v(det) v(det_source) v(cal) v(q_on) v(rst) v(pup_b)
 
 .control
@@ -64,11 +65,13 @@ if cal_q_on_peak > half or cal_rst_peak > half
 end
 
 * FIRST EVENT
-meas tran holdoff_s trig v(det) val=$&half rise=1 td=15n targ v(rst) val=$&half rise=1 td=15n
-meas tran rst_width_s trig v(rst) val=$&half rise=1 td=15n targ v(rst) val=$&half fall=1 td=15n
-meas tran pup_width_s trig v(pup_b) val=$&half fall=1 td=15n targ v(pup_b) val=$&half rise=1 td=15n
-meas tran pup_lead_s trig v(pup_b) val=$&half rise=1 td=15n targ v(rst) val=$&half fall=1 td=15n
-meas tran quench_gap_s trig v(q_on) val=$&half fall=1 td=15n targ v(rst) val=$&half rise=1 td=15n
+meas tran holdoff_s trig v(det) val=$&half rise=1 td=35n targ v(rst) val=$&half rise=1 td=35n
+meas tran rst_width_s trig v(rst) val=$&half rise=1 td=35n targ v(rst) val=$&half fall=1 td=35n
+* pup_b is low through the quench and the start of rst; the restore ends where it rises after rst does
+meas tran rst_rise when v(rst)=$&half rise=1 td=35n
+meas tran pup_width_s trig v(rst) val=$&half rise=1 td=35n targ v(pup_b) val=$&half rise=1 td=$&rst_rise
+meas tran pup_lead_s trig v(pup_b) val=$&half rise=1 td=$&rst_rise targ v(rst) val=$&half fall=1 td=$&rst_rise
+meas tran quench_gap_s trig v(q_on) val=$&half fall=1 td=35n targ v(rst) val=$&half rise=1 td=35n
 meas tran cal_rst_width_s trig v(rst) val=$&half rise=1 targ v(rst) val=$&half fall=1
 
 * SECOND EVENT

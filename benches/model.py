@@ -115,7 +115,7 @@ RAMP = f".param rise=1n\nvanode anode 0 dc 0 ac 1 pwl(0 0 {RAMP_START} 0 {{{RAMP
 
 SPAD = f""".param excess=0.6
 vcathode cathode 0 {{excess}}
-vtrigger trigger 0 pwl(0 0 {ONSET - 10e-12} 0 {ONSET + 10e-12} 1)
+vtrigger trigger 0 pulse(0 1 {ONSET - 10e-12} 20p 20p 300p 1 1)
 xspad cathode anode trigger spad
 .include {os.path.join(ROOT, 'benches', 'spad.sp')}
 """
@@ -135,8 +135,8 @@ def responses(folder, level, vdd):
 
 
 @cache
-def spad_delay(folder, vdd, excess):
-    wave = read_wrdata(os.path.join(folder, f"spad_{excess}.txt"))
+def spad_delay(folder, vdd, label):
+    wave = read_wrdata(os.path.join(folder, f"spad_{label}.txt"))
     det = crossings(wave["time"], wave["v(det)"], vdd / 2, "rise")
     det = det[det > ONSET]
     if det.size == 0:
@@ -188,11 +188,12 @@ def main():
     static = run(folder, "static", deck(vdd, static_control(folder, vdd), extra=static_extra(vdd)))
     code = int(value(static, "trimmed code"))
     ramps = run(folder, "ramps", pixel_deck(vdd, ramp_control(folder, code), RAMP))
-    spad_control = set_code(code) + "".join(f"""alterparam excess = {excess}
+    spad_control = "".join(f"""{set_code(setting)}alterparam excess = {excess}
 reset
 tran 2p {ONSET + 4e-9} 0 2p
-wrdata {folder}/spad_{excess}.txt v(anode) v(det)
-""" for excess in (row_excess, TOP_EXCESS))
+wrdata {folder}/spad_{label}.txt v(anode) v(det)
+""" for setting, excess, label in ((code, row_excess, row_excess), (code, TOP_EXCESS, TOP_EXCESS),
+                                   (max(code - 1, 0), row_excess, "next")))
     run(folder, "spad", pixel_deck(vdd, spad_control, SPAD))
     fits = Fits(folder, vdd, temp, code, ramps)
     noise = value(static, "input noise")
@@ -222,6 +223,7 @@ wrdata {folder}/spad_{excess}.txt v(anode) v(det)
                                        - 1) * 100,
         "delay_top_ns": lambda: fits.predicted(TOP_EXCESS) * 1e9,
         "transistor_delay_top_ns": lambda: fits.transistor(TOP_EXCESS) * 1e9,
+        "transistor_delay_next_ns": lambda: fits.transistor("next") * 1e9,
         "input_noise_uv": lambda: noise * 1e6,
         "jitter_ps": lambda: model.jitter(noise, fits.anode(row_excess).slope(fits.level)) * 1e12,
     }

@@ -19,13 +19,52 @@ vvref vref_source 0 0.15
 rvref vref_source vref 1k
 
 * SPAD AND PHOTONS
-* Photons every 170 ns from 0.1 us to 4.18 us. Extra ones 2 ns after cal falls and 4 ns into
-* the hold-off of the photon at 3.5 us.
+* Photons every 170 ns from 0.1 us to 4.18 us. Extra ones 2 ns after cal falls, 4 ns into
+* the hold-off of the photon at 3.5 us, and the re-arm photons below.
 vcathode cathode 0 {vex}
 vtrain train 0 pulse(0 1 100n 20p 20p 300p 170n 25)
 vextra extra 0 pwl(0 0 2.6530u 0 2.65302u 1 2.65332u 1 2.65334u 0 3.5040u 0 3.50402u 1 3.50432u 1 3.50434u 0)
-btrigger trigger 0 v = v(train) + v(extra)
+btrigger trigger 0 v = v(train) + v(extra) + v(rearm)
 xspad cathode anode trigger spad
+
+* PHOTONS AFTER RESET
+* One photon 3, 10 and 30 ns after the first fall of rst in the slots at 2.82, 2.99 and 3.16 us,
+* whatever the hold-off and rst width. Each flip-flop samples its slot's window, 4 to 60 ns after
+* the slot's photon, when rst falls. Only its rising edge starts a photon, so a second fall
+* inside the window makes none.
+brst rst_copy 0 v = v(xpix.rst)
+vwindow1 window1 0 pwl(0 0 2.824u 0 2.8241u {vdd} 2.880u {vdd} 2.8801u 0)
+vwindow2 window2 0 pwl(0 0 2.994u 0 2.9941u {vdd} 3.050u {vdd} 3.0501u 0)
+vwindow3 window3 0 pwl(0 0 3.164u 0 3.1641u {vdd} 3.220u {vdd} 3.2201u 0)
+abridge_rearm [rst_copy window1 window2 window3] [rst_d window1_d window2_d window3_d] to_digital
+aseen1 window1_d ~rst_d null null seen1_d null flop
+aseen2 window2_d ~rst_d null null seen2_d null flop
+aseen3 window3_d ~rst_d null null seen3_d null flop
+
+* Each delay is 50 ps short of its gap: 10 ps in the bridge, 20 in the flip-flop, 10 in the gate
+* and 10 to the middle of the photon's rise. The bridge sees rst fall only at the next time point,
+* so a gap can come out up to one step long.
+astart1 seen1_d start1_d after3
+astop1 seen1_d stop1_d after3_late
+astart2 seen2_d start2_d after10
+astop2 seen2_d stop2_d after10_late
+astart3 seen3_d start3_d after30
+astop3 seen3_d stop3_d after30_late
+apulse1 [start1_d ~stop1_d] pulse1_d gate_and
+apulse2 [start2_d ~stop2_d] pulse2_d gate_and
+apulse3 [start3_d ~stop3_d] pulse3_d gate_and
+arearm [pulse1_d pulse2_d pulse3_d] rearm_d gate_or
+abridge_photon [rearm_d] [rearm] to_photon
+.model flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+.model after3 d_buffer(rise_delay=2.95n fall_delay=2.95n)
+.model after3_late d_buffer(rise_delay=3.25n fall_delay=3.25n)
+.model after10 d_buffer(rise_delay=9.95n fall_delay=9.95n)
+.model after10_late d_buffer(rise_delay=10.25n fall_delay=10.25n)
+.model after30 d_buffer(rise_delay=29.95n fall_delay=29.95n)
+.model after30_late d_buffer(rise_delay=30.25n fall_delay=30.25n)
+.model gate_and d_and(rise_delay=10p fall_delay=10p)
+.model gate_or d_or(rise_delay=10p fall_delay=10p)
+.model to_photon dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
 
 * CLOCK AND ENABLE
 vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
@@ -73,6 +112,26 @@ xc2 f2 0 0 vlogic vlogic copy2 sky130_fd_sc_hd__buf_2
 xc1 f1 0 0 vlogic vlogic copy1 sky130_fd_sc_hd__buf_2
 xc0 f0 0 0 vlogic vlogic copy0 sky130_fd_sc_hd__buf_2
 xcopy vddc 0 anode2 vref2 irefc det2 copy4 copy3 copy2 copy1 copy0 vddc sel1_lo sel0_hi pixel
+
+* TIME STEP AROUND THE EVENTS
+* These sources only set breakpoints, 0.18 ns apart, to hold the step under 0.1 ns while the slow
+* hold-off ramps run; that maximum step over the whole run costs too much CPU. After each
+* breakpoint ngspice restarts the step at a tenth of the interval, so closer ones cost more.
+.subckt fine_steps start=0 span=20n
+vsteps steps 0 pulse(0 1 {start} 0.18n 0.18n 0.18n 0.72n {ceil(span/0.72n)})
+rsteps steps 0 1k
+.ends fine_steps
+xsteps1 fine_steps start=2.65u span=20n
+* 80 ns where a re-arm photon and its own hold-off follow
+xsteps2 fine_steps start=2.82u span=80n
+xsteps3 fine_steps start=2.99u span=80n
+xsteps4 fine_steps start=3.16u span=80n
+xsteps5 fine_steps start=3.33u span=20n
+xsteps6 fine_steps start=3.50u span=20n
+xsteps7 fine_steps start=3.67u span=20n
+xsteps8 fine_steps start=3.84u span=20n
+xsteps9 fine_steps start=4.01u span=20n
+xsteps10 fine_steps start=4.18u span=20n
 
 .control
 set num_threads=1

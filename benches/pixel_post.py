@@ -7,8 +7,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from thoquen.measure import (MeasureError, armed_at, average, count_errors, crossings,
-                             event_energy, highest, quench_margin, report, reset_time,
-                             threshold_from_sweeps, worst)
+                             event_energy, highest, isolated, quench_margin, report, reset_time,
+                             since_last_edge, threshold_from_sweeps, worst)
 from thoquen.raw import read_raw
 
 REFERENCE_CURRENT = 1e-6
@@ -18,6 +18,7 @@ DOWN_SWEEP = (3.9e-6, 4.8e-6)
 ENERGY_SPAN = 60e-9        # hold-off, reset and the recovery of the bias lines
 ENERGY_BASELINE = 20e-9
 REARM_SPAN = 30e-9         # after rst falls, where pre and sense return to rest
+REARM_WINDOW = 35e-9       # armed photons this soon after rst falls test the re-arming
 
 
 def first_after(times, start):
@@ -72,6 +73,25 @@ class Pixel:
         return [(onset, first_after(self.det_rises, onset), first_after(self.rst_rises, onset),
                  first_after(self.rst_falls, onset)) for onset in onsets]
 
+    @cached_property
+    def rearm(self):
+        """Armed photons soon after an rst fall, both after ready, with their gaps."""
+        onsets = self.photons[self.armed & (self.photons > self.ready)]
+        return since_last_edge(onsets, self.rst_falls[self.rst_falls > self.ready], REARM_WINDOW)
+
+    @cached_property
+    def rest_onsets(self):
+        """For each event, the photon before which the pixel last sat at rest.
+
+        A re-arm photon comes while the anode and pre still settle, so it takes
+        the rest of the event before it.
+        """
+        rearm = set(self.rearm[0])
+        onsets = []
+        for onset, _, _, _ in self.events:
+            onsets.append(onsets[-1] if onset in rearm and onsets else onset)
+        return onsets
+
     def next_photon(self, after):
         later = self.photons[self.photons > after]
         return later[0] if later.size else None
@@ -104,19 +124,22 @@ def figures(pixel):
         return [rise - detect for _, detect, rise, _ in pixel.events]
 
     def resets():
-        return [reset_time(t, anode, onset, rise, next_photon=pixel.next_photon(rise))
-                for onset, _, rise, _ in pixel.events]
+        return [reset_time(t, anode, rest, rise, next_photon=pixel.next_photon(rise))
+                for rest, (_, _, rise, _) in zip(pixel.rest_onsets, pixel.events)]
 
     def energies():
+        # Skip an event whose span or baseline overlaps another event's span.
         current = -waves["i(vdd)"]
+        armed = pixel.photons[pixel.armed]
+        alone = armed[isolated(armed, ENERGY_BASELINE + ENERGY_SPAN, ENERGY_SPAN)]
         return [event_energy(t, current, pixel.vdd, onset, ENERGY_SPAN, ENERGY_BASELINE)
-                for onset, _, _, _ in pixel.events]
+                for onset, _, _, _ in pixel.events if onset in alone]
 
     def rearm_pre():
-        # pre when rst falls, against its rest just before the event's photon
+        # pre when rst falls, against its rest just before the photon
         pre = waves["v(xpix.pre)"]
-        return [np.interp(fall, t, pre) - np.interp(onset - 1e-9, t, pre)
-                for onset, _, _, fall in pixel.events]
+        return [np.interp(fall, t, pre) - np.interp(rest - 1e-9, t, pre)
+                for rest, (_, _, _, fall) in zip(pixel.rest_onsets, pixel.events)]
 
     def copy_trip_sense():
         # the sense level at which the copy's det flips on its slow up sweep
@@ -137,6 +160,9 @@ def figures(pixel):
                 stop = min(stop, photon)
             margins.append(trip - highest(t, sense, fall, stop))
         return margins
+
+    def rearm_delays():
+        return [first_after(pixel.det_rises, onset) - onset for onset in pixel.rearm[0]]
 
     def idle_power():
         current = -average(t, waves["i(vdd)"], *POWER_WINDOW)
@@ -171,6 +197,12 @@ def figures(pixel):
         "rearm_pre_mv": lambda: worst(rearm_pre()) * 1e3,
         "copy_trip_sense_mv": lambda: copy_trip_sense() * 1e3,
         "rearm_margin_mv": lambda: worst(rearm_margins(), "min") * 1e3,
+        "rearm_photons": lambda: len(pixel.rearm[0]),
+        "rearm_gap_ns": lambda: worst(pixel.rearm[1]) * 1e9,
+        "rearm_gap_min_ns": lambda: worst(pixel.rearm[1], "min") * 1e9,
+        "rearm_delay_ns": lambda: worst(rearm_delays()) * 1e9,
+        "pre_peak_v": lambda: highest(t, waves["v(xpix.pre)"], pixel.ready, t[-1]),
+        "sense_peak_v": lambda: highest(t, waves["v(xpix.sense)"], pixel.ready, t[-1]),
         "idle_power_uw": idle_power,
         "code": lambda: code("code"),
         "copy_code": lambda: code("copy"),

@@ -15,7 +15,7 @@ xref7 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1
 xref8 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OFFSET I_0
-* 36 units, 4.0 uA, about 0.44 uA below I_L: the codes that leave I_T under I_L never trip,
+* 38 units, 4.2 uA, about 0.8 uA below I_L: the codes that leave I_T under I_L never trip,
 * so the trimmed code sits mid-range with room for mismatch either way.
 xoff0 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff1 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -53,6 +53,8 @@ xoff32 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1
 xoff33 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff34 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff35 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff36 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff37 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CELL 0, 1 unit
 xinv0n c0b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -122,7 +124,7 @@ xc4_15 pre g4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.5
 
 * NMOS LINE FOR I_L
 * Ten feeder units into a two-unit diode, one NMOS unit (0.5/4) for diode, sink and hold-off
-* feeder, so I_L is 4 times the diode current at every corner. The long unit keeps the mirror in
+* feeder, so I_L is 4.5 times the diode current at every corner. The long unit keeps the mirror in
 * strong inversion, where its mismatch is about 3 % a unit, and its gate load light enough for
 * the pair start-up.
 xfn0 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 1.1 uA, which charges the NMOS gates within the start-up limit at ss_cold
@@ -139,7 +141,7 @@ xdn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58
 xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SINK I_L
-xsink0 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 4.4 uA, sized from the sense-node charge at ss_hot
+xsink0 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 5.0 uA, sized from the sense-node charge at fs_hot and the range top with four M_D units
 xsink1 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink2 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink3 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -147,6 +149,7 @@ xsink4 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=
 xsink5 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink6 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink7 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink8 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HOLD-OFF LINE
 * A diode of its own, so that the DAC's kick on iref at quench does not move the hold-off current.

@@ -10,13 +10,15 @@ xmf0 vss anode pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145
 xmf1 vss anode pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DETECTOR M_D
-xmd0 sense vss pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ three units: drive for the sense node at ss_hot, threshold still 0 to 60 mV at code 31
+xmd0 sense vss pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ four units: twice M_F, so that at rest it carries most of I_T and charges the sense node quickly
 xmd1 sense vss pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmd2 sense vss pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmd3 sense vss pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * COUPLING C_c
-* About six times the own capacitance of pre (DAC drains, pair sources), so most of the anode step reaches M_D.
-xcc pre anode sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* About 340 fF, seven to eight times the own capacitance of pre (DAC drains, pair sources and gates), so most of the anode
+* step reaches M_D. A larger C_c relaxes more slowly after the restore pulse, which sets the length of rst.
+xcc pre anode sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * PRE RESTORE
 * Pulled up only during the first part of rst, while the anode falls, so pre is not left low after reset.

@@ -11,9 +11,11 @@ xcal vdd vss cal vref anode cal_switch
 * WIRE LOADS BETWEEN BLOCKS
 * Estimates of the wires that join the blocks. The wiring inside the drawn blocks comes from
 * their extracted layouts, so none of it is counted here.
-cw_anode anode vss 5f
-cw_pre pre vss 2f
-cw_sense sense vss 1f
+* anode, pre and sense carry the allowances of the floorplan and growth budget in the mismatch
+* notes, not only today's wire, because the detection delay is sized against them.
+cw_anode anode vss 10f   $ allowance
+cw_pre pre vss 6f        $ allowance
+cw_sense sense vss 3f    $ allowance
 cw_det det vss 3f
 cw_q_on q_on vss 2f
 cw_rst rst vss 3f

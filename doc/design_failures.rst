@@ -175,6 +175,60 @@ Re-arm margin 40 mV at ff 1.98 V 125 C with resistors and capacitors high (cross
    50 mV). No photon was missed or counted twice there. It stands in ``signoff/pending`` with the
    delay misses, since both come from the same restore.
 
+Detection path at fs_hot
+------------------------
+
+Pixel bench delay 0.15 ns long at fs_hot, from the SPAD model and the time step
+   The SPAD model's latch state had a 5 ps time constant. With the pixel bench's 1 ns maximum step
+   the avalanche ended at 0.46 to 0.47 V on the anode instead of 0.5 V, and the whole pixel read
+   1.66 ns at fs_hot against 1.29 ns for the same code with a 2 ps step (one-photon decks on the
+   extracted blocks). The "anode only reaches about 0.46 V" of the crossing note above was this
+   artefact, not the keeper. The latch state now has 50 ps, which gives the same delay within
+   2 ps at steps of 2 ps and 0.1 ns, and the pixel bench holds its step under 0.1 ns over every
+   event after the trim.
+
+A weaker keeper gains little
+   With the keeper at L 4, 8 and 20 in place of 1.2 the fs_hot delay fell by only 0.01 to 0.03 ns
+   (one-photon decks, extracted blocks). The anode stops at the latching level, 0.5 V, whatever
+   the keeper, and the time goes into the sense node, not the anode. The keeper was left as it is.
+
+First stage at fs_hot
+   At fs_hot the lvt NMOS of the first stage passes 0.26 uA at 0.40 V and 7.5 uA at 0.60 V, so
+   ``x`` starts to fall only when the sense node reaches about 0.55 V, while ``pre`` peaks at only
+   0.83 V and M_D nears triode. A buffered ``x`` (two inverters before the NOR), a wider or
+   narrower first-stage NMOS, and a capacitive feedback from ``det`` or from an inverted ``x`` onto
+   the sense node (1 and 2 fF) were each 0.02 to 0.2 ns slower at the trimmed code. The delay was
+   taken from the pair instead: more detector units and a larger C_c.
+
+Six detector units broke the range and the headroom
+   M_D at six units and C_c 12 x 12 um reached 1.01 ns at fs_hot, but the trim bench gave 219 to
+   233 mV at the first code that trips at tt and ss_cold (row at least 240 mV), the trimmed
+   threshold came within 9 mV of 185 mV, and the detector headroom at fs_hot was 131 mV (row at
+   least 150 mV). Five units gave 249 mV and 158 mV, too close. Four units with I_L at 9 sink
+   units keep 276 mV and 181 mV, for about 0.03 ns more delay than six.
+
+Self-triggering at ff_hot with the larger C_c and the old rst
+   With C_c at 12 x 12 um and rst at 4.6 ns, ``pre`` was 170 mV above rest when ``rst`` fell at
+   ff_hot, the sense node stayed above the first stage's trip, and the pixel fired 110 times with
+   no photon (schematic). ``pre`` relaxes through the pair with a time constant of about 3 ns, so
+   rst now lasts about 10 ns at ff_hot, which leaves ``pre`` about 60 to 100 mV above rest and
+   92 mV of re-arm margin on the schematic.
+
+Long rst one-shot did not recover in time
+   The first longer rst came from all three stages of the one-shot at L 12. The chain then took
+   two slow stages to recover after the ramp was cleared, and in the hold-off bench a second event
+   7 ns after re-arm at ss_hot got no rst at all. Only the middle stage is slow now, with about
+   40 fF of gate on its output, and the chain recovers within a nanosecond.
+
+Re-arm photons slow at ss_cold
+   The first run with photons 3, 10 and 30 ns after ``rst`` falls gave 1.256 ns at ss_cold for the
+   photon at 3 ns (0.90 ns for the others). The restore pulse had not lifted the larger ``pre``
+   node above rest there (``pre`` 127 mV below rest when ``rst`` fell), so the threshold was high
+   while ``pre`` refilled. The restore pulse went from about 1.3 to about 1.7 ns at ss_cold. A
+   pulse of 2.3 ns fixed ss_cold too, but the longer crowbar through M_F took the event energy at
+   ff_hot to 3.14 pJ (project row at most 3 pJ), so the pulse and C_c (13 x 13 um in place of 14)
+   were both trimmed back.
+
 Model and records
 -----------------
 

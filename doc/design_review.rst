@@ -6,6 +6,14 @@ plan, and again later from the plan alone. Each row below is a fault they showed
 case. The last column names the run that now covers it. Figures quoted here come from the
 schematic runs named in the README.
 
+R22 to R26 come from the review of the drawn core, and R27 to R31 from a fresh reading of the plan
+for the work that followed. R23, R25, R26 and R29 are closed by later work (the hold-off and trim
+yield, and the whole pixel drawn with a gate input), and their rows say what covers them until
+then. The detection path at fs_hot (R24) was closed with sizes only (detector units, C_c, I_L,
+I_0 and the length of ``rst``) and a one-shot whose slow stage is now a single one, so no
+architecture changed. The changed plan still went to one fresh reviewer (F rows below) before the
+one-shot is drawn; the pair and the DAC had been redrawn by then.
+
 R12 to R21 were found by reading the first cut and running its benches at the crossings. Closing
 them changed the architecture (pair well on vdd, the I_L mirror inside the DAC, the keeper gated
 by ``q_on``, a longer ``pre`` restore), so the changed plan went to one more reviewer who had
@@ -183,3 +191,81 @@ was redrawn afterwards.
      - First-stage pull-up halved to 0.22 uA, which lowers the sense-node trip: 48.8 mV at code
        31 and 201 mV across M_D at that crossing.
      - The crossing fs 1.62 V 125 C in ``doc/crossings.rst``; row detector_headroom.
+
+   * - R22
+     - tt, 0.6 V: the pixel bench's 1 ns step split the hold-off into two groups 1.1 ns apart,
+       and only the longest hold-off of a run was judged (a tt mismatch sample read 5.88 ns and
+       passed). The same step ended the SPAD model's avalanche early at fs_hot (0.46 to 0.47 V on
+       the anode in place of 0.5 V), which made the pixel bench's delay about 0.15 ns long.
+     - major
+     - Breakpoint sources hold the step under 0.1 ns over every event after the trim (80 ns
+       where re-arm photons follow, 20 ns elsewhere), the global step stays 1 ns, and the SPAD
+       latch has a 50 ps state. At tt the pixel bench's shortest hold-off is 7.731 ns against
+       7.747 ns on the hold-off bench. Its longest, 7.931 ns, is the photon 3 ns after ``rst``
+       falls, whose ``vbho`` has not settled. A run with steps of about 0.01 ns gives the same
+       within 0.03 ns.
+     - Rows holdoff_in_pixel and holdoff_in_pixel_shortest at five corners.
+   * - R23
+     - The hold-off fills its window over the corners and spreads by 0.76 ns rms under mismatch.
+     - major
+     - Not closed here; it belongs to the hold-off yield work. The hold-off now reads 7.75 to
+       10.28 ns on its bench and 7.72 to 10.54 ns in the pixel at the five corners.
+     - holdoff, holdoff_in_pixel and holdoff_in_pixel_shortest at five corners; the crossing
+       record.
+   * - R24
+     - fs 1.62 V 125 C with the passives low: 1.43 to 1.53 ns detection delay, extracted.
+     - blocker
+     - M_D four units (was three), C_c 13 x 13 um (was 8.5 x 8.5), I_L nine sink units (5.0 uA),
+       I_0 38 units, and ``rst`` about 10 ns at ff_hot with a longer restore pulse, so that the
+       larger ``pre`` node relaxes before the anode is released. Delay budget at fs_hot: 0.14 ns
+       anode to threshold, 0.45 ns sense node to the first stage's trip, 0.40 ns first stage,
+       0.10 ns to ``det`` (0.15, 0.43, 0.19 and 0.10 ns at tt). Worst 1.088 ns at fs_hot.
+     - detect_delay at five corners on the extracted blocks; the crossing record.
+   * - R25
+     - The trimmed code spreads by about 3 codes rms, and the model spreads less than the
+       transistors.
+     - major
+     - Not closed here; it belongs to the trim yield work. The growth it needs is budgeted in
+       ``doc/mismatch.rst`` (units longer, not wider).
+     - trim_code_margin_mismatch (5 codes worst on 20 samples); the spread record, not rerun.
+   * - R26
+     - Rows read "met on the schematic" while ``holdoff_delay`` and ``cal_switch`` are
+       schematics and the wires between blocks are estimates.
+     - minor
+     - Not closed here; it belongs to the work that draws the whole pixel. The wires on
+       ``anode``, ``pre`` and ``sense`` are now allowances from a floorplan.
+     - The rows' status in ``signoff run``.
+   * - R27
+     - The detection path would be sized three times, as later DAC units and top-level wires
+       load ``pre`` and ``anode``, and the delay rested on the engine's decision.
+     - blocker
+     - A growth budget and a floorplan sketch in ``doc/mismatch.rst`` give allowances of
+       10 fF on ``anode``, 6 fF on ``pre`` and 3 fF on ``sense`` in ``circuits/pixel.sp``, and
+       the path was sized against them. The model bench also runs the SPAD one code higher in
+       threshold than its search found.
+     - Row detect_delay_next_code (1.093 ns worst, fs_hot).
+   * - R28
+     - No photon arrived while the pixel settles after reset.
+     - major
+     - Photons 3, 10 and 30 ns after ``rst`` falls, made by bench logic from ``rst`` itself, so
+       the gaps hold at every corner. They found ``pre`` 127 mV below rest at ss_cold and a
+       1.256 ns delay, fixed by a longer restore pulse.
+     - Rows rearm_photons, rearm_gap and rearm_detect_delay; detect_delay and count_errors over
+       every photon.
+   * - R29
+     - A gate input conflicts with calibration and reset unless its priorities are set.
+     - major
+     - Not closed here; the gate comes with the work that draws the whole pixel.
+     - None yet; the pixel has no gate input so far.
+   * - R30
+     - A pending delay row would hide regressions at the corners where it is met.
+     - major
+     - detect_delay is met at all five corners, so it is not pending and needs no second row.
+       The C_c fault (9.2 x 9.2 um in place of 13 x 13) stays aimed at it.
+     - ``signoff run`` with the fault.
+   * - R31
+     - CI time on a 2-core machine was not budgeted.
+     - major
+     - The README gives ``.ci/run``'s wall and CPU time. The pixel bench's finer steps cost about
+       40 % more CPU than the 1 ns step at tt, so only events after the trim get them.
+     - CPU time in the README, under 180 minutes.

@@ -39,7 +39,7 @@ foreach {name type params} {
     bd_pb pfet_01v8 {w 0.5 l 1 nf 2 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 polycov 30}
     bd_ua pfet_01v8 {w 0.5 l 1 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 polycov 30}
     bd_ub pfet_01v8 {w 0.5 l 1 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 polycov 30}
-    bd_ta pfet_01v8 {w 0.5 l 1 nf 3 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 polycov 30}
+    bd_centre pfet_01v8 {w 0.5 l 1 nf 5 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 polycov 30}
     bd_hu pfet_01v8 {w 0.5 l 4 nf 1 topc 0 botc 1}
     bd_nu nfet_01v8 {w 0.5 l 4 nf 1 topc 0 botc 1 viagate 0 polycov 20}
     bd_nd nfet_01v8 {w 0.5 l 4 nf 1 topc 0 botc 1}
@@ -59,8 +59,8 @@ snap internal
 # Rows -2/-1 and 1/2 are double rows: the upper row is mirrored, so both rows face one gap that
 # holds the pre strap and the vdd rail, and each drain of the lower row is tied by local
 # interconnect to the drain above it. Every group is point-symmetric about the array centre
-# except the ninth reference unit. Cell 0 sits on the centre, in a three-finger device between
-# two offset units, and row 0 carries nothing else that drives pre.
+# except the ninth reference unit. Cell 0 sits on the centre, in a five-finger device between
+# four offset units, and row 0 carries nothing else that drives pre.
 set rows {
     3  {D DD DD DD DD DD DD DD DD DD DD D}
     2  {D FF OO 33 OO 21 O2 OO 33 OO RR D}
@@ -69,7 +69,7 @@ set rows {
     -2 {D RR OO 33 OO 2O 12 OO 33 OO FF D}
     -3 {D DD DD DD DD DD DD DD DD DD DD D}
 }
-set row0 {-13.825 D -11.61 D|F -2.58 R 0 O0O 3.22 D 11.61 F|D 13.825 D}
+set row0 {-13.825 D -11.61 D|F -3.87 R 0 OO0OO 4.51 D 11.61 F|D 13.825 D}
 
 # ROW HEIGHTS
 # The gap of a double row holds the pre strap on the lower row's band edge and the vdd rail
@@ -220,11 +220,15 @@ proc element {spec x row} {
         unit $spec $x [expr {$x + 0.645 * $side}] [expr {$x - 0.645 * $side}] $row
         return
     }
-    if {$spec eq "O0O"} {
-        place bd_ta $x $y
-        unit O [expr {$x - 1.29}] [expr {$x - 0.645}] [expr {$x - 1.935}] $row
-        unit 0 $x [expr {$x - 0.645}] [expr {$x + 0.645}] $row
-        unit O [expr {$x + 1.29}] [expr {$x + 1.935}] [expr {$x + 0.645}] $row
+    if {$spec eq "OO0OO"} {
+        # outer contacts: vdd on the left, pre on the right
+        place bd_centre $x $y
+        for {set k -2} {$k <= 2} {incr k} {
+            set xg [expr {$x + 1.29 * $k}]
+            set side [expr {$k % 2 ? -1 : 1}]
+            unit [string index $spec [expr {$k + 2}]] $xg [expr {$xg + 0.645 * $side}] \
+                [expr {$xg - 0.645 * $side}] $row
+        }
         return
     }
     if {[string index $spec 1] eq "|"} {
@@ -398,13 +402,17 @@ r locali [expr {$xtap0 - 0.08}] [expr {$yvss - 0.085}] [expr {$xtap1 + 0.08}] [e
 r viali $xtap0 [expr {$yvss - 0.085}] $xtap1 [expr {$yvss + 0.085}]
 
 # NMOS MIRROR
-# One column of units right of the array, sinks either side of the two diodes and the hold-off
-# feeder, dummies at the ends. Sources face the ground bar on the right.
+# One column of units right of the array, dummies at the ends. The ninth sink sits between the
+# two diodes and four sinks either side, so sinks and diodes share a centre; the hold-off feeder
+# is next to the top dummy, under its diodes. Sources face the ground bar on the right. A pitch of
+# 1.3 um keeps the fourteen rows within the height of the array.
 set yn0 -3.8
-set column {D s s s s d h d s s s s D}
-for {set k 0} {$k < 13} {incr k} {
-    set y [expr {$yn0 + 1.4 * $k}]
+set pitch 1.3
+set column {D s s s s d s d s s s s h D}
+for {set k 0} {$k < [llength $column]} {incr k} {
+    set y [expr {$yn0 + $pitch * $k}]
     set kind [lindex $column $k]
+    lappend columny($kind) $y
     if {$kind eq "D"} {
         place bd_nd $xn $y
         r metal1 [expr {$xn + 2.03}] [expr {$y - 0.485}] [expr {$xn + 2.6}] [expr {$y + 0.4}]
@@ -423,7 +431,7 @@ for {set k 0} {$k < 13} {incr k} {
     r metal1 [expr {$xn - 2.1}] [expr {$y + 0.02}] $xd [expr {$y + 0.28}]
     via1 $xd [expr {$y + 0.15}]
 }
-set yntop [expr {$yn0 + 1.4 * 12}]
+set yntop [tcl::mathfunc::max {*}$columny(D)]
 r metal1 [expr {$xn + 2.26}] [expr {$yvss - 0.15}] [expr {$xn + 3.15}] [expr {$yntop + 0.4}]
 r psd [expr {$xn + 2.65}] [expr {$yvss - 0.1}] [expr {$xn + 3.05}] [expr {$yntop + 0.35}]
 r psc [expr {$xn + 2.765}] [expr {$yvss + 0.3}] [expr {$xn + 2.935}] [expr {$yntop + 0.2}]
@@ -443,10 +451,17 @@ for {set k 0} {$k < 2} {incr k} {
 r nwell [expr {$xtap + 0.5}] [expr {$yh0 - 0.7}] [expr {$xn + 2.6}] [expr {$yh0 + 1.4 + 0.85}]
 
 # Mirror straps
-r metal2 [expr {$xn - 0.14}] [expr {$yn0 + 1.4 - 0.5}] [expr {$xn + 0.14}] [expr {$yntop - 1.4 - 0.2}]
-r metal2 [expr {$xsense - 0.14}] [expr {$yn0 + 1.4 - 0.1}] [expr {$xsense + 0.14}] [expr {$yntop - 1.4 + 0.3}]
-r metal2 [expr {$xvbho - 0.14}] [expr {$yn0 + 1.4 * 6}] [expr {$xvbho + 0.14}] [expr {$yh0 + 1.4 - 0.25}]
-via2 $xn $yvbn
+set gatey [concat $columny(s) $columny(d) $columny(h)]
+r metal2 [expr {$xn - 0.14}] [expr {[tcl::mathfunc::min {*}$gatey] - 0.5}] \
+    [expr {$xn + 0.14}] [expr {[tcl::mathfunc::max {*}$gatey] - 0.2}]
+r metal2 [expr {$xsense - 0.14}] [expr {[tcl::mathfunc::min {*}$columny(s)] - 0.1}] \
+    [expr {$xsense + 0.14}] [expr {[tcl::mathfunc::max {*}$columny(s)] + 0.3}]
+r metal2 [expr {$xvbho - 0.14}] $columny(h) [expr {$xvbho + 0.14}] [expr {$yh0 + 1.4 - 0.25}]
+# vbn drops onto the gate contact nearest the metal4 bar: a via2 pad just beside one leaves a
+# metal2 notch under spacing
+set ystack [expr {$yn0 + $pitch * round(($yvbn + 0.37 - $yn0) / $pitch) - 0.37}]
+via2 $xn $ystack
+strap $xn $ystack $yvbn
 via3 $xn $yvbn
 r metal3 [expr {$xn - 0.25}] [expr {$yvbn - 0.25}] [expr {$xn + 0.25}] [expr {$yvbn + 0.25}]
 r metal4 [expr {-$xvbn - 0.165}] [expr {$yvbn - 0.15}] [expr {$xn + 0.165}] [expr {$yvbn + 0.15}]

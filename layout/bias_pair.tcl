@@ -34,7 +34,7 @@ proc pin {name layer x0 y0 x1 y1} {
 # DEVICE CELLS
 device bias_pair_unit sky130_fd_pr__pfet_01v8_lvt {w 0.5 l 0.6 nf 1 guard 0 topc 1 botc 0}
 device bias_pair_restore sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
-device bias_pair_cap sky130_fd_pr__cap_mim_m3_1 {w 8.5 l 8.5 bconnect 0}
+device bias_pair_cap sky130_fd_pr__cap_mim_m3_1 {w 13 l 13 bconnect 0}
 
 load bias_pair
 snap internal
@@ -42,19 +42,20 @@ snap internal
 # PAIR ROW
 # Unit pads: drain at x-0.445, source at x+0.445, gate at the top (y 0.275 to 0.505).
 set pitch 1.5
-set roles {dummy D F D F D dummy}
-for {set i 0} {$i < 7} {incr i} {
+set roles {dummy D F D D F D dummy}
+set last [expr {[llength $roles] - 1}]
+for {set i 0} {$i <= $last} {incr i} {
     place bias_pair_unit [expr {$i * $pitch}] 0
 }
 
 # dummies tied to vdd
-foreach i {0 6} {
+foreach i [list 0 $last] {
     set x [expr {$i * $pitch}]
     rect metal1 [expr {$x - 0.56}] -3.145 [expr {$x + 0.56}] 0.505
 }
 
 # sources to pre, drains to sense or vss, gates to vss or anode
-for {set i 1} {$i < 6} {incr i} {
+for {set i 1} {$i < $last} {incr i} {
     set x [expr {$i * $pitch}]
     set role [lindex $roles $i]
     set source [expr {$x + 0.445}]
@@ -76,7 +77,7 @@ for {set i 1} {$i < 6} {incr i} {
 }
 
 # RESTORE DEVICE
-set restore 10.3
+set restore 11.8
 place bias_pair_restore $restore 0
 rect metal1 [expr {$restore - 0.385}] -1.01 [expr {$restore - 0.065}] 0.32
 via1 [expr {$restore - 0.225}] -0.85
@@ -87,10 +88,10 @@ rect metal1 [expr {$restore - 0.2}] 1.025 [expr {$restore + 0.2}] 1.255
 
 # BUSES
 rect metal3 1.755 -1.07 [expr {$restore - 0.035}] -0.63 ;# pre
-rect metal2 0.895 -1.73 7.215 -1.41                     ;# sense
-rect metal2 -1.1 -2.45 6.215 -2.13                     ;# vss, F drains
-rect metal2 -1.1 0.23 7.8 0.55                         ;# vss, D gates
-rect metal2 2.7 0.77 6.3 1.09                           ;# anode
+rect metal2 0.895 -1.73 8.715 -1.41                     ;# sense
+rect metal2 -1.1 -2.45 7.215 -2.13                      ;# vss, F drains
+rect metal2 -1.1 0.23 9.3 0.55                          ;# vss, D gates
+rect metal2 2.7 0.77 7.8 1.09                           ;# anode
 
 # vss link outside the dummy
 rect metal1 -1.1 -2.45 -0.78 0.55
@@ -98,7 +99,7 @@ via1 -0.94 -2.29
 via1 -0.94 0.39
 
 # N-WELL AND TAP
-rect nwell -0.8 -3.4 11.1 0.85
+rect nwell -0.8 -3.4 [expr {$restore + 0.8}] 0.85
 rect nsd -0.12 -3.205 [expr {$restore + 0.455}] -2.795
 rect nsc 0 -3.085 [expr {$restore + 0.335}] -2.915
 rect locali -0.08 -3.165 [expr {$restore + 0.415}] -2.835
@@ -115,14 +116,15 @@ rect metal1 -1.645 -0.9 -0.78 -0.6
 
 # COUPLING CAPACITOR
 # The capacitor sits above the row. Its metal3 plate (anode) reaches down onto the anode bus,
-# and the pre stack stays 1.34 um clear of the MIM edge (capm.11).
-set capx 4.98
-set capy 5.45
+# and the pre stack stays 1.34 um clear of the MIM edge (capm.11). The MIM ends short of the
+# restore gate contact, whose poly, li and metal1 it must not straddle (capm.10).
+set capx 5.25
+set capy 7.7
 place bias_pair_cap $capx $capy
-via2 4.5 0.93
-rect metal3 4.32 0.75 4.68 [expr {$capy - 4.3}]
-via3 4.5 -0.85
-rect metal4 4.35 -0.85 4.65 [expr {$capy - 3.9}]
+via2 5.7 0.93
+rect metal3 5.52 0.75 5.88 [expr {$capy - 6.55}]
+via3 5.7 -0.85
+rect metal4 5.55 -0.85 5.85 [expr {$capy - 6.15}]
 
 # PORTS
 pin vdd metal1 0 -3.145 2 -2.855

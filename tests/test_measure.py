@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 from thoquen.measure import (MeasureError, armed_at, average, band_entry, count_errors,
-                             crossings, edge_delay, event_energy, highest, lowest,
-                             quench_margin, reset_time, settle_time, threshold_from_sweeps,
-                             worst)
+                             crossings, edge_delay, event_energy, highest, isolated, lowest,
+                             quench_margin, reset_time, settle_time, since_last_edge,
+                             threshold_from_sweeps, worst)
 from thoquen.raw import WaveformError, read_raw, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -306,3 +306,60 @@ def test_highest_and_lowest_agree():
     assert highest(t, v, 0.5 * NS, 2.5 * NS) == pytest.approx(3.5)
     assert highest(t, v, 5.5 * NS, 10 * NS) == 4.0
     assert highest(t, -v, 0, 10 * NS) == -lowest(t, v, 0, 10 * NS)
+
+
+# PHOTONS AFTER AN EDGE
+
+def test_since_last_edge_known_gaps():
+    edges = np.array([10, 100, 200]) * NS
+    photons = np.array([13, 110, 150, 230, 5]) * NS
+    times, gaps = since_last_edge(photons, edges, 35 * NS)
+    assert times == pytest.approx(np.array([13, 110, 230]) * NS, abs=PS)
+    assert gaps == pytest.approx(np.array([3, 10, 30]) * NS, abs=PS)
+    assert since_last_edge([100 * NS], edges, 0.0)[1] == pytest.approx([0.0])
+    assert since_last_edge(photons, [], 35 * NS)[0].size == 0
+
+
+def test_since_last_edge_takes_the_latest_edge_in_any_order():
+    # 40 ns after the first edge but 4 ns after the second
+    for edges in ([100 * NS, 136 * NS], [136 * NS, 100 * NS]):
+        for photons in ([140 * NS, 300 * NS], [300 * NS, 140 * NS]):
+            times, gaps = since_last_edge(photons, edges, 35 * NS)
+            assert times == pytest.approx([140 * NS], abs=PS)
+            assert gaps == pytest.approx([4 * NS], abs=PS)
+
+
+@pytest.mark.parametrize("photons, edges, within", [
+    (None, [10 * NS], 35 * NS),
+    ([13 * NS], None, 35 * NS),
+    ([13 * NS, float("nan")], [10 * NS], 35 * NS),
+    ([13 * NS], [[10 * NS]], 35 * NS),
+    (["13n"], [10 * NS], 35 * NS),
+    ([13 * NS], [10 * NS], -1 * NS),
+    ([13 * NS], [10 * NS], float("nan")),
+])
+def test_since_last_edge_garbled_input_fails(photons, edges, within):
+    with pytest.raises(ValueError):
+        since_last_edge(photons, edges, within)
+
+
+def test_isolated_known_and_sides_not_swapped():
+    times = np.array([0, 100, 130, 300, 390]) * NS
+    assert isolated(times, 80 * NS, 60 * NS).tolist() == [True, False, False, True, True]
+    pair = np.array([0, 70]) * NS
+    assert isolated(pair, 80 * NS, 60 * NS).tolist() == [True, False]
+    assert isolated(pair, 60 * NS, 80 * NS).tolist() == [False, True]
+    assert isolated(pair[::-1], 80 * NS, 60 * NS).tolist() == [False, True]
+    assert isolated([5 * NS, 5 * NS], 1 * NS, 1 * NS).tolist() == [False, False]
+    assert isolated([], 1 * NS, 1 * NS).size == 0
+
+
+@pytest.mark.parametrize("times, before, after", [
+    (None, 1 * NS, 1 * NS),
+    ([0.0, float("inf")], 1 * NS, 1 * NS),
+    ([0.0], -1 * NS, 1 * NS),
+    ([0.0], 1 * NS, float("nan")),
+])
+def test_isolated_garbled_input_fails(times, before, after):
+    with pytest.raises(ValueError):
+        isolated(times, before, after)

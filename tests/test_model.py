@@ -85,6 +85,11 @@ def test_anode_crossing_and_detection_delay():
     assert loaded.final == pytest.approx(0.4)
     assert loaded.tau == pytest.approx(0.2e-9)
     assert math.isinf(loaded.crossing(0.45))
+    # without a load the avalanche stops 0.1 V below the excess, at the latching current
+    assert anode.top == pytest.approx(0.5)
+    assert math.isinf(anode.crossing(0.55))
+    assert anode.overdrive(0.15)(5e-9) == pytest.approx(0.35, abs=1e-6)
+    assert loaded.top == pytest.approx(0.4)
     delay = model.Delay(100e-12, 1e-15, 2e-15, model.Excess(1e-12, 1e-12))
     total = model.detection_delay(anode, 0.15, delay)
     # Q_s / C_x = 0.5 V past the threshold, so the anode must reach 0.65 V: never at 0.6 V excess

@@ -279,6 +279,49 @@ def count_errors(photons, armed, det_rises, window=5e-9, start=None, stop=None):
     return missed, extra
 
 
+# EVENTS
+
+def _instants(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise ValueError(f"{name} must be a list of times")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"non-finite {name}")
+    return values
+
+
+def since_last_edge(times, edges, within):
+    """Each time with the time since the latest edge at or before it, if that is at most `within`.
+
+    Returns (times, gaps) for those times, in the order given; times with no
+    such edge are left out.
+    """
+    times = _instants(times, "times")
+    edges = np.sort(_instants(edges, "edges"))
+    if not within >= 0:
+        raise ValueError(f"within must be zero or more, not {within}")
+    latest = np.searchsorted(edges, times, side="right") - 1
+    gaps = np.full(times.shape, np.inf)
+    found = latest >= 0
+    gaps[found] = times[found] - edges[latest[found]]
+    near = gaps <= within
+    return times[near], gaps[near]
+
+
+def isolated(times, before, after):
+    """Whether each time has no other less than `before` earlier nor `after` later."""
+    times = _instants(times, "times")
+    if not (before >= 0 and after >= 0):
+        raise ValueError(f"before and after must be zero or more, not {before}, {after}")
+    order = np.argsort(times, kind="stable")
+    ordered = times[order]
+    previous = np.diff(ordered, prepend=-np.inf)
+    following = np.diff(ordered, append=np.inf)
+    clear = np.empty(times.shape, dtype=bool)
+    clear[order] = (previous >= before) & (following >= after)
+    return clear
+
+
 # REPORT
 
 def report(figures, out):

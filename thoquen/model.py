@@ -9,6 +9,7 @@ CODES = 32
 # SPAD BENCH MODEL
 SPAD_RESISTANCE = 2e3
 SPAD_CAPACITANCE = 100e-15
+LATCH_EXCESS = 0.1         # excess at the 50 uA latching current through 2 kOhm (V)
 
 
 def thermal_voltage(temp_c):
@@ -202,7 +203,8 @@ class Anode:
     """The anode charged by the avalanche through the SPAD's series resistance.
 
     The keeper and the pixel's other loads draw a conductance, so the anode settles below the
-    excess bias: V_a(t) = V_inf (1 - exp(-t / tau)).
+    excess bias: V_a(t) = V_inf (1 - exp(-t / tau)). The avalanche ends where its current falls to
+    the latching current, so the anode stops at V_top = min(V_inf, excess - LATCH_EXCESS).
     """
     excess: float
     capacitance: float     # SPAD and pixel load (F)
@@ -214,12 +216,16 @@ class Anode:
         return self.excess / (1 + self.resistance * self.conductance)
 
     @property
+    def top(self):
+        return min(self.final, self.excess - LATCH_EXCESS)
+
+    @property
     def tau(self):
         return self.resistance * self.capacitance / (1 + self.resistance * self.conductance)
 
     def crossing(self, level):
         """Time from onset to the anode reaching `level`."""
-        if level >= self.final:
+        if level >= self.top:
             return math.inf
         return -self.tau * math.log(1 - level / self.final)
 
@@ -229,7 +235,8 @@ class Anode:
     def overdrive(self, level):
         """Overdrive past `level` against time from the crossing."""
         start = self.crossing(level)
-        return lambda t: self.final * (1 - np.exp(-(np.asarray(t) + start) / self.tau)) - level
+        return lambda t: np.minimum(self.final * (1 - np.exp(-(np.asarray(t) + start) / self.tau)),
+                                    self.top) - level
 
 
 def detection_delay(anode, threshold, delay):

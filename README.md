@@ -34,42 +34,55 @@ sits below I_L, so the lowest codes never trip and the trimmed code lands mid-ra
 
 ## Results
 
-Every figure below is from `signoff run signoff/thoquen.toml` on this commit, worst over the four
-corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C) and both
-excess biases where the row has them. The five drawn blocks (`bias_dac`, `bias_pair`,
-`comparator`, `quench_switch`, `reset_switch`) are simulated from their extracted layouts, and
-`holdoff_delay` and `cal_switch` from the schematic, with estimated wire loads between blocks.
-The pixel bench runs the whole pixel with the engine in d_cosim.
+Every figure below is from `signoff run signoff/thoquen.toml` on this commit, worst over the five
+locked corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C and
+fs_hot, fs 1.62 V 125 C with resistors and capacitors low) and both excess biases where the row
+has them. The five drawn blocks (`bias_dac`, `bias_pair`, `comparator`, `quench_switch`,
+`reset_switch`) are simulated from their extracted layouts, and `holdoff_delay` and `cal_switch`
+from the schematic. The wires between blocks are allowances in `circuits/pixel.sp` (10 fF on
+`anode`, 6 fF on `pre`, 3 fF on `sense`, from the floorplan and growth budget in
+`doc/mismatch.rst`) and estimates elsewhere, so `signoff run` reports the rows "met on the
+schematic". The pixel bench runs the whole pixel with the engine in d_cosim, with photons 3, 10
+and 30 ns after `rst` falls as well as the regular train.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Detection delay, 0.6 V excess | at most 1.2 ns | 1.118 ns | ss_hot |
-| Detection delay at tt, stretch | at most 0.6 ns | 0.970 ns, missed | tt |
-| Quench rise, 1.2 V excess | at most 2.5 ns | 1.110 ns | ss_cold |
-| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 370 mV above | ss_cold |
-| Reset, within 50 mV of rest | at most 3 ns | 0.921 ns | ss_hot |
-| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.76 to 8.82 ns | ss_cold |
-| Hold-off at 01, whole pixel (project row) | 6 to 11 ns | 7.47 to 8.79 ns | ss_cold |
-| Threshold after trim, trim bench | 115 to 185 mV | 155.0 to 161.9 mV | ff_hot |
-| Threshold after trim, 20 mismatch samples at tt | 115 to 185 mV | 150.3 to 163.1 mV | tt |
-| Trimmed code from the nearer end, corners / 20 samples (project rows) | at least 3 / 2 | 7 / 7 | ff_hot / tt |
-| Threshold with the engine's code, whole pixel | 115 to 185 mV | 154.4 to 160.7 mV | ff_hot |
-| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 152.4 to 165.6 mV | tt |
-| Threshold at code 31 | at most 60 mV | -15.6 to 19.0 mV | ss_cold |
-| Highest threshold over the codes | at least 240 mV | 305 to 336 mV | tt |
-| Detector headroom at the trip (project row) | at least 150 mV | 379 mV | ss_cold |
-| Pair start-up | at most 300 ns | 220 ns | ss_cold |
-| Start-up, enable to first detection | at most 4 us | 2.721 us | ss_hot |
+| Detection delay, 0.6 V excess | at most 1.2 ns | 1.088 ns | fs_hot |
+| Detection delay one code higher in threshold, model bench's SPAD run (project row) | at most 1.2 ns | 1.093 ns | fs_hot |
+| Detection delay of the photons 3, 10 and 30 ns after `rst` falls (project row) | at most 1.2 ns | 1.060 ns | fs_hot |
+| Detection delay at tt, stretch | at most 0.6 ns | 0.881 ns, missed | tt |
+| Quench rise, 1.2 V excess | at most 2.5 ns | 1.230 ns | ss_cold |
+| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 281 mV above | ss_cold |
+| Reset, within 50 mV of rest | at most 3 ns | 1.778 ns | ss_hot |
+| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.75 to 10.28 ns | fs_hot |
+| Hold-off at 01, whole pixel, shortest and longest (project rows) | 6 to 11 ns | 7.72 to 10.54 ns | fs_hot |
+| Threshold after trim, trim bench | 115 to 185 mV | 155.4 to 164.9 mV | ss_cold |
+| Threshold after trim, 20 mismatch samples at tt | 115 to 185 mV | 152.9 to 172.9 mV | tt |
+| Trimmed code from the nearer end, corners / 20 samples (project rows) | at least 3 / 2 | 8 / 5 | ff_hot / tt |
+| Threshold with the engine's code, whole pixel | 115 to 185 mV | 155.0 to 164.2 mV | ss_cold |
+| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 154.4 to 166.0 mV | tt |
+| Threshold at code 31 | at most 60 mV | -25.3 to 41.5 mV | fs_hot |
+| Highest threshold over the codes | at least 240 mV | 276 to 557 mV | tt |
+| Detector headroom at the trip (project row) | at least 150 mV | 181 mV | fs_hot |
+| Pair start-up | at most 300 ns | 245 ns | ss_cold |
+| Start-up, enable to first detection | at most 4 us | 2.721 us | fs_hot |
 | Photons missed or counted twice, corners and 5 mismatch samples | 0 | 0 | all |
-| Re-arm margin of the sense node (project row) | at least 50 mV | 69.3 mV | ff_hot |
-| Energy of one detection (project row) | at most 3 pJ | 2.39 pJ | ff_hot |
-| Static power at tt | at most 15 uW | 12.04 uW | tt |
-| Jitter, estimated from .noise, stretch | at most 15 ps | 2.96 ps | tt |
-| Model detection delay against the transistors, 0.6 V excess | at most 15 % | 5.8 % | ss_hot |
+| Re-arm margin of the sense node (project row) | at least 50 mV | 76.5 mV | ff_hot |
+| Energy of one detection (project row) | at most 3 pJ | 2.84 pJ | ff_hot |
+| Static power at tt | at most 15 uW | 12.85 uW | tt |
+| Jitter, estimated from .noise, stretch | at most 15 ps | 2.51 ps | tt |
+| Model detection delay against the transistors, 0.6 V excess | at most 15 % | 8.3 % | ss_cold |
 | Engine's self-checking bench against the model, failures | 0 | 0 (73 cases) | Icarus |
 | Unknown outputs after reset | 0 | 0 | Icarus |
 | Worst setup or hold slack of the routed engine, 5 % derate | at least 0 ns | 0.157 ns (hold) | ff -40 C 1.95 V |
 | Routing, antenna and GDS DRC violations of the routed engine | 0 | 0 | OpenROAD, KLayout |
+
+The delay at fs_hot splits as follows for one photon at the trimmed code (0.6 V excess, the same
+extracted blocks and allowances): 0.14 ns for the anode to reach the threshold, 0.45 ns for the
+sense node to reach the first stage's static trip (0.40 V), 0.40 ns for the first stage to pull
+`x` to half the supply, and 0.10 ns from `x` to `det`. At tt the same parts are 0.15, 0.43, 0.19
+and 0.10 ns. The first stage is the slowest part at fs_hot, where its lvt NMOS passes only
+7.5 uA at 0.6 V.
 
 Each drawn block has a configuration of its own (`signoff/BLOCK.toml`, tt, ss_cold and ff_hot),
 which judges DRC (KLayout and Magic), LVS and one row on the block alone:
@@ -77,20 +90,19 @@ which judges DRC (KLayout and Magic), LVS and one row on the block alone:
 | Block | Area | Wiring | Row (extracted) |
 |---|---|---|---|
 | `bias_dac` | 855 um2 | 187 fF | code 0, code 16, span and sink currents within their bands |
-| `bias_pair` | 172 um2 | 27 fF | coupling of an anode step onto `pre` at least 0.8 (0.895 worst) |
+| `bias_pair` | 265 um2 | 41 fF | coupling of an anode step onto `pre` at least 0.8 (0.944 worst) |
 | `comparator` | 44 um2 | 9.4 fF | sense step to `det` at most 1.7 ns (1.51 ns at ss_cold) |
 | `quench_switch` | 37 um2 | 8.3 fF | `q_on` to anode at 1.2 V into 130 fF at most 1.2 ns (1.04 ns at ss_cold) |
 | `reset_switch` | 62 um2 | 12.0 fF | `rst` to anode within 50 mV at most 0.5 ns (0.29 ns at ss_cold) |
 
 Layout pictures are in `doc/layout/` (rendered by `python3 layout/render.py` after `make
 layout`). The datasheet is `doc/datasheet.rst`. Open items are listed in `signoff/pending`,
-which CI prints: two misses at the
-crossings of the supply and temperature ranges (`doc/crossings.rst`, extracted): the detection
-delay reaches 1.229 ns at fs 1.98 V 125 C, 1.529 ns at fs 1.62 V 125 C and 1.369 ns at ss 1.62 V
-125 C with the capacitors low, and the re-arm margin falls to 40.6 mV at ff 1.98 V 125 C with the
-capacitors high. Both are tied to the restore of `pre` after reset, which limits C_c (three
-attempts in `doc/design_failures.rst`). Every other crossing figure, hold-off and trim included,
-is inside its limit, and no photon is missed or counted twice at any crossing.
+which CI prints.
+
+The crossings of the supply and temperature ranges (`make crossings`) were not rerun after the
+detection path was resized: the run was started and stopped unfinished when the restore was
+changed once more, so `doc/crossings.rst` still holds the run on the earlier sizes, and both
+crossing items stay in `signoff/pending`.
 
 ## Mismatch budget
 
