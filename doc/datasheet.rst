@@ -17,20 +17,29 @@ with no trim of V_T.
 Sources
 -------
 
-Each figure names where it comes from:
+The detection path was resized for the fifth corner, fs_hot (four detector units, C_c 13 x 13 um,
+I_L 5.0 uA, I_0 38 units, ``rst`` of 10 to 17 ns). The tables and plots below were not regenerated
+after that change: they are from the run of the earlier sizes (commit 2c9769e) at four corners,
+and the README's results table holds the figures of ``signoff run signoff/thoquen.toml`` on this
+design at five corners. The main changes there: detection delay 0.87 to 1.09 ns at 0.6 V excess
+(worst fs_hot), reset 0.46 to 1.89 ns, hold-off 7.76 to 10.30 ns, event energy up to 2.95 pJ,
+static power 12.85 uW at tt.
 
-- **extracted**: ``signoff run signoff/thoquen.toml`` of this commit, with the five drawn blocks
+Each figure below names where it came from:
+
+- **extracted**: ``signoff run signoff/thoquen.toml`` of commit 2c9769e, with the five drawn blocks
   (``bias_dac``, ``bias_pair``, ``comparator``, ``quench_switch``, ``reset_switch``) simulated from
   their extracted layouts and ``holdoff_delay`` and ``cal_switch`` from the schematic, with
-  estimated wire loads between blocks. This is the run that CI makes.
-- **record**: a make target outside CI, run on this commit with the same netlists, whose output is
+  estimated wire loads between blocks.
+- **record**: a make target outside CI, run on that commit with the same netlists, whose output was
   kept in ``doc/records/`` with its command (``make model``, ``make spread``, ``make countloss``,
-  ``make holdoff``).
+  ``make holdoff``). The records in ``doc/records/`` now hold the runs on the resized design
+  except ``make spread``.
 - **model**: ``thoquen/model.py`` with parameters fitted by the model bench at the same corner.
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_hot
-(ff, 1.98 V, 125 C). Outside them the crossings of the supply and temperature ranges were run once
-(``doc/crossings.rst``), and two of their figures miss (see Open items).
+The corners of those tables are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V,
+125 C) and ff_hot (ff, 1.98 V, 125 C). Outside them the crossings of the supply and temperature
+ranges were run once on the earlier sizes (``doc/crossings.rst``).
 
 Pins
 ----

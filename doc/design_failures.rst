@@ -211,8 +211,8 @@ Self-triggering at ff_hot with the larger C_c and the old rst
    With C_c at 12 x 12 um and rst at 4.6 ns, ``pre`` was 170 mV above rest when ``rst`` fell at
    ff_hot, the sense node stayed above the first stage's trip, and the pixel fired 110 times with
    no photon (schematic). ``pre`` relaxes through the pair with a time constant of about 3 ns, so
-   rst now lasts about 10 ns at ff_hot, which leaves ``pre`` about 60 to 100 mV above rest and
-   92 mV of re-arm margin on the schematic.
+   rst now lasts about 10 ns at ff_hot, which leaves ``pre`` about 70 mV above rest when ``rst``
+   falls and 77.7 mV of re-arm margin at ff_hot (``signoff run``, extracted blocks).
 
 Long rst one-shot did not recover in time
    The first longer rst came from all three stages of the one-shot at L 12. The chain then took
@@ -224,7 +224,7 @@ Re-arm photons slow at ss_cold
    The first run with photons 3, 10 and 30 ns after ``rst`` falls gave 1.256 ns at ss_cold for the
    photon at 3 ns (0.90 ns for the others). The restore pulse had not lifted the larger ``pre``
    node above rest there (``pre`` 127 mV below rest when ``rst`` fell), so the threshold was high
-   while ``pre`` refilled. The restore pulse went from about 1.3 to about 1.7 ns at ss_cold. A
+   while ``pre`` refilled. The restore pulse went from about 1.3 to about 1.9 ns at ss_cold (``pre`` then 9 mV below rest). A
    pulse of 2.3 ns fixed ss_cold too, but the longer crowbar through M_F took the event energy at
    ff_hot to 3.14 pJ (project row at most 3 pJ), so the pulse and C_c (13 x 13 um in place of 14)
    were both trimmed back.

@@ -219,7 +219,7 @@ was redrawn afterwards.
        I_0 38 units, and ``rst`` about 10 ns at ff_hot with a longer restore pulse, so that the
        larger ``pre`` node relaxes before the anode is released. Delay budget at fs_hot: 0.14 ns
        anode to threshold, 0.45 ns sense node to the first stage's trip, 0.40 ns first stage,
-       0.10 ns to ``det`` (0.15, 0.43, 0.19 and 0.10 ns at tt). Worst 1.088 ns at fs_hot.
+       0.10 ns to ``det`` (0.15, 0.43, 0.19 and 0.10 ns at tt). Worst 1.087 ns at fs_hot.
      - detect_delay at five corners on the extracted blocks; the crossing record.
    * - R25
      - The trimmed code spreads by about 3 codes rms, and the model spreads less than the
@@ -269,3 +269,49 @@ was redrawn afterwards.
      - The README gives ``.ci/run``'s wall and CPU time. The pixel bench's finer steps cost about
        40 % more CPU than the 1 ns step at tt, so only events after the trim get them.
      - CPU time in the README, under 180 minutes.
+   * - F1
+     - Fresh review of the changed plan: a photon during ``rst`` latches the SPAD through the
+       reset switch (at least 167 uA at 0.6 V excess) until ``rst`` ends, and is reported up to
+       about 16 ns late at ss_hot. With ``rst`` at 10 to 17 ns that window is 2 to 4 times
+       longer than before, and so is the dead time (count loss at 50 Mcps, tt: 38.5 % against
+       35.4 % on the earlier sizes, ``make countloss``).
+     - major
+     - Open. The next step is a short anode reset with a separate, longer blanking of ``det`` and
+       the sense node for the restore of ``pre``. It changes the reset and hold-off blocks and
+       needs a review of its own.
+     - The count-loss record; no bench puts a photon inside ``rst`` yet.
+   * - F2
+     - The larger C_c lifted ``pre`` and the sense node to 2.1 to 2.4 V during every quench,
+       above the rating of the 1.8 V pair and first stage.
+     - major
+     - ``pup_b`` is now also low while ``q_on`` is high, so the restore device holds ``pre`` at
+       vdd through the quench. ``pre`` now peaks at 1.975 V at tt (2.08 V before) and 2.12 V at
+       ff_hot with a 1.98 V supply, where the edge still overshoots by 0.14 V.
+     - ``pixel.pre_peak_v`` and ``pixel.sense_peak_v``, printed at every corner; no row yet.
+   * - F3
+     - The code-31 threshold at fs_hot under mismatch: in the reviewer's own sketch 8 of 20
+       samples were above 60 mV (mean 52 mV, sigma 19 mV).
+     - major
+     - Not closed here; the range under mismatch belongs to the trim yield work, where the DAC is
+       redrawn. The corner figure is 41.5 mV at fs_hot.
+     - dac_range_low at five corners.
+   * - F4
+     - The calibration-end pulse was shorter than the hold-off's ``rst`` (6.2 against 10.1 ns),
+       so ``pre`` could be far above rest when the pixel is first armed at ff_hot.
+     - risk
+     - The calibration-end chain is now as long as ``rst`` or longer (9.5 to 19.9 ns).
+     - ``holdoff.cal_rst_width_ns`` at five corners.
+   * - F5
+     - The pair start-up margin shrinks with the larger C_c; from a cold bias line the reviewer's
+       sketch needed 380 ns at ss_cold to settle within 5 mV.
+     - risk
+     - None. The row, from supply and reference at 90 % to ``pre`` within 10 mV, reads 245 ns at
+       ss_cold.
+     - Row pair_startup.
+   * - F6
+     - The sense node resolves a small overdrive more slowly with the larger C_c, so a trial near
+       the threshold may be decided late within its 100 ns clock.
+     - minor
+     - None. The engine's trimmed threshold in the whole pixel is 155.0 to 164.2 mV at the five
+       corners.
+     - Row threshold_trimmed_engine at five corners.

@@ -47,28 +47,29 @@ and 30 ns after `rst` falls as well as the regular train.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Detection delay, 0.6 V excess | at most 1.2 ns | 1.088 ns | fs_hot |
+| Detection delay, 0.6 V excess | at most 1.2 ns | 1.087 ns | fs_hot |
 | Detection delay one code higher in threshold, model bench's SPAD run (project row) | at most 1.2 ns | 1.093 ns | fs_hot |
-| Detection delay of the photons 3, 10 and 30 ns after `rst` falls (project row) | at most 1.2 ns | 1.060 ns | fs_hot |
-| Detection delay at tt, stretch | at most 0.6 ns | 0.881 ns, missed | tt |
-| Quench rise, 1.2 V excess | at most 2.5 ns | 1.230 ns | ss_cold |
-| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 281 mV above | ss_cold |
-| Reset, within 50 mV of rest | at most 3 ns | 1.778 ns | ss_hot |
-| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.75 to 10.28 ns | fs_hot |
-| Hold-off at 01, whole pixel, shortest and longest (project rows) | 6 to 11 ns | 7.72 to 10.54 ns | fs_hot |
+| Detection delay of the photons 3, 10 and 30 ns after `rst` falls (project row) | at most 1.2 ns | 1.059 ns | fs_hot |
+| Detection delay at tt, stretch | at most 0.6 ns | 0.877 ns, missed | tt |
+| Quench rise, 1.2 V excess | at most 2.5 ns | 1.411 ns | ss_cold |
+| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 218 mV above | ss_cold |
+| Reset, within 50 mV of rest | at most 3 ns | 1.887 ns | ss_hot |
+| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.76 to 10.30 ns | fs_hot |
+| Hold-off at 01, whole pixel, shortest and longest (project rows) | 6 to 11 ns | 7.75 to 10.53 ns | fs_hot |
+| Peak of `pre` during a quench (printed, no row) | | 2.12 V at a 1.98 V supply | ff_hot |
 | Threshold after trim, trim bench | 115 to 185 mV | 155.4 to 164.9 mV | ss_cold |
 | Threshold after trim, 20 mismatch samples at tt | 115 to 185 mV | 152.9 to 172.9 mV | tt |
 | Trimmed code from the nearer end, corners / 20 samples (project rows) | at least 3 / 2 | 8 / 5 | ff_hot / tt |
 | Threshold with the engine's code, whole pixel | 115 to 185 mV | 155.0 to 164.2 mV | ss_cold |
-| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 154.4 to 166.0 mV | tt |
+| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 156.6 to 182.4 mV | tt |
 | Threshold at code 31 | at most 60 mV | -25.3 to 41.5 mV | fs_hot |
 | Highest threshold over the codes | at least 240 mV | 276 to 557 mV | tt |
 | Detector headroom at the trip (project row) | at least 150 mV | 181 mV | fs_hot |
 | Pair start-up | at most 300 ns | 245 ns | ss_cold |
 | Start-up, enable to first detection | at most 4 us | 2.721 us | fs_hot |
 | Photons missed or counted twice, corners and 5 mismatch samples | 0 | 0 | all |
-| Re-arm margin of the sense node (project row) | at least 50 mV | 76.5 mV | ff_hot |
-| Energy of one detection (project row) | at most 3 pJ | 2.84 pJ | ff_hot |
+| Re-arm margin of the sense node (project row) | at least 50 mV | 77.7 mV | ff_hot |
+| Energy of one detection (project row) | at most 3 pJ | 2.95 pJ | ff_hot |
 | Static power at tt | at most 15 uW | 12.85 uW | tt |
 | Jitter, estimated from .noise, stretch | at most 15 ps | 2.51 ps | tt |
 | Model detection delay against the transistors, 0.6 V excess | at most 15 % | 8.3 % | ss_cold |
@@ -127,10 +128,15 @@ its command):
 
 | Record | What it runs | Result |
 |---|---|---|
-| `make model` | the model bench at the four corners | delay agreement 0.8 to 5.8 % at 0.6 V and within 3.7 % at 1.2 V |
-| `make spread` | 16 `opspread` and 20 `trim` transistor samples, then 10,000 model samples with their sigmas | after trim sigma 4.3 mV (model) and 4.1 mV (transistors); before trim 30.0 and 47.8 mV |
-| `make countloss` | the whole pixel on a seeded 50 Mcps train of 96 photons, against the model on the same train | 62 counted by both |
-| `make holdoff` | the hold-off bench at its four settings and four corners | 3.1 to 4.1, 7.8 to 8.8, 14.0 to 16.2 and 24.0 to 30.2 ns |
+| `make model` | the model bench at the five corners | delay agreement 6.5 to 8.3 % at 0.6 V; transistors 0.852 to 1.077 ns, 0.864 to 1.093 ns one code higher in threshold |
+| `make spread` | 16 `opspread` and 20 `trim` transistor samples, then 10,000 model samples with their sigmas | not rerun on the resized detection path: after trim sigma 4.3 mV (model) and 4.1 mV (transistors), before trim 30.0 and 47.8 mV, on the earlier sizes |
+| `make countloss` | the whole pixel on a seeded 50 Mcps train of 96 photons, against the model on the same train | 59 counted by both (62 on the earlier sizes, whose `rst` was shorter) |
+| `make holdoff` | the hold-off bench at its four settings and five corners | 3.1 to 4.7, 7.7 to 10.3, 14.0 to 17.6 and 24.0 to 30.2 ns |
+
+The model, count-loss and hold-off records ran on this design before its last change (the restore
+device held on through the quench, and a longer calibration-end pulse), which moves neither the
+hold-off nor the detection of a single photon. The model's threshold fit at ss_hot is poor
+(14.7 mV rms, with a slope factor at its bound), while its delay still agrees within 6.5 %.
 
 `make datasheet` draws the datasheet's plots from these records (`doc/plots.py`, needs
 matplotlib, which it installs if missing).
@@ -152,10 +158,10 @@ make test     # installs numpy and pytest if missing, then runs the measurement 
 
 `make layout` draws the five blocks into `build/layout/` from their Magic scripts, `make signoff`
 runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the whole of CI:
-tools, build, `make test`, `signoff run`, and the pending list. On the 8-core machine the whole
-of `.ci/run` took 12 min 27 s on a clean clone with an empty HOME, of which `signoff run` on the
-six configurations took 735 s. `make -j4 crossings`, `make
-mismatch` and the model's records above run outside CI.
+tools, build, `make test`, `signoff run`, and the pending list. On the 8-core machine the whole of `.ci/run` took 15 min 22 s of wall time and 85.8 min of CPU
+time (user plus system, `/usr/bin/time`) on a clean clone with an empty HOME, of which `signoff
+run` on the six configurations took 910 s. By its CPU time a 2-core machine would take roughly 45 to 50 minutes; that was not measured.
+`make -j4 crossings`, `make mismatch` and the model's records above run outside CI.
 
 ## Pixel ports
 
@@ -178,7 +184,7 @@ after the last decision and `ready` rises one cycle later, 2.65 us after `enable
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `pixel` | whole pixel and its engine, photons every 170 ns from 0.1 us (some during calibration, one 2 ns after `cal` falls, one inside a hold-off), and a copy pixel held in calibration, trimmed by an engine of its own and then swept by a slow `vref` ramp | `startup_us`, `count_errors`, `delay_ns` (worst over every armed photon after `ready`), `quench_rise_ns`, `quench_hold_mv`, `holdoff_ns`, `reset_ns`, `event_energy_pj`, `rearm_pre_mv`, `rearm_margin_mv`, `idle_power_uw`, `code`, `copy_code`, `trim_threshold_mv` |
+| `pixel` | whole pixel and its engine, photons every 170 ns from 0.1 us (some during calibration, one 2 ns after `cal` falls, one inside a hold-off), photons 3, 10 and 30 ns after `rst` falls made by bench logic from `rst` itself, steps under 0.1 ns over each event after `ready`, and a copy pixel held in calibration, trimmed by an engine of its own and then swept by a slow `vref` ramp | `startup_us`, `count_errors`, `delay_ns` (worst over every armed photon after `ready`), `quench_rise_ns`, `quench_hold_mv`, `holdoff_ns`, `reset_ns`, `event_energy_pj`, `rearm_pre_mv`, `rearm_margin_mv`, `rearm_photons`, `rearm_gap_ns`, `rearm_gap_min_ns`, `rearm_delay_ns`, `pre_peak_v`, `sense_peak_v`, `idle_power_uw`, `code`, `copy_code`, `trim_threshold_mv` |
 | `holdoff` | `holdoff_delay` at 01 (or any setting, for `make holdoff`) fed from the pixel's own `bias_dac`, driven by kit buffers, loaded by the quench and reset switches | `holdoff_ns`, `rst_width_ns`, `pup_lead_ns`, `quench_gap_ns` |
 | `trim` | SAR by operating points in one ngspice session, then up and down anode sweeps at the trimmed code, at code 31, at code 10 and at the first code from 0 that trips | `code`, `code_margin`, `threshold_mv`, `headroom_mv`, `threshold_low_mv`, `untrimmed_mv`, `high_code`, `threshold_high_mv` |
 | `pairstart` | DAC and pair at code 10000 from a supply ramp, `pre` starting at 0 and at vdd | `settle_ns` |
