@@ -100,10 +100,13 @@ Layout pictures are in `doc/layout/` (rendered by `python3 layout/render.py` aft
 layout`). The datasheet is `doc/datasheet.rst`. Open items are listed in `signoff/pending`,
 which CI prints.
 
-The crossings of the supply and temperature ranges (`make crossings`) were not rerun after the
-detection path was resized: the run was started and stopped unfinished when the restore was
-changed once more, so `doc/crossings.rst` still holds the run on the earlier sizes, and both
-crossing items stay in `signoff/pending`.
+The crossings of the supply and temperature ranges (`make -j8 crossings`) ran on the resized
+design at four of the eight crossings before make stopped on a miss: at ff 1.98 V -40 C the highest
+threshold over the codes is 233.5 mV against at least 240 mV. At those four (ff 1.98 V -40 C,
+ff 1.62 V 125 C, sf 1.62 V -40 C, ss 1.98 V 125 C) the detection delay is 0.79 to 0.97 ns, the
+re-arm margin 119 to 420 mV and no photon is missed or counted twice. The other four crossings were
+not run, `doc/crossings.rst` still holds the run on the earlier sizes, and all three crossing
+items stand in `signoff/pending`.
 
 ## Mismatch budget
 
