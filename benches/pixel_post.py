@@ -65,9 +65,13 @@ class Pixel:
         return self.edge("v(ready)")
 
     @cached_property
+    def armed_onsets(self):
+        return self.photons[self.armed & (self.photons > self.ready)]
+
+    @cached_property
     def events(self):
         """Every armed photon after ready, with its detection and its rst edges."""
-        onsets = self.photons[self.armed & (self.photons > self.ready)]
+        onsets = self.armed_onsets
         if onsets.size == 0:
             raise MeasureError("no armed photon after ready")
         return [(onset, first_after(self.det_rises, onset), first_after(self.rst_rises, onset),
@@ -76,8 +80,8 @@ class Pixel:
     @cached_property
     def rearm(self):
         """Armed photons soon after an rst fall, both after ready, with their gaps."""
-        onsets = self.photons[self.armed & (self.photons > self.ready)]
-        return since_last_edge(onsets, self.rst_falls[self.rst_falls > self.ready], REARM_WINDOW)
+        return since_last_edge(self.armed_onsets, self.rst_falls[self.rst_falls > self.ready],
+                               REARM_WINDOW)
 
     @cached_property
     def rest_onsets(self):
