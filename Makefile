@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 include rtl/Makefile.inc
 
-.PHONY: all deps pixel engine test signoff layout mismatch crossings countloss spread holdoff model datasheet clean
+.PHONY: all deps pixel engine test signoff layout mismatch crossings countloss spread holdoff model datasheet timing clean
 
 all: rtl layout
 
@@ -64,10 +64,21 @@ datasheet:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py
 
-# Crossings of the supply and temperature ranges, once each, outside CI: make -j4 crossings
+# Timing diagram of one event from a pixel run at typical
+timing: rtl layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	signoff sim signoff/thoquen.toml pixel --corner tt --at vex=0.6 --samples 0 --out build/timing
+	$(PYTHON) doc/timing.py build/timing/spec/pixel/tt_vex_0.6/pixel.raw \
+		"make timing: signoff sim pixel at tt, drawn blocks extracted"
+
+# Crossings of the supply and temperature ranges, once each, outside CI: make -j8 -k crossings
+# The short benches run at all twenty corners of the range, the whole pixel at eight of them.
 CROSSINGS := ff_cold_hv ff_hot_lv ss_hot_hv sf_cold_lv fs_hot_hv fs_hot_lv ss_rc_low ff_rc_high
-CROSSING_BENCHES := trim holdoff pairstart pixel
-crossings: $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
+RANGE := $(foreach process,tt ss ff sf fs,$(foreach supply,lv hv,$(foreach temp,cold hot,r_$(process)_$(supply)_$(temp))))
+SHORT_BENCHES := trim holdoff pairstart
+crossings: $(foreach corner,$(RANGE),$(foreach bench,$(SHORT_BENCHES),build/crossings/$(corner).$(bench).log)) \
+	$(foreach corner,$(CROSSINGS),build/crossings/$(corner).pixel.log)
+	$(PYTHON) signoff/crossings/table.py
 
 build/crossings/%.log: rtl layout
 	@mkdir -p build/crossings

@@ -8,14 +8,13 @@ vdd vdd 0 {vdd}
 * where the first stage's gate sits before a detection.
 ipre vdd pre 5u
 rsense sense 0 33k
-vpup pup_b 0 {vdd}
 
 * DRIVE
 vanode anode_source 0 pwl(0 0 1n 0 1.05n 0.5)
 ranode anode_source anode 2k
 
 * BLOCK
-xdut vdd 0 pre anode sense pup_b bias_pair
+xdut vdd 0 pre anode sense anode bias_pair
 
 * LOADS
 canode anode 0 5f

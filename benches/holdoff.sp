@@ -39,17 +39,18 @@ xgate seen det_in 0 0 vdd vdd det_gated sky130_fd_sc_hd__and2b_1
 xdet det_gated 0 0 vdd vdd det sky130_fd_sc_hd__buf_2
 
 * BLOCK
-xdut vdd 0 vbho det cal sel1 sel0 q_on rst pup_b holdoff_delay
+xdut vdd 0 vbho det cal sel1 sel0 q_on rst holdoff_delay
 
 * LOADS
 xq vdd 0 q_on anode quench_switch
 canode anode 0 130f
 xr vdd 0 rst cal q_on anode reset_switch
 crst rst 0 10f        $ comparator gates on rst
-cpup pup_b 0 3f       $ pre-bias pull-up gate
+xc vdd 0 anode ccb det rst cal coupling_switch
+cccb ccb 0 340f       $ C_c with pre held
 
 .tran 10p {70n+2*span} 0 10p
-.save v(vdd) v(det) v(det_source) v(cal) v(q_on) v(rst) v(pup_b)
+.save v(vdd) v(det) v(det_source) v(cal) v(q_on) v(rst)
 
 .control
 set num_threads=1
@@ -65,14 +66,18 @@ if cal_q_on_peak > half or cal_rst_peak > half
 end
 
 * FIRST EVENT
+* Each edge of rst is found after the one before it, so a pulse of any width is measured whole.
 meas tran holdoff_s trig v(det) val=$&half rise=1 td=35n targ v(rst) val=$&half rise=1 td=35n
-meas tran rst_width_s trig v(rst) val=$&half rise=1 td=35n targ v(rst) val=$&half fall=1 td=35n
-* pup_b is low through the quench and the start of rst; the restore ends where it rises after rst does
 meas tran rst_rise when v(rst)=$&half rise=1 td=35n
-meas tran pup_width_s trig v(rst) val=$&half rise=1 td=35n targ v(pup_b) val=$&half rise=1 td=$&rst_rise
-meas tran pup_lead_s trig v(pup_b) val=$&half rise=1 td=$&rst_rise targ v(rst) val=$&half fall=1 td=$&rst_rise
+meas tran rst_fall when v(rst)=$&half fall=1 td=$&rst_rise
+let rst_width_s = rst_fall - rst_rise
 meas tran quench_gap_s trig v(q_on) val=$&half fall=1 td=35n targ v(rst) val=$&half rise=1 td=35n
-meas tran cal_rst_width_s trig v(rst) val=$&half rise=1 targ v(rst) val=$&half fall=1
+
+* CALIBRATION END PULSE
+meas tran cal_fall when v(cal)=$&half fall=1
+meas tran cal_rst_rise when v(rst)=$&half rise=1 td=$&cal_fall
+meas tran cal_rst_fall when v(rst)=$&half fall=1 td=$&cal_rst_rise
+let cal_rst_width_s = cal_rst_fall - cal_rst_rise
 
 * SECOND EVENT
 * It follows the first re-arming and must match the first hold-off.
@@ -81,15 +86,11 @@ meas tran holdoff_again_s trig v(det) val=$&half rise=1 td=$&first_end targ v(rs
 
 let holdoff_ns = holdoff_s * 1e9
 let rst_width_ns = rst_width_s * 1e9
-let pup_width_ns = pup_width_s * 1e9
-let pup_lead_ns = pup_lead_s * 1e9
 let quench_gap_ns = quench_gap_s * 1e9
 let cal_rst_width_ns = cal_rst_width_s * 1e9
 let holdoff_again_ns = holdoff_again_s * 1e9
 echo "holdoff_ns = $&holdoff_ns"
 echo "rst_width_ns = $&rst_width_ns"
-echo "pup_width_ns = $&pup_width_ns"
-echo "pup_lead_ns = $&pup_lead_ns"
 echo "quench_gap_ns = $&quench_gap_ns"
 echo "cal_rst_width_ns = $&cal_rst_width_ns"
 echo "holdoff_again_ns = $&holdoff_again_ns"

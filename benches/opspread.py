@@ -28,8 +28,7 @@ xdac vdd 0 iref code4 code3 code2 code1 code0 pre sense vbho bias_dac
 ipair vdd pre2 {PAIR_CURRENT}
 vsense2 sense2 0 0.45
 vanode anode2 0 0
-vpup pup2 0 {vdd}
-xpair vdd 0 pre2 anode2 sense2 pup2 bias_pair
+xpair vdd 0 pre2 anode2 sense2 anode2 bias_pair
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 vrst rst 0 0
-* start=1 holds pre at vdd through the restore switch until 60 ns, start=0 lets it start at 0
+* start=1 holds pre at vdd through a bench switch until 60 ns, start=0 lets it start at 0
 .param start=0
 vpup pup_b 0 pwl(0 0 50n {vdd*(1-start)} 60n {vdd*(1-start)} 61n {vdd})
 
@@ -22,7 +22,8 @@ ranode vref anode 50k
 canode anode 0 100f
 
 xdac vdd 0 iref code4 code3 code2 code1 code0 pre sense vbho bias_dac
-xpair vdd 0 pre anode sense pup_b bias_pair
+xpair vdd 0 pre anode sense anode bias_pair
+xhigh pre pup_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcomp vdd 0 sense iref rst det comparator
 
 .control

@@ -20,42 +20,58 @@ rvref vref_source vref 1k
 
 * SPAD AND PHOTONS
 * Photons every 170 ns from 0.1 us to 4.18 us. Extra ones 2 ns after cal falls, 4 ns into
-* the hold-off of the photon at 3.5 us, and the re-arm photons below.
+* the hold-off of the photon at 3.5 us, and the photons placed from rst below.
 vcathode cathode 0 {vex}
 vtrain train 0 pulse(0 1 100n 20p 20p 300p 170n 25)
 vextra extra 0 pwl(0 0 2.6530u 0 2.65302u 1 2.65332u 1 2.65334u 0 3.5040u 0 3.50402u 1 3.50432u 1 3.50434u 0)
-btrigger trigger 0 v = v(train) + v(extra) + v(rearm)
+btrigger trigger 0 v = v(train) + v(extra) + v(rearm) + v(inside)
 xspad cathode anode trigger spad
 
-* PHOTONS AFTER RESET
-* One photon 3, 10 and 30 ns after the first fall of rst in the slots at 2.82, 2.99 and 3.16 us,
-* whatever the hold-off and rst width. Each flip-flop samples its slot's window, 4 to 60 ns after
-* the slot's photon, when rst falls. Only its rising edge starts a photon, so a second fall
+* PHOTONS AROUND RESET
+* One photon 3, 10, 30 and 1 ns after the first fall of rst in the slots at 2.82, 2.99, 3.16 and
+* 3.67 us, and one 0.6 ns after the first rise of rst in the slot at 3.33 us, inside rst, whatever
+* the hold-off and rst width. Each flip-flop samples its slot's window, 4 to 60 ns after the
+* slot's photon, on its edge of rst. Only its rising edge starts a photon, so a second edge
 * inside the window makes none.
 brst rst_copy 0 v = v(xpix.rst)
 vwindow1 window1 0 pwl(0 0 2.824u 0 2.8241u {vdd} 2.880u {vdd} 2.8801u 0)
 vwindow2 window2 0 pwl(0 0 2.994u 0 2.9941u {vdd} 3.050u {vdd} 3.0501u 0)
 vwindow3 window3 0 pwl(0 0 3.164u 0 3.1641u {vdd} 3.220u {vdd} 3.2201u 0)
-abridge_rearm [rst_copy window1 window2 window3] [rst_d window1_d window2_d window3_d] to_digital
+vwindow4 window4 0 pwl(0 0 3.674u 0 3.6741u {vdd} 3.730u {vdd} 3.7301u 0)
+vwindow5 window5 0 pwl(0 0 3.334u 0 3.3341u {vdd} 3.390u {vdd} 3.3901u 0)
+abridge_rearm [rst_copy window1 window2 window3 window4 window5]
++ [rst_d window1_d window2_d window3_d window4_d window5_d] to_digital
 aseen1 window1_d ~rst_d null null seen1_d null flop
 aseen2 window2_d ~rst_d null null seen2_d null flop
 aseen3 window3_d ~rst_d null null seen3_d null flop
+aseen4 window4_d ~rst_d null null seen4_d null flop
+aseen5 window5_d rst_d null null seen5_d null flop
 
 * Each delay is 50 ps short of its gap: 10 ps in the bridge, 20 in the flip-flop, 10 in the gate
-* and 10 to the middle of the photon's rise. The bridge sees rst fall only at the next time point,
-* so a gap can come out up to one step long.
+* and 10 to the middle of the photon's rise. The bridge sees an edge of rst only at the next time
+* point, so a gap can come out up to one step long.
 astart1 seen1_d start1_d after3
 astop1 seen1_d stop1_d after3_late
 astart2 seen2_d start2_d after10
 astop2 seen2_d stop2_d after10_late
 astart3 seen3_d start3_d after30
 astop3 seen3_d stop3_d after30_late
+astart4 seen4_d start4_d after1
+astop4 seen4_d stop4_d after1_late
+astart5 seen5_d start5_d after06
+astop5 seen5_d stop5_d after06_late
 apulse1 [start1_d ~stop1_d] pulse1_d gate_and
 apulse2 [start2_d ~stop2_d] pulse2_d gate_and
 apulse3 [start3_d ~stop3_d] pulse3_d gate_and
-arearm [pulse1_d pulse2_d pulse3_d] rearm_d gate_or
-abridge_photon [rearm_d] [rearm] to_photon
+apulse4 [start4_d ~stop4_d] pulse4_d gate_and
+apulse5 [start5_d ~stop5_d] inside_d gate_and
+arearm [pulse1_d pulse2_d pulse3_d pulse4_d] rearm_d gate_or
+abridge_photon [rearm_d inside_d] [rearm inside] to_photon
 .model flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+.model after06 d_buffer(rise_delay=0.55n fall_delay=0.55n)
+.model after06_late d_buffer(rise_delay=0.85n fall_delay=0.85n)
+.model after1 d_buffer(rise_delay=0.95n fall_delay=0.95n)
+.model after1_late d_buffer(rise_delay=1.25n fall_delay=1.25n)
 .model after3 d_buffer(rise_delay=2.95n fall_delay=2.95n)
 .model after3_late d_buffer(rise_delay=3.25n fall_delay=3.25n)
 .model after10 d_buffer(rise_delay=9.95n fall_delay=9.95n)
@@ -121,21 +137,21 @@ xcopy vddc 0 anode2 vref2 irefc det2 copy4 copy3 copy2 copy1 copy0 vddc sel1_lo 
 vsteps steps 0 pulse(0 1 {start} 0.18n 0.18n 0.18n 0.72n {ceil(span/0.72n)})
 rsteps steps 0 1k
 .ends fine_steps
-xsteps1 fine_steps start=2.65u span=20n
-* 80 ns where a re-arm photon and its own hold-off follow
+* 80 ns where a photon placed from rst or cal, and its own hold-off, follow
+xsteps1 fine_steps start=2.65u span=80n
 xsteps2 fine_steps start=2.82u span=80n
 xsteps3 fine_steps start=2.99u span=80n
 xsteps4 fine_steps start=3.16u span=80n
-xsteps5 fine_steps start=3.33u span=20n
+xsteps5 fine_steps start=3.33u span=80n
 xsteps6 fine_steps start=3.50u span=20n
-xsteps7 fine_steps start=3.67u span=20n
+xsteps7 fine_steps start=3.67u span=80n
 xsteps8 fine_steps start=3.84u span=20n
 xsteps9 fine_steps start=4.01u span=20n
 xsteps10 fine_steps start=4.18u span=20n
 
 .control
 set num_threads=1
-save time anode cathode trigger det_pixel xpix.q_on xpix.rst xpix.pre xpix.sense xpix.vbho xpix.iref cal ready enable
+save time anode cathode trigger i(vcathode) det_pixel xpix.q_on xpix.rst xpix.pre xpix.sense xpix.vbho xpix.iref cal ready enable
 + code4 code3 code2 code1 code0 i(vdd) vdd anode2 det2 xcopy.sense copy4 copy3 copy2 copy1 copy0 ready2
 tran 50p 5u 0 1n
 write pixel.raw

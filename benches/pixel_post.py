@@ -6,9 +6,10 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from thoquen.measure import (MeasureError, armed_at, average, count_errors, crossings,
-                             event_energy, highest, isolated, quench_margin, report, reset_time,
-                             since_last_edge, threshold_from_sweeps, worst)
+from thoquen.measure import (MeasureError, armed_at, avalanche_charge, average, count_errors,
+                             crossings, detection_due, event_energy, highest, isolated,
+                             quench_margin, report, reset_time, since_last_edge,
+                             threshold_from_sweeps, time_to_next, worst)
 from thoquen.raw import read_raw
 
 REFERENCE_CURRENT = 1e-6
@@ -19,6 +20,9 @@ ENERGY_SPAN = 60e-9        # hold-off, reset and the recovery of the bias lines
 ENERGY_BASELINE = 20e-9
 REARM_SPAN = 30e-9         # after rst falls, where pre and sense return to rest
 REARM_WINDOW = 35e-9       # armed photons this soon after rst falls test the re-arming
+FIRST_REARM = 2e-9         # the re-arm photon sent 1 ns after rst falls
+CHARGE_FLOOR = 50e-6       # the SPAD's latching current
+CHARGE_SPAN = 40e-9
 
 
 def first_after(times, start):
@@ -52,7 +56,9 @@ class Pixel:
         self.det_rises = crossings(t, waves["v(det_pixel)"], half, "rise")
         self.rst_rises = crossings(t, self.rst, half, "rise")
         self.rst_falls = crossings(t, self.rst, half, "fall")
-        self.armed = armed_at(t, self.vex - self.anode, self.rst, self.cal, self.photons, self.vdd)
+        excess = self.vex - self.anode
+        self.armed = armed_at(t, excess, self.rst, self.cal, self.photons, self.vdd)
+        self.due = detection_due(t, excess, self.rst, self.cal, self.photons, self.vdd)
 
     def edge(self, name, edge="rise"):
         found = crossings(self.t, self.waves[name], self.half, edge)
@@ -63,6 +69,10 @@ class Pixel:
     @cached_property
     def ready(self):
         return self.edge("v(ready)")
+
+    @cached_property
+    def cal_fall(self):
+        return self.edge("v(cal)", "fall")
 
     @cached_property
     def armed_onsets(self):
@@ -82,6 +92,22 @@ class Pixel:
         """Armed photons soon after an rst fall, both after ready, with their gaps."""
         return since_last_edge(self.armed_onsets, self.rst_falls[self.rst_falls > self.ready],
                                REARM_WINDOW)
+
+    @cached_property
+    def rst_onsets(self):
+        """Photons after ready that fire the SPAD while rst is high."""
+        inside = np.interp(self.photons, self.t, self.rst) > self.half
+        fires = ~np.isnan(self.due)
+        chosen = self.photons[inside & fires & (self.photons > self.ready)]
+        if chosen.size == 0:
+            raise MeasureError("no photon fires the SPAD inside rst after ready")
+        return chosen
+
+    @cached_property
+    def hosts(self):
+        """Whether each event's rst holds a photon that fires the SPAD."""
+        fires = self.photons[~np.isnan(self.due)]
+        return [bool(np.any((fires > rise) & (fires < fall))) for _, _, rise, fall in self.events]
 
     @cached_property
     def rest_onsets(self):
@@ -106,9 +132,7 @@ def figures(pixel):
     t, anode, waves = pixel.t, pixel.anode, pixel.waves
 
     def count():
-        missed, extra = count_errors(pixel.photons, pixel.armed, pixel.det_rises,
-                                     start=pixel.ready)
-        return missed, extra
+        return count_errors(pixel.photons, pixel.due, pixel.det_rises, start=pixel.cal_fall)
 
     def startup():
         return (first_after(pixel.det_rises, pixel.ready) - pixel.edge("v(enable)")) * 1e6
@@ -127,15 +151,18 @@ def figures(pixel):
     def holdoffs():
         return [rise - detect for _, detect, rise, _ in pixel.events]
 
+    # An event whose rst holds a photon is left out of the reset and re-arm figures, since
+    # that photon's avalanche holds the anode and pre away from rest.
     def resets():
         return [reset_time(t, anode, rest, rise, next_photon=pixel.next_photon(rise))
-                for rest, (_, _, rise, _) in zip(pixel.rest_onsets, pixel.events)]
+                for rest, (_, _, rise, _), host in zip(pixel.rest_onsets, pixel.events, pixel.hosts)
+                if not host]
 
     def energies():
         # Skip an event whose span or baseline overlaps another event's span.
         current = -waves["i(vdd)"]
-        armed = pixel.photons[pixel.armed]
-        alone = armed[isolated(armed, ENERGY_BASELINE + ENERGY_SPAN, ENERGY_SPAN)]
+        fires = pixel.photons[~np.isnan(pixel.due)]
+        alone = fires[isolated(fires, ENERGY_BASELINE + ENERGY_SPAN, ENERGY_SPAN)]
         return [event_energy(t, current, pixel.vdd, onset, ENERGY_SPAN, ENERGY_BASELINE)
                 for onset, _, _, _ in pixel.events if onset in alone]
 
@@ -143,7 +170,8 @@ def figures(pixel):
         # pre when rst falls, against its rest just before the photon
         pre = waves["v(xpix.pre)"]
         return [np.interp(fall, t, pre) - np.interp(rest - 1e-9, t, pre)
-                for rest, (_, _, _, fall) in zip(pixel.rest_onsets, pixel.events)]
+                for rest, (_, _, _, fall), host in zip(pixel.rest_onsets, pixel.events, pixel.hosts)
+                if not host]
 
     def copy_trip_sense():
         # the sense level at which the copy's det flips on its slow up sweep
@@ -157,7 +185,9 @@ def figures(pixel):
         trip = copy_trip_sense()
         sense = waves["v(xpix.sense)"]
         margins = []
-        for _, _, _, fall in pixel.events:
+        for (_, _, _, fall), host in zip(pixel.events, pixel.hosts):
+            if host:
+                continue
             stop = fall + REARM_SPAN
             photon = pixel.next_photon(fall)
             if photon is not None:
@@ -165,8 +195,23 @@ def figures(pixel):
             margins.append(trip - highest(t, sense, fall, stop))
         return margins
 
-    def rearm_delays():
-        return [first_after(pixel.det_rises, onset) - onset for onset in pixel.rearm[0]]
+    def rearm_delays(most=REARM_WINDOW):
+        onsets = pixel.rearm[0][pixel.rearm[1] <= most]
+        return [first_after(pixel.det_rises, onset) - onset for onset in onsets]
+
+    def rst_widths():
+        rises = pixel.rst_rises[pixel.rst_rises > pixel.ready]
+        return time_to_next(rises, pixel.rst_falls)
+
+    def dead_times():
+        detections = pixel.det_rises[pixel.det_rises > pixel.ready]
+        return time_to_next(detections, pixel.rst_falls)
+
+    def charge(onset):
+        return avalanche_charge(t, -waves["i(vcathode)"], onset, CHARGE_FLOOR, CHARGE_SPAN)
+
+    def over_supply(name):
+        return highest(t, waves[name] - waves["v(vdd)"], pixel.ready, t[-1])
 
     def idle_power():
         current = -average(t, waves["i(vdd)"], *POWER_WINDOW)
@@ -205,8 +250,17 @@ def figures(pixel):
         "rearm_gap_ns": lambda: worst(pixel.rearm[1]) * 1e9,
         "rearm_gap_min_ns": lambda: worst(pixel.rearm[1], "min") * 1e9,
         "rearm_delay_ns": lambda: worst(rearm_delays()) * 1e9,
+        "rearm1_delay_ns": lambda: worst(rearm_delays(FIRST_REARM)) * 1e9,
+        "rst_width_ns": lambda: rst_widths() * 1e9,
+        "dead_time_ns": lambda: dead_times() * 1e9,
+        "rst_photon_charge_pc": lambda: worst(map(charge, pixel.rst_onsets)) * 1e12,
+        "rst_photon_delay_ns": lambda: worst(
+            first_after(pixel.det_rises, onset) - onset for onset in pixel.rst_onsets) * 1e9,
+        "cal_photon_charge_pc": lambda: charge(first_after(pixel.photons, pixel.cal_fall)) * 1e12,
         "pre_peak_v": lambda: highest(t, waves["v(xpix.pre)"], pixel.ready, t[-1]),
         "sense_peak_v": lambda: highest(t, waves["v(xpix.sense)"], pixel.ready, t[-1]),
+        "pre_over_supply_v": lambda: over_supply("v(xpix.pre)"),
+        "sense_over_supply_v": lambda: over_supply("v(xpix.sense)"),
         "idle_power_uw": idle_power,
         "code": lambda: code("code"),
         "copy_code": lambda: code("copy"),

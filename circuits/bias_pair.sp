@@ -1,5 +1,5 @@
 * bias_pair: lvt follower and detector in one n-well, coupling capacitor
-.subckt bias_pair vdd vss pre anode sense pup_b
+.subckt bias_pair vdd vss pre anode sense ccb
 
 * FOLLOWER M_F
 * One unit device for M_F and M_D, so that V_T, its corner shift and the narrow-width terms cancel.
@@ -16,11 +16,8 @@ xmd2 sense vss pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145
 xmd3 sense vss pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * COUPLING C_c
-* About 340 fF, seven to eight times the own capacitance of pre (DAC drains, pair sources and gates), so most of the anode
-* step reaches M_D. A larger C_c relaxes more slowly after the restore pulse, which sets the length of rst.
-xcc pre anode sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* About 390 fF, about eight times the own capacitance of pre (DAC drains, pair sources and gates), so most of the anode
+* step reaches M_D. Its size is bounded by the pair start-up at ss_cold, since C_c hangs on pre while calibrating. Its anode plate is a pin of its own (ccb), which the coupling switch ties to the anode while armed.
+xcc pre ccb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* PRE RESTORE
-* Pulled up only during the first part of rst, while the anode falls, so pre is not left low after reset.
-xpu pre pup_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ no larger: at ff_hot pre must be back near rest before rst falls
 .ends bias_pair

@@ -1,5 +1,5 @@
 * holdoff_delay: starved hold-off ramp, quench gating and the reset one-shot
-.subckt holdoff_delay vdd vss vbho det cal sel1 sel0 q_on rst pup_b
+.subckt holdoff_delay vdd vss vbho det cal sel1 sel0 q_on rst
 
 * RAMP CURRENT
 xua charge vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ same device as the reference diode, 0.25 uA, always on
@@ -75,15 +75,15 @@ xyn1 discharge clear_b discharge_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xyn2 discharge_s clear_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
 
 * HOLD-OFF END ONE-SHOT
-* rst lasts until pre has relaxed to rest after the restore pulse, about 10 ns at ff_hot with the large
-* C_c. Only the falling edge of ho_d2 is slow, so the chain recovers within a nanosecond of ho falling
+* rst lasts 1.4 to 2.6 ns, long enough for the anode to fall and for pre to relax while C_c floats.
+* Only the falling edge of ho_d2 is slow, so the chain recovers within a nanosecond of ho falling
 * and a photon right after re-arm still gets a full rst.
 xd0p ho_d0 ho vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, buffers ho from the long gates
 xd0n ho_d0 ho vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum
 xd1p ho_d1 ho_d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
 xd1n ho_d1 ho_d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum, fast recovery
 xd2p ho_d2 ho_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
-xd2n ho_d2 ho_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ slow fall sets the rst width, 10 ns at ff_hot
+xd2n ho_d2 ho_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ slow fall sets the rst width
 xd2c vss ho_d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ about 40 fF of gate for that fall
 xd3p ho_late ho_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xd3n ho_late ho_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, fast recovery
@@ -101,9 +101,9 @@ xkn cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xf1p cal_d1 cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum
 xf1n cal_d1 cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum
 xf2p cal_d2 cal_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum
-xf2n cal_d2 cal_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=11.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as long as the hold-off's rst, so pre relaxes before the pixel is armed
+xf2n cal_d2 cal_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ about as long as the hold-off's rst
 xf3p cal_late_b cal_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
-xf3n cal_late_b cal_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=11.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ as xf2n
+xf3n cal_late_b cal_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ as xf2n
 xgp1 cal_pulse_1 cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ two in series
 xgp2 cal_pulse cal_late_b cal_pulse_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xgn1 cal_pulse cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ minimum
@@ -124,20 +124,4 @@ xrn2 rst_b cal_pulse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xsp rst rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ 15 fF of reset driver and comparator gates, 0.15 ns edge
 xsn rst rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ half of xsp
 
-* PULL-UP PULSE
-* pup_b is also low for the whole quench, so that the restore device holds pre at vdd while the
-* anode is up. Without it C_c lifts pre and sense to about 2.1 to 2.4 V, over the rating of the
-* pair and the first stage.
-xu1p rst_d1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ minimum
-xu1n rst_d1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ long gate, the pull-up pulse lasts 1.2 to 2.3 ns
-xu2p rst_d2 rst_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum
-xu2n rst_d2 rst_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as xu1n
-xu3p rst_late_b rst_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
-xu3n rst_late_b rst_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as xu1n
-xvp3 pup_p q_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94           $ in series with the pair below
-xvp1 pup_b rst pup_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94              $ 3 fF load
-xvp2 pup_b rst_late_b pup_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94       $ as xvp1
-xvn1 pup_b rst pup_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26             $ two in series
-xvn2 pup_s rst_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ two in series
-xvn3 pup_b q_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ as xvn1
 .ends holdoff_delay

@@ -1,12 +1,13 @@
 * pixel: Thoquen front end with estimated wire loads between blocks
 .subckt pixel vdd vss anode vref iref det code4 code3 code2 code1 code0 cal sel1 sel0
 xdac vdd vss iref code4 code3 code2 code1 code0 pre sense vbho bias_dac
-xpair vdd vss pre anode sense pup_b bias_pair
+xpair vdd vss pre anode sense ccb bias_pair
 xcomp vdd vss sense iref rst det comparator
-xhold vdd vss vbho det cal sel1 sel0 q_on rst pup_b holdoff_delay
+xhold vdd vss vbho det cal sel1 sel0 q_on rst holdoff_delay
 xquench vdd vss q_on anode quench_switch
 xreset vdd vss rst cal q_on anode reset_switch
 xcal vdd vss cal vref anode cal_switch
+xcouple vdd vss anode ccb det rst cal coupling_switch
 
 * WIRE LOADS BETWEEN BLOCKS
 * Estimates of the wires that join the blocks. The wiring inside the drawn blocks comes from
@@ -19,7 +20,7 @@ cw_sense sense vss 3f    $ allowance
 cw_det det vss 3f
 cw_q_on q_on vss 2f
 cw_rst rst vss 3f
-cw_pup_b pup_b vss 1f
+cw_ccb ccb vss 2f
 cw_vbho vbho vss 3f
 cw_iref iref vss 5f
 .ends pixel

@@ -1,16 +1,19 @@
 Crossing runs
 =============
 
-Each block's shortest benches and the whole pixel were run once at the crossings of the
-specification's supply and temperature ranges, outside CI, with ``make -j4 crossings`` (corners
-in ``signoff/crossings/thoquen_crossings.toml``). Drawn blocks are simulated from their extracted
-layouts, the rest from the schematic. This file is written from the run logs by
+The short benches (trim, hold-off, pair start-up) were run once at all twenty combinations of the
+five processes, both supply ends (1.62 and 1.98 V) and both temperature ends (-40 and 125 C),
+and the whole pixel at eight of them, outside CI, with ``make -j8 -k crossings`` (corners in
+``signoff/crossings/thoquen_crossings.toml``). The twenty corners are named r_PROCESS_SUPPLY_TEMP
+and have resistors and capacitors high, the side that slows the pair start-up; the trim and the
+hold-off do not depend on the passives. Drawn blocks are simulated from their extracted layouts,
+the rest from the schematic. This file is written from the run logs by
 ``python3 signoff/crossings/table.py``; a cell reads "none" where the bench printed no value.
 
-Corners: ff_cold_hv (ff, 1.98 V, -40 C), ff_hot_lv (ff, 1.62 V, 125 C), ss_hot_hv (ss, 1.98 V,
-125 C), sf_cold_lv (sf, 1.62 V, -40 C), fs_hot_hv (fs, 1.98 V, 125 C), fs_hot_lv (fs, 1.62 V,
-125 C), ss_rc_low (ss, 1.62 V, 125 C, resistors and capacitors low), ff_rc_high (ff, 1.98 V,
-125 C, resistors and capacitors high).
+Pixel corners: ff_cold_hv (ff, 1.98 V, -40 C), ff_hot_lv (ff, 1.62 V, 125 C), ss_hot_hv (ss,
+1.98 V, 125 C), sf_cold_lv (sf, 1.62 V, -40 C), fs_hot_hv (fs, 1.98 V, 125 C), fs_hot_lv (fs,
+1.62 V, 125 C), ss_rc_low (ss, 1.62 V, 125 C, resistors and capacitors low), ff_rc_high (ff,
+1.98 V, 125 C, resistors and capacitors high).
 
 trim
 ----
@@ -25,64 +28,150 @@ trim
      - threshold_low_mv
      - threshold_high_mv
      - headroom_mv
-   * - ff_cold_hv
-     - 8
-     - 8
-     - 157.13
-     - 16.909
-     - 258.3
-     - 373.81
-   * - ff_hot_lv
-     - 9
-     - 9
-     - 155.94
-     - -6.9586
-     - 333.77
-     - 343.37
-   * - ss_hot_hv
+   * - r_tt_lv_cold
+     - 10
+     - 10
+     - 162.98
+     - 14.974
+     - 261.32
+     - 323.43
+   * - r_tt_lv_hot
+     - 12
+     - 12
+     - 155.09
+     - -1.5124
+     - 353.04
+     - 341.64
+   * - r_tt_hv_cold
+     - 10
+     - 10
+     - 155.08
+     - 12.994
+     - 251.12
+     - 382.29
+   * - r_tt_hv_hot
      - 11
      - 11
-     - 155
-     - 7.0275
-     - 321.49
-     - 454.08
-   * - sf_cold_lv
-     - 8
-     - 8
-     - 161
-     - 17
-     - 315.73
-     - 537.87
-   * - fs_hot_hv
+     - 162.76
+     - -4.8334
+     - 336.74
+     - 399.99
+   * - r_ss_lv_cold
+     - 10
+     - 10
+     - 164.93
      - 13
-     - 13
-     - 152.83
-     - 26.073
-     - 366.15
-     - 240.98
-   * - fs_hot_lv
+     - 283.15
+     - 362.27
+   * - r_ss_lv_hot
+     - 12
+     - 12
+     - 161.46
+     - 1.0115
+     - 298.85
+     - 377.95
+   * - r_ss_hv_cold
+     - 10
+     - 10
+     - 157.06
+     - 12.984
+     - 270.36
+     - 426.42
+   * - r_ss_hv_hot
+     - 12
+     - 12
+     - 156.34
+     - -0.96371
+     - 290.7
+     - 433.99
+   * - r_ff_lv_cold
+     - 10
+     - 10
+     - 159.64
+     - 12.98
+     - 243.64
+     - 304.99
+   * - r_ff_lv_hot
+     - 10
+     - 10
+     - 163.9
+     - -13.315
+     - 336.3
+     - 323.82
+   * - r_ff_hv_cold
+     - 10
+     - 10
+     - 152.25
+     - 10.969
+     - 233.47
+     - 357.93
+   * - r_ff_hv_hot
+     - 9
+     - 9
+     - 164.44
+     - -19.698
+     - 286.5
+     - 384.8
+   * - r_sf_lv_cold
+     - 10
+     - 10
+     - 158.99
+     - 11.01
+     - 287.09
+     - 520.23
+   * - r_sf_lv_hot
+     - 11
+     - 11
+     - 153.11
+     - -10.661
+     - 305.78
+     - 528.3
+   * - r_sf_hv_cold
+     - 10
+     - 10
+     - 151.6
+     - 10.972
+     - 264.86
+     - 584.91
+   * - r_sf_hv_hot
+     - 10
+     - 10
+     - 160.93
+     - -12.783
+     - 280.48
+     - 592.72
+   * - r_fs_lv_cold
+     - 14
+     - 14
+     - 152.97
+     - 44.935
+     - 290.7
+     - 155.06
+   * - r_fs_lv_hot
      - 16
      - 15
-     - 151.8
-     - 48.794
-     - 416.75
-     - 200.86
-   * - ss_rc_low
-     - 11
-     - 11
-     - 161.01
-     - 9.0441
-     - 331.65
-     - 395.83
-   * - ff_rc_high
-     - 7
-     - 7
-     - 161.85
-     - -15.55
-     - 335.85
-     - 403.85
+     - 159.44
+     - 43.78
+     - 422.01
+     - 181.41
+   * - r_fs_hv_cold
+     - 12
+     - 12
+     - 153.16
+     - 29.051
+     - 267.44
+     - 191.82
+   * - r_fs_hv_hot
+     - 14
+     - 14
+     - 155.46
+     - 21.464
+     - 393.93
+     - 221.31
 
-No row of this bench is missed at these crossings.
+Rows missed at these crossings:
+
+- r_ff_hv_cold: row dac_range_high, missed on the schematic: 233.465 mV (at least 240) at r_ff_hv_cold
 
 holdoff
 -------
@@ -93,39 +182,87 @@ holdoff
    * - Corner
      - holdoff_ns
      - rst_width_ns
-     - pup_lead_ns
-   * - ff_cold_hv
-     - 7.2522
-     - 3.3684
-     - 2.722
-   * - ff_hot_lv
-     - 7.7625
-     - 6.2245
-     - 5.0627
-   * - ss_hot_hv
-     - 8.6127
-     - 6.9474
-     - 5.6234
-   * - sf_cold_lv
-     - 6.8203
-     - 6.8337
-     - 5.5882
-   * - fs_hot_hv
-     - 10.325
-     - 5.3426
-     - 4.2996
-   * - fs_hot_lv
-     - 10.313
-     - 7.1988
-     - 5.8328
-   * - ss_rc_low
-     - 8.5046
-     - 9.554
-     - 7.7912
-   * - ff_rc_high
-     - 7.8509
-     - 4.6395
-     - 3.7442
+     - cal_rst_width_ns
+   * - r_tt_lv_cold
+     - 7.766
+     - 1.5194
+     - 1.3806
+   * - r_tt_lv_hot
+     - 8.0552
+     - 2.0828
+     - 1.7309
+   * - r_tt_hv_cold
+     - 7.673
+     - 1.0377
+     - 0.95921
+   * - r_tt_hv_hot
+     - 8.252
+     - 1.6634
+     - 1.2924
+   * - r_ss_lv_cold
+     - 8.7979
+     - 1.8682
+     - 1.7075
+   * - r_ss_lv_hot
+     - 8.4787
+     - 2.5897
+     - 2.1345
+   * - r_ss_hv_cold
+     - 8.206
+     - 1.2827
+     - 1.1664
+   * - r_ss_hv_hot
+     - 8.595
+     - 2.0323
+     - 1.5744
+   * - r_ff_lv_cold
+     - 7.0943
+     - 1.2274
+     - 1.1166
+   * - r_ff_lv_hot
+     - 7.7473
+     - 1.7318
+     - 1.4125
+   * - r_ff_hv_cold
+     - 7.2444
+     - 0.85894
+     - 0.78638
+   * - r_ff_hv_hot
+     - 7.8391
+     - 1.407
+     - 1.0684
+   * - r_sf_lv_cold
+     - 6.8055
+     - 1.6062
+     - 1.5661
+   * - r_sf_lv_hot
+     - 6.3269
+     - 2.2256
+     - 1.8527
+   * - r_sf_hv_cold
+     - 6.5372
+     - 1.1072
+     - 1.0477
+   * - r_sf_hv_hot
+     - 6.5297
+     - 1.7648
+     - 1.3675
+   * - r_fs_lv_cold
+     - 9.4123
+     - 1.4551
+     - 1.2931
+   * - r_fs_lv_hot
+     - 10.282
+     - 1.9522
+     - 1.6565
+   * - r_fs_hv_cold
+     - 9.4974
+     - 0.98561
+     - 0.90854
+   * - r_fs_hv_hot
+     - 10.304
+     - 1.5765
+     - 1.2439
 
 No row of this bench is missed at these crossings.
 
@@ -137,24 +274,50 @@ pairstart
 
    * - Corner
      - settle_ns
-   * - ff_cold_hv
-     - 199.5
-   * - ff_hot_lv
-     - 184.95
-   * - ss_hot_hv
-     - 191.69
-   * - sf_cold_lv
-     - 223.17
-   * - fs_hot_hv
-     - 183
-   * - fs_hot_lv
-     - 191.65
-   * - ss_rc_low
-     - 198.57
-   * - ff_rc_high
-     - 177.28
+   * - r_tt_lv_cold
+     - 236.8
+   * - r_tt_lv_hot
+     - 228
+   * - r_tt_hv_cold
+     - 225.09
+   * - r_tt_hv_hot
+     - 218.51
+   * - r_ss_lv_cold
+     - 237.51
+   * - r_ss_lv_hot
+     - 238.53
+   * - r_ss_hv_cold
+     - 227.28
+   * - r_ss_hv_hot
+     - 229.2
+   * - r_ff_lv_cold
+     - 231.38
+   * - r_ff_lv_hot
+     - 219.7
+   * - r_ff_hv_cold
+     - 224.04
+   * - r_ff_hv_hot
+     - 207.97
+   * - r_sf_lv_cold
+     - 295.9
+   * - r_sf_lv_hot
+     - 234.88
+   * - r_sf_hv_cold
+     - 314.24
+   * - r_sf_hv_hot
+     - 226.49
+   * - r_fs_lv_cold
+     - 230.88
+   * - r_fs_lv_hot
+     - 231.02
+   * - r_fs_hv_cold
+     - 221.61
+   * - r_fs_hv_hot
+     - 219.95
 
-No row of this bench is missed at these crossings.
+Rows missed at these crossings:
+
+- r_sf_hv_cold: row pair_startup, missed: 314.241 ns (at most 300) at r_sf_hv_cold
 
 pixel
 -----
@@ -165,211 +328,259 @@ pixel
    * - Corner
      - count_errors
      - delay_ns
+     - rearm1_delay_ns
      - quench_rise_ns
      - quench_hold_mv
      - reset_ns
      - holdoff_ns
+     - rst_width_ns
+     - dead_time_ns
      - rearm_margin_mv
-     - rearm_pre_mv
+     - pre_over_supply_v
      - event_energy_pj
      - code
      - trim_threshold_mv
    * - ff_cold_hv vex=0.6
      - 0
-     - 0.87032
-     - 1.0782
-     - 1358.5
-     - 0.26298
-     - 7.3385
-     - 309.19
-     - 85.979
-     - 2.0457
-     - 8
-     - 157.67
+     - 0.8187
+     - 0.77959
+     - 1.0323
+     - 1361.9
+     - 0.19191
+     - 7.2809
+     - 0.84526..0.85633
+     - 8.0621..8.1307
+     - 360.97
+     - -0.87062 and 5 more
+     - 1.5481
+     - none
+     - none
    * - ff_cold_hv vex=1.2
      - 0
-     - 0.4703
-     - 0.73599
-     - 758.92
-     - 0.26288
-     - 7.3273
-     - 309.94
-     - 85.591
-     - 1.8986
-     - 8
-     - 157.67
+     - 0.49972
+     - 0.49972
+     - 0.75828
+     - 762
+     - 0.19222
+     - 7.2792
+     - 0.8446..0.85864
+     - 8.0549..8.133
+     - 369.82
+     - -0.61791
+     - 1.4046
+     - none
+     - none
    * - ff_hot_lv vex=0.6
      - 0
-     - 0.99981
-     - 1.3572
-     - 977.52
-     - 0.54984
-     - 7.7946
-     - 112.37
-     - 69.665
-     - 1.5409
-     - 9
-     - 155.07
+     - 1.004
+     - 1.004
+     - 1.2987
+     - 1011.9
+     - 0.30204
+     - 7.8577
+     - 1.7157..1.7212
+     - 9.4555..9.5778
+     - 138.99
+     - -0.68675 and 5 more
+     - 1.045
+     - none
+     - none
    * - ff_hot_lv vex=1.2
      - 0
-     - 0.5618
-     - 0.91587
-     - 377.08
-     - 0.549
-     - 7.0481
-     - 119.18
-     - 68.991
-     - 1.368
-     - 8
-     - 155.07
+     - 0.64953
+     - 0.64953
+     - 0.98891
+     - 419.68
+     - 0.30229
+     - 7.8206
+     - 1.715..1.7276
+     - 9.4386..9.5384
+     - 143.49
+     - -0.43601 and 5 more
+     - 0.91619
+     - none
+     - none
    * - ss_hot_hv vex=0.6
      - 0
-     - 1.1019
-     - 1.4319
-     - 1319.4
-     - 0.84527
-     - 8.4653
-     - 249.54
-     - 89.766
-     - 2.4422
-     - 9
-     - 153.66
+     - 1.064
+     - 1.064
+     - 1.3498
+     - 1368.5
+     - 0.31747
+     - 8.8139
+     - 2.0146..2.0225
+     - 10.68..10.834
+     - 284.9
+     - -0.77713 and 5 more
+     - 1.7021
+     - none
+     - none
    * - ss_hot_hv vex=1.2
      - 0
-     - 0.6031
-     - 0.91756
-     - 762.49
-     - 0.84518
-     - 8.1141
-     - 252.3
-     - 87.651
-     - 2.2252
-     - 9
-     - 153.65
+     - 0.66245
+     - 0.66245
+     - 0.97988
+     - 778.08
+     - 0.31802
+     - 8.7766
+     - 2.0142..2.024
+     - 10.639..10.796
+     - 285.34
+     - -0.47212 and 5 more
+     - 1.5206
+     - none
+     - none
    * - sf_cold_lv vex=0.6
      - 0
-     - 0.91245
-     - 1.2952
-     - 860.56
-     - 0.33809
-     - 6.8594
-     - 406.4
-     - 25.434
-     - 1.2638
-     - 8
-     - 160.84
+     - 0.88765
+     - 0.88765
+     - 1.252
+     - 1002.1
+     - 0.28607
+     - 6.9315
+     - 1.5922..1.6119
+     - 8.3597..8.5236
+     - 412.69
+     - -0.30212 and 5 more
+     - 0.93029
+     - none
+     - none
    * - sf_cold_lv vex=1.2
      - 0
-     - 0.54814
-     - 1.0451
-     - 377.16
-     - 0.33859
-     - 6.7663
-     - 406.91
-     - 25.469
-     - 1.1166
-     - 8
-     - 160.85
+     - 0.60872
+     - 0.60872
+     - 1.0307
+     - 402.36
+     - 0.28631
+     - 6.9021
+     - 1.5905..1.6125
+     - 8.3789..8.5067
+     - 418.97
+     - -0.039281 and 5 more
+     - 0.81873
+     - none
+     - none
    * - fs_hot_hv vex=0.6
      - 0
-     - 1.2287
-     - 1.5316
-     - 1352.7
-     - 0.70226
-     - 10.403
-     - 184.58
-     - 123.64
-     - 2.47
-     - 11
-     - 152.6
+     - 1.0862
+     - 1.0862
+     - 1.3434
+     - 1375.5
+     - 0.77735
+     - 10.567
+     - 1.5625..1.5696
+     - 11.823..12.133
+     - 241.87
+     - -1.0088 and 5 more
+     - 1.7028
+     - none
+     - none
    * - fs_hot_hv vex=1.2
      - 0
-     - 0.59717
-     - 0.87389
-     - 771
-     - 0.70098
-     - 10.296
-     - 185.38
-     - 124.13
-     - 2.2549
-     - 11
-     - 152.6
+     - 0.65337
+     - 0.65337
+     - 0.9357
+     - 779.66
+     - 0.78455
+     - 10.479
+     - 1.5622..1.57
+     - 11.733..12.049
+     - 244.32
+     - -0.71319 and 5 more
+     - 1.5234
+     - none
+     - none
    * - fs_hot_lv vex=0.6
      - 0
-     - 1.5293
-     - 2.0178
-     - 754.32
-     - 0.77298
-     - 10.464
-     - 213.8
-     - 75.559
-     - 1.6005
-     - 15
-     - 151.39
+     - 1.1554
+     - 1.1554
+     - 1.5338
+     - 1004.8
+     - 0.37205
+     - 10.529
+     - 1.9319..1.9395
+     - 12.16..12.461
+     - 245.51
+     - -0.68004 and 5 more
+     - 1.0618
+     - none
+     - none
    * - fs_hot_lv vex=1.2
      - 0
-     - 0.63567
-     - 1.0239
-     - 409.64
-     - 0.78194
-     - 10.377
-     - 234.07
-     - 78.84
-     - 1.4018
-     - 11
-     - 151.39
+     - 0.7221
+     - 0.7221
+     - 1.0994
+     - 417.13
+     - 0.37083
+     - 10.45
+     - 1.9343..1.9408
+     - 12.145..12.388
+     - 255.33
+     - -0.44731 and 5 more
+     - 0.90526
+     - none
+     - none
    * - ss_rc_low vex=0.6
      - 0
-     - 1.3687
-     - 1.8932
-     - 737.53
-     - 0.74328
-     - 7.9859
-     - 285.48
-     - 34.855
-     - 1.5412
-     - 11
-     - 160.56
+     - 1.1569
+     - 1.1569
+     - 1.5847
+     - 979.41
+     - 0.40222
+     - 8.6419
+     - 2.5674..2.5746
+     - 11.079..11.214
+     - 296.06
+     - -0.47997 and 5 more
+     - 1.0287
+     - none
+     - none
    * - ss_rc_low vex=1.2
      - 0
-     - 0.66158
-     - 1.1162
-     - 400.86
-     - 0.74487
-     - 7.8539
-     - 294.15
-     - 35.654
-     - 1.3437
-     - 9
-     - 160.57
+     - 0.74701
+     - 0.74701
+     - 1.1709
+     - 414.93
+     - 0.40338
+     - 8.6542
+     - 2.5673..2.5746
+     - 11.099..11.225
+     - 296.86
+     - -0.24163 and 5 more
+     - 0.8757
+     - none
+     - none
    * - ff_rc_high vex=0.6
      - 0
-     - 0.90921
-     - 1.1466
-     - 1327.9
-     - 0.66139
-     - 7.8537
-     - 40.776
-     - 139.88
-     - 2.4429
-     - 7
-     - 160.67
+     - 0.9291
+     - 0.9291
+     - 1.1582
+     - 1375.8
+     - 0.24506
+     - 7.9132
+     - 1.3956..1.4042
+     - 9.1882..9.3156
+     - 116.47
+     - -0.99543 and 5 more
+     - 1.8152
+     - none
+     - none
    * - ff_rc_high vex=1.2
      - 0
-     - 0.51434
-     - 0.7828
-     - 724.94
-     - 0.6613
-     - 7.6532
-     - 40.605
-     - 140.36
-     - 2.2673
-     - 7
-     - 160.67
+     - 0.57961
+     - 0.57961
+     - 0.84435
+     - 778.66
+     - 0.24556
+     - 7.9004
+     - 1.3965..1.4025
+     - 9.1689..9.2984
+     - 116.99
+     - -0.70765 and 5 more
+     - 1.6391
+     - none
+     - none
 
 Rows missed at these crossings:
 
-- fs_hot_hv: row detect_delay, missed on the schematic: 1.22871 ns (at most 1.2) at fs_hot_hv vex=0.6; 2 values from 0.59717 to 1.2287, 1 outside
-- fs_hot_lv: row detect_delay, missed on the schematic: 1.52928 ns (at most 1.2) at fs_hot_lv vex=0.6; 2 values from 0.63567 to 1.5293, 1 outside
-- ss_rc_low: row detect_delay, missed on the schematic: 1.36871 ns (at most 1.2) at ss_rc_low vex=0.6; 2 values from 0.66158 to 1.3687, 1 outside
-- ff_rc_high: row rearm_margin, missed on the schematic: 40.6052 mV (at least 50) at ff_rc_high vex=1.2; 2 values from 40.605 to 40.776, 2 outside
+- ff_cold_hv: row cal_photon_charge_high, not measured: 1 of 2 runs gave no value: at ff_cold_hv vex=1.2, no line 'cal_photon_charge_pc = number' was printed (only: count_errors, missed, extra, startup_us, cal_photon_gap_ns, events, delay_ns, first_delay_ns and 26 more); see build/crossings/ff_cold_hv.pixel/spec/pixel/ff_cold_hv_vex_1.2/run.log

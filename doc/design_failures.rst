@@ -229,6 +229,62 @@ Re-arm photons slow at ss_cold
    ff_hot to 3.14 pJ (project row at most 3 pJ), so the pulse and C_c (13 x 13 um in place of 14)
    were both trimmed back.
 
+Re-arm within 3 ns
+------------------
+
+The notes below ran on an exploration deck that is not committed: the whole pixel with its code
+fixed at the engine's code for the corner, ``cal`` falling at 0.4 us and one or two photons at
+1.8 and 1.9 us, through ``signoff sim`` with the layout keys of the pair, reset and quench blocks
+removed. They were the three recorded attempts at a restore of ``pre`` that does not wait for
+the pair.
+
+Attempt 1, restore by a subtracting current mirror
+   One to four extra pair units sensed ``pre`` during the late part of ``rst``, a bias current
+   ratioed to I_T was subtracted at their drain, and an NMOS mirror of up to 30 times pulled
+   ``pre`` down to just under its rest. Near its floor the mirror carries almost no current, so
+   its gate node lags by nanoseconds: ``pre`` undershot by 103 to 296 mV at tt, ss_hot and
+   ff_hot, or did not reach its floor before ``rst`` fell (``rst`` 2.7 to 5.4 ns). Dropped.
+
+Attempt 2, the same mirror with standing currents
+   A standing current in the mirror and a matching current into ``pre`` kept the mirror fast,
+   but the two standing sources were of different lengths, and their ratio moved the floor to
+   148 mV above rest at fs_hot. The restore window also outlasted ``rst`` by 0.2 ns, which
+   pulled the released anode to -0.12 V. Dropped.
+
+Attempt 3, C_c floating on its anode side
+   An NMOS switch S between the anode and the bottom plate of C_c opens on ``det`` and closes
+   late in ``rst``, so ``pre`` never sees the quench swing or the anode's fall and relaxes with
+   about 60 fF in place of 385 fF. The first version landed ``pre`` 49 to 67 mV under rest at
+   five corners, and a photon 1 ns after re-arm took 1.52 ns at fs_hot. This is the design that
+   went in, after the fixes below.
+
+Calibration trimmed to 210 mV with S switching on det
+   In the whole pixel at tt the engine's code gave a 210 mV threshold on the copy pixel. Each
+   toggle of ``det`` in the search opened S and kicked ``pre`` through S and the compensation
+   capacitor, so the comparator trimmed to a hysteresis. ``det`` now opens S only while ``cal``
+   is low. The fresh reviewer found the same case (G1).
+
+Pull-up of pre during the quench kicked the DAC's reference line
+   With ``pre`` held at vdd through each hold-off, the DAC cells' drain overlap moved the ``iref``
+   line 48 mV up during the hold-off and 16 mV down after it, and the line then took more than
+   30 ns to recover. ``pre`` stood about 10 mV above rest for that time and the sense node 40 mV
+   above its rest at ff_hot (re-arm margin -20.7 mV with ``pre`` landing 42 mV high). With S open
+   the anode is at vdd, M_F is off, and the pair's own excess current keeps the sense node high,
+   so the pull-up device was removed from ``bias_pair``. ``pre`` now rises only by the detection
+   swing.
+
+Landing of pre moved with the corner
+   With a switch window of one slow inverter (L 0.6) S closed 0.25 ns into ``rst`` at ff_hot,
+   before ``pre`` had relaxed, and closed late at ss_cold: ``pre`` landed from 48 mV low
+   (ss_cold) to 10 mV high (ff_hot). A window from a longer gate (L 1.8) with a sharpened edge
+   halves that spread. A proportional compensation (a capacitor whose far plate followed the
+   anode) only diluted the stored error, because the error sits on ``ccb`` itself.
+
+Compensation capacitor slowed detection
+   A compensation capacitor on ``ccb`` driven from a buffer of S's gate loaded the anode while
+   armed: 30 ps more delay at fs_hot for 16 fF. Its far plate is now precharged to vdd only after
+   S closes in ``rst`` and then floats, and the delay cost is under 5 ps.
+
 Model and records
 -----------------
 

@@ -6,6 +6,15 @@ plan, and again later from the plan alone. Each row below is a fault they showed
 case. The last column names the run that now covers it. Figures quoted here come from the
 schematic runs named in the README.
 
+R32 to R35 come from the review of the resized detection path, and R36 to R39 from a fresh
+reading of the plan for the re-arm work. Closing R32 changed the architecture: the bottom plate of
+C_c now hangs on the anode through a switch S (block ``coupling_switch``), which opens on ``det``
+and closes late in ``rst``, so ``pre`` never sees the quench swing or the anode's fall and relaxes
+in about 0.5 ns without C_c. The restore pull-up of ``pre`` and its pulse are gone, and ``rst``
+lasts 1.4 to 2.6 ns. The changed plan went to one fresh reviewer, who had only the specification,
+the plan, the prototype's figures and the netlists, before ``bias_pair`` was redrawn for the new
+pin and C_c. Its findings are the G rows.
+
 R22 to R26 come from the review of the drawn core, and R27 to R31 from a fresh reading of the plan
 for the work that followed. R23, R25, R26 and R29 are closed by later work (the hold-off and trim
 yield, and the whole pixel drawn with a gate input), and their rows say what covers them until
@@ -269,6 +278,70 @@ was redrawn afterwards.
      - The README gives ``.ci/run``'s wall and CPU time. The pixel bench's finer steps cost about
        40 % more CPU than the 1 ns step at tt, so only events after the trim get them.
      - CPU time in the README, under 180 minutes.
+   * - R32
+     - ``rst`` lasted 10 to 17 ns (19.9 ns after calibration) while ``pre`` relaxed through the pair
+       with C_c on it, so the dead time was 17.5 to 25.9 ns and a photon inside ``rst`` latched the
+       SPAD for up to 18 ns (about 4.7 pC at ss_hot).
+     - blocker
+     - C_c floats on its anode side from detection to late in ``rst`` (switch S, W 6). Budget of
+       the 3 ns after the hold-off: 0.2 to 0.4 ns from ``ho`` to ``rst``, 0.2 to 0.4 ns for the
+       anode to fall, then ``pre`` relaxes with about 60 fF and S closes 0.5 to 0.9 ns into ``rst``
+       with ``pre`` within about 15 mV of its relaxed level. A compensation capacitor (4.6 x 4.6 um)
+       precharged after S closes sets where ``pre`` lands: 8 to 26 mV above rest at 0.6 V excess
+       over the five corners. ``rst`` is 1.40 to 2.58 ns and the calibration-end pulse 1.07 to
+       2.13 ns.
+     - Rows rst_width, holdoff_rst_width, cal_rst_width, dead_time, rst_photon_charge (and
+       _high), cal_photon_charge (and _high), rearm1_detect_delay at five corners; the
+       count-loss record.
+   * - R33
+     - The crossings sample 8 of the 20 corners of the range; the top of the DAC range is
+       233.5 mV at ff 1.98 V -40 C.
+     - major
+     - Not closed here; it belongs to the crossing work at all 20 corners.
+     - ``crossing_dac_range_high`` and the other crossing rows in ``signoff/pending``; the crossing
+       record of this change.
+   * - R34
+     - ``pre`` peaked 0.11 to 0.18 V above the supply at every quench, and the sense node 0.03 V
+       lower.
+     - major
+     - With S open from detection the quench swing no longer reaches ``pre``; it rises only by the
+       detection swing and the pair's drift, 0.1 to 1.0 V under the supply over five corners and
+       both excess biases. No clamp device was added (see R37).
+     - Rows pre_over_supply and sense_over_supply.
+   * - R35
+     - The photon 2 ns after ``cal`` falls was judged by nothing.
+     - minor
+     - The count runs from ``cal`` falling, and the photon has a charge row of its own.
+     - count_errors (function_typical, function_corners); cal_photon_charge.
+   * - R36
+     - A photon inside ``rst`` would fail the count, the re-arm margin and the reset rows of a
+       pixel that behaves.
+     - blocker
+     - Every photon that fires the SPAD owes exactly one ``det`` edge within 5 ns of the later of
+       its onset and re-arm, from ``cal`` falling; the photon inside ``rst`` has a slot of its own
+       and its host event is left out of ``reset_ns``, the re-arm margin and the event energy.
+       Known-answer tests in ``tests/test_measure.py``.
+     - The count's tests; function_typical and function_corners with the new photons.
+   * - R37
+     - Keeping the charge of C_c across the event with ``pre`` attached puts ``pre`` far above the
+       supply; a clamp was asked for whatever the restore.
+     - major
+     - C_c keeps its charge with ``pre`` detached instead: its anode plate floats between about 0
+       and vdd - V_r, and ``pre`` never follows the quench. A clamp device would add capacitance
+       to ``pre`` and guard a swing that no longer occurs, so none was added. This departs from the
+       finding's fix, and the over-supply rows stand in for the clamp.
+     - Rows pre_over_supply and sense_over_supply at both excess biases.
+   * - R38
+     - A blanking that frees the anode while ``pre`` settles gains no time and fails the reset row.
+     - major
+     - No blanking. The anode is released only after S has closed, with ``pre`` within about
+       15 mV of its relaxed level.
+     - reset_settle, dead_time and the charge rows at five corners.
+   * - R39
+     - The low end of the range under mismatch would be judged at tt, where it cannot fail.
+     - minor
+     - Not closed here; it belongs to the crossing and trim yield work.
+     - Pending, with the range rows.
    * - F1
      - Fresh review of the changed plan: a photon during ``rst`` latches the SPAD through the
        reset switch (at least 167 uA at 0.6 V excess) until ``rst`` ends, and is reported up to
@@ -276,10 +349,9 @@ was redrawn afterwards.
        longer than before, and so is the dead time (count loss at 50 Mcps, tt: 38.5 % against
        35.4 % on the earlier sizes, ``make countloss``).
      - major
-     - Open. The next step is a short anode reset with a separate, longer blanking of ``det`` and
-       the sense node for the restore of ``pre``. It changes the reset and hold-off blocks and
-       needs a review of its own.
-     - The count-loss record; no bench puts a photon inside ``rst`` yet.
+     - Closed with R32: ``rst`` is 1.40 to 2.58 ns, and the photon inside ``rst`` conducts at most
+       0.54 pC at 0.6 V excess and 1.04 pC at 1.2 V.
+     - Rows rst_width, rst_photon_charge and rst_photon_charge_high; the count-loss record.
    * - F2
      - The larger C_c lifted ``pre`` and the sense node to 2.1 to 2.4 V during every quench,
        above the rating of the 1.8 V pair and first stage.
@@ -287,7 +359,8 @@ was redrawn afterwards.
      - ``pup_b`` is now also low while ``q_on`` is high, so the restore device holds ``pre`` at
        vdd through the quench. ``pre`` now peaks at 1.975 V at tt (2.08 V before) and 2.12 V at
        ff_hot with a 1.98 V supply, where the edge still overshoots by 0.14 V.
-     - ``pixel.pre_peak_v`` and ``pixel.sense_peak_v``, printed at every corner; no row yet.
+     - Superseded by R34: the pull-up is gone and S keeps the quench swing off ``pre``. Rows
+       pre_over_supply and sense_over_supply.
    * - F3
      - The code-31 threshold at fs_hot under mismatch: in the reviewer's own sketch 8 of 20
        samples were above 60 mV (mean 52 mV, sigma 19 mV).
@@ -299,8 +372,9 @@ was redrawn afterwards.
      - The calibration-end pulse was shorter than the hold-off's ``rst`` (6.2 against 10.1 ns),
        so ``pre`` could be far above rest when the pixel is first armed at ff_hot.
      - risk
-     - The calibration-end chain is now as long as ``rst`` or longer (9.5 to 19.9 ns).
-     - ``holdoff.cal_rst_width_ns`` at five corners.
+     - With ``pre`` restored inside ``rst`` the calibration-end pulse only has to match it: 1.07 to
+       2.13 ns.
+     - Row cal_rst_width at five corners.
    * - F5
      - The pair start-up margin shrinks with the larger C_c; from a cold bias line the reviewer's
        sketch needed 380 ns at ss_cold to settle within 5 mV.
@@ -315,3 +389,43 @@ was redrawn afterwards.
      - None. The engine's trimmed threshold in the whole pixel is 155.0 to 164.2 mV at the five
        corners.
      - Row threshold_trimmed_engine at five corners.
+   * - G1
+     - Fresh review of the re-arm plan: in calibration ``det`` toggles at each trial, S would open
+       and close with it, and the kicks through S and the compensation would make the search trim
+       to a hysteresis (up to full scale with the compensation).
+     - blocker
+     - ``det`` opens S only while ``cal`` is low. The same fault showed in the first whole-pixel
+       run (210 mV trimmed threshold at tt) before the review came back.
+     - threshold_trimmed_engine at five corners.
+   * - G2
+     - No single compensation centres the landing of ``pre``: the relax window was a gate delay
+       and the pair relaxes at gm/C, so the landing moved from -48 mV (ss_cold) to +10 mV
+       (ff_hot) in the prototype, against a window of a few mV.
+     - major
+     - Longer window (L 1.8 with a sharpened edge), and the pull-up of ``pre`` through the quench
+       removed, which also took away a 48 mV kick on the DAC's reference line. The landing now
+       spreads by about 18 mV over five corners, and the re-arm margin is at least 120 mV.
+     - rearm_margin, rearm_detect_delay and rearm1_detect_delay at five corners.
+   * - G3
+     - At 1.2 V excess the anode is higher when S opens, so ``pre`` lands lower.
+     - major
+     - Measured: 25 to 45 mV lower than at 0.6 V. The delay rows are at 0.6 V; at 1.2 V the
+       reset row holds (at most 0.41 ns) and the count is exact.
+     - reset_settle and count_errors at 1.2 V.
+   * - G4
+     - A photon during calibration latches the SPAD unless the calibration path exceeds about
+       7 kOhm.
+     - risk
+     - Partly confirmed. At the five corners the calibration switch quenches the SPAD passively.
+       At the crossing ff 1.98 V -40 C with 1.2 V excess a photon during calibration held about
+       68 uA through it until ``cal`` fell (about 13 kOhm with 0.9 V across it), and was then
+       counted once after the calibration-end pulse; the trimmed threshold there was within
+       range. Open in ``signoff/pending`` (crossing_cal_photon_charge).
+     - The pixel bench's photons during calibration; threshold_trimmed_engine; the crossing
+       record.
+   * - G5
+     - The second inverter of the window drove nothing, and the slow edge of d1 drove the gate
+       directly.
+     - minor
+     - d1 is now buffered by two inverters, and its slow load is a separate device.
+     - Netlist reading; rst_width at five corners.

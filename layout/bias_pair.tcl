@@ -33,8 +33,7 @@ proc pin {name layer x0 y0 x1 y1} {
 
 # DEVICE CELLS
 device bias_pair_unit sky130_fd_pr__pfet_01v8_lvt {w 0.5 l 0.6 nf 1 guard 0 topc 1 botc 0}
-device bias_pair_restore sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
-device bias_pair_cap sky130_fd_pr__cap_mim_m3_1 {w 13 l 13 bconnect 0}
+device bias_pair_cap sky130_fd_pr__cap_mim_m3_1 {w 14 l 14 bconnect 0}
 
 load bias_pair
 snap internal
@@ -76,18 +75,11 @@ for {set i 1} {$i < $last} {incr i} {
     }
 }
 
-# RESTORE DEVICE
-set restore 11.8
-place bias_pair_restore $restore 0
-rect metal1 [expr {$restore - 0.385}] -1.01 [expr {$restore - 0.065}] 0.32
-via1 [expr {$restore - 0.225}] -0.85
-via2 [expr {$restore - 0.225}] -0.85
-rect metal1 [expr {$restore + 0.105}] -3.145 [expr {$restore + 0.335}] 0.32
-
-rect metal1 [expr {$restore - 0.2}] 1.025 [expr {$restore + 0.2}] 1.255
+# The n-well and its tap run on past the last dummy, to where the pre bus ends.
+set row_end 11.8
 
 # BUSES
-rect metal3 1.755 -1.07 [expr {$restore - 0.035}] -0.63 ;# pre
+rect metal3 1.755 -1.07 [expr {$row_end - 0.035}] -0.63 ;# pre
 rect metal2 0.895 -1.73 8.715 -1.41                     ;# sense
 rect metal2 -1.1 -2.45 7.215 -2.13                      ;# vss, F drains
 rect metal2 -1.1 0.23 9.3 0.55                          ;# vss, D gates
@@ -99,12 +91,12 @@ via1 -0.94 -2.29
 via1 -0.94 0.39
 
 # N-WELL AND TAP
-rect nwell -0.8 -3.4 [expr {$restore + 0.8}] 0.85
-rect nsd -0.12 -3.205 [expr {$restore + 0.455}] -2.795
-rect nsc 0 -3.085 [expr {$restore + 0.335}] -2.915
-rect locali -0.08 -3.165 [expr {$restore + 0.415}] -2.835
-rect viali 0 -3.085 [expr {$restore + 0.335}] -2.915
-rect metal1 -0.06 -3.145 [expr {$restore + 0.395}] -2.855
+rect nwell -0.8 -3.4 [expr {$row_end + 0.8}] 0.85
+rect nsd -0.12 -3.205 [expr {$row_end + 0.455}] -2.795
+rect nsc 0 -3.085 [expr {$row_end + 0.335}] -2.915
+rect locali -0.08 -3.165 [expr {$row_end + 0.415}] -2.835
+rect viali 0 -3.085 [expr {$row_end + 0.335}] -2.915
+rect metal1 -0.06 -3.145 [expr {$row_end + 0.395}] -2.855
 
 # SUBSTRATE TAP
 rect psd -1.705 -1.62 -1.295 -0.38
@@ -115,24 +107,22 @@ rect metal1 -1.645 -1.56 -1.355 -0.44
 rect metal1 -1.645 -0.9 -0.78 -0.6
 
 # COUPLING CAPACITOR
-# The capacitor sits above the row. Its metal3 plate (anode) reaches down onto the anode bus,
-# and the pre stack stays 1.34 um clear of the MIM edge (capm.11). The MIM ends short of the
-# restore gate contact, whose poly, li and metal1 it must not straddle (capm.10).
-set capx 5.25
-set capy 7.7
+# The capacitor sits above the row. Its metal3 plate (ccb) reaches down over the anode bus to its
+# pin, and the pre stack stays 1.34 um clear of the MIM edge (capm.11).
+set capx 5.75
+set capy 8.2
 place bias_pair_cap $capx $capy
-via2 5.7 0.93
-rect metal3 5.52 0.75 5.88 [expr {$capy - 6.55}]
+rect metal3 5.52 0.75 5.88 [expr {$capy - 7.05}]
 via3 5.7 -0.85
-rect metal4 5.55 -0.85 5.85 [expr {$capy - 6.15}]
+rect metal4 5.55 -0.85 5.85 [expr {$capy - 6.65}]
 
 # PORTS
 pin vdd metal1 0 -3.145 2 -2.855
 pin vss metal2 -1.1 0.23 0.5 0.55
 pin pre metal3 8.0 -1.03 9.0 -0.67
 pin anode metal2 2.7 0.77 4.2 1.09
+pin ccb metal3 5.52 0.75 5.88 1.15
 pin sense metal2 1.0 -1.73 2.0 -1.41
-pin pup_b metal1 [expr {$restore - 0.2}] 1.025 [expr {$restore + 0.2}] 1.255
 
 file mkdir build/layout
 gds write build/layout/bias_pair.gds

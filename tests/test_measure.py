@@ -1,13 +1,15 @@
+import io
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from thoquen.measure import (MeasureError, armed_at, average, band_entry, count_errors,
-                             crossings, edge_delay, event_energy, highest, isolated, lowest,
-                             quench_margin, reset_time, settle_time, since_last_edge,
-                             threshold_from_sweeps, worst)
+from thoquen.measure import (MeasureError, armed_at, avalanche_charge, average, band_entry,
+                             count_errors, crossings, detection_due, edge_delay, event_energy,
+                             highest, isolated, lowest, quench_margin, report, reset_time,
+                             settle_time, since_last_edge, threshold_from_sweeps, time_to_next,
+                             worst)
 from thoquen.raw import WaveformError, read_raw, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -219,23 +221,117 @@ def test_window_helpers():
 
 # COUNT ERRORS
 
+def owed(photons, armed):
+    """Due times of photons that each find the pixel armed or owe nothing."""
+    photons = np.asarray(photons, dtype=float)
+    return np.where(armed, photons, np.nan)
+
+
 def test_count_errors_known_miss_and_extra():
     photons = np.array([100, 270, 440, 610, 780]) * NS
-    armed = [False, True, True, False, True]  # in cal, armed, armed, in hold-off, armed
+    due = owed(photons, [False, True, True, False, True])  # in hold-off, armed, armed, low excess, armed
     det = np.array([270.8, 780.7, 782.0, 900.0]) * NS
-    assert count_errors(photons, armed, det) == (1, 2)
-    assert count_errors(photons, armed, det[[0, 1, 3]]) == (1, 1)
-    assert count_errors(photons, armed, np.array([270.8, 440.6, 780.7]) * NS) == (0, 0)
-    assert count_errors(photons, armed, np.array([270.8, 440.6, 780.7]) * NS,
+    assert count_errors(photons, due, det) == (1, 2)
+    assert count_errors(photons, due, det[[0, 1, 3]]) == (1, 1)
+    assert count_errors(photons, due, np.array([270.8, 440.6, 780.7]) * NS) == (0, 0)
+    assert count_errors(photons, due, np.array([270.8, 440.6, 780.7]) * NS,
                         window=0.5 * NS) == (3, 3)
 
 
 def test_count_errors_start_boundary():
     photons = np.array([99.9, 270]) * NS
     det = np.array([100.3, 270.5]) * NS
-    assert count_errors(photons, [True, True], det, start=100 * NS) == (0, 0)
-    assert count_errors(photons, [False, True], det, start=100 * NS) == (0, 1)
-    assert count_errors(photons, [True, True], det[1:], start=100 * NS) == (0, 0)
+    assert count_errors(photons, owed(photons, [True, True]), det, start=100 * NS) == (0, 0)
+    assert count_errors(photons, owed(photons, [False, True]), det, start=100 * NS) == (0, 1)
+    assert count_errors(photons, owed(photons, [True, True]), det[1:], start=100 * NS) == (0, 0)
+
+
+def reset_waves():
+    """Calibration to 20 ns, its rst pulse to 35 ns, one event at 100 ns with rst from 110 to 125 ns.
+
+    Excess bias 0.6 V. The anode is up from 101 to 110 ns, and at 0.55 V from 200 ns.
+    """
+    t = np.arange(0, 300 * NS, 10 * PS)
+    cal = 1.8 - ramp(t, 20 * NS, 0.1 * NS)
+    rst = (ramp(t, 19.95 * NS, 0.1 * NS) - ramp(t, 35 * NS, 0.1 * NS)
+           + ramp(t, 110 * NS, 0.1 * NS) - ramp(t, 125 * NS, 0.1 * NS))
+    anode = (ramp(t, 100.5 * NS, 1 * NS, 0.0, 1.7) - ramp(t, 110 * NS, 0.3 * NS, 0.0, 1.7)
+             + ramp(t, 200 * NS, 1 * NS, 0.0, 0.55))
+    return t, 0.6 - anode, rst, cal
+
+
+def test_due_from_waveforms():
+    t, excess, rst, cal = reset_waves()
+    photons = np.array([10, 22, 100, 105, 111, 124.9, 125.1, 250]) * NS
+    due = detection_due(t, excess, rst, cal, photons, vdd=1.8)
+    # calibration and its rst pulse, armed, hold-off, inside rst twice, armed, low excess
+    expected = np.array([35.05, 35.05, 100, np.nan, 125.05, 125.05, 125.1, np.nan]) * NS
+    assert due == pytest.approx(expected, abs=PS, nan_ok=True)
+
+
+def test_photon_inside_rst_is_owed_a_late_det():
+    t, excess, rst, cal = reset_waves()
+    photons = np.array([100, 111]) * NS
+    due = detection_due(t, excess, rst, cal, photons, vdd=1.8)
+    first = 100.9 * NS
+    assert count_errors(photons, due, [first, 126 * NS]) == (0, 0)
+    assert count_errors(photons, due, [first]) == (1, 0)
+    assert count_errors(photons, due, [first, 126 * NS, 127.5 * NS]) == (0, 1)
+    # due 5 ns after rst falls at 125.05 ns
+    assert count_errors(photons, due, [first, 130 * NS]) == (0, 0)
+    assert count_errors(photons, due, [first, 130.1 * NS]) == (1, 1)
+
+
+def test_photons_either_side_of_rst_falling():
+    t, excess, rst, cal = reset_waves()
+    before = np.array([124.9 * NS])
+    after = np.array([125.1 * NS])
+    due_before = detection_due(t, excess, rst, cal, before, vdd=1.8)
+    due_after = detection_due(t, excess, rst, cal, after, vdd=1.8)
+    assert count_errors(before, due_before, [130.0 * NS]) == (0, 0)
+    assert count_errors(before, due_before, [130.1 * NS]) == (1, 1)
+    assert count_errors(after, due_after, [130.05 * NS]) == (0, 0)
+    assert count_errors(after, due_after, [130.15 * NS]) == (1, 1)
+
+
+def test_photon_at_low_excess_owes_none():
+    t, excess, rst, cal = reset_waves()
+    photons = np.array([105, 250]) * NS     # in hold-off, and at 0.05 V excess
+    due = detection_due(t, excess, rst, cal, photons, vdd=1.8)
+    assert count_errors(photons, due, []) == (0, 0)
+    assert count_errors(photons, due, [251 * NS]) == (0, 1)
+
+
+def test_calibration_photon_takes_no_counted_edge():
+    # Both are due when the calibration pulse ends; only the second counts from cal falling.
+    t, excess, rst, cal = reset_waves()
+    photons = np.array([10, 22]) * NS
+    due = detection_due(t, excess, rst, cal, photons, vdd=1.8)
+    assert count_errors(photons, due, [36 * NS], start=20 * NS) == (0, 0)
+    assert count_errors(photons, due, [10.8 * NS, 36 * NS], start=20 * NS) == (0, 0)
+    assert count_errors(photons, due, [10.8 * NS], start=20 * NS) == (1, 0)
+    assert count_errors(photons, due, [10.8 * NS, 36 * NS, 37 * NS], start=20 * NS) == (0, 1)
+
+
+@pytest.mark.parametrize("photons, due, det, window", [
+    ([100 * NS], [100 * NS, 200 * NS], [101 * NS], 5 * NS),
+    ([100 * NS], [99 * NS], [101 * NS], 5 * NS),
+    ([float("nan")], [100 * NS], [101 * NS], 5 * NS),
+    ([100 * NS], [100 * NS], [[101 * NS]], 5 * NS),
+    ([100 * NS], [100 * NS], None, 5 * NS),
+    ([100 * NS], [100 * NS], [101 * NS], -1 * NS),
+])
+def test_count_errors_garbled_input_fails(photons, due, det, window):
+    with pytest.raises(ValueError):
+        count_errors(photons, due, det, window=window)
+
+
+def test_due_garbled_input_fails():
+    t, excess, rst, cal = reset_waves()
+    with pytest.raises(ValueError):
+        detection_due(t, excess[:-1], rst, cal, [100 * NS], vdd=1.8)
+    with pytest.raises(ValueError):
+        detection_due(t, excess, rst, cal, [[100 * NS]], vdd=1.8)
 
 
 def test_armed_from_waveforms():
@@ -363,3 +459,76 @@ def test_isolated_known_and_sides_not_swapped():
 def test_isolated_garbled_input_fails(times, before, after):
     with pytest.raises(ValueError):
         isolated(times, before, after)
+
+
+# EDGE TO EDGE
+
+def test_time_to_next_known_and_swapped():
+    rises = np.array([10, 50]) * NS
+    falls = np.array([52, 15, 5]) * NS
+    assert time_to_next(rises, falls) == pytest.approx(np.array([5, 2]) * NS, abs=PS)
+    assert time_to_next(falls[:2], [60 * NS, 20 * NS]) == pytest.approx(
+        np.array([8, 5]) * NS, abs=PS)
+    with pytest.raises(MeasureError):
+        time_to_next(falls, rises)
+    assert time_to_next([], falls).size == 0
+
+
+@pytest.mark.parametrize("starts, stops", [
+    (None, [1 * NS]),
+    ([1 * NS], None),
+    ([float("nan")], [1 * NS]),
+    ([[1 * NS]], [2 * NS]),
+])
+def test_time_to_next_garbled_input_fails(starts, stops):
+    with pytest.raises(ValueError):
+        time_to_next(starts, stops)
+
+
+# AVALANCHE CHARGE
+
+def test_avalanche_charge_known():
+    t = np.arange(0, 100 * NS, 7 * PS)
+    held = 300e-6 * (ramp(t, 11 * NS, 0.1 * NS, 0, 1) - ramp(t, 25 * NS, 0.1 * NS, 0, 1))
+    assert avalanche_charge(t, held, 10.9 * NS) == pytest.approx(4.2e-12, rel=0.005)
+    # a second pulse inside the window belongs to the same charge
+    twice = held + 100e-6 * (ramp(t, 30 * NS, 0.1 * NS, 0, 1) - ramp(t, 32 * NS, 0.1 * NS, 0, 1))
+    assert avalanche_charge(t, twice, 10.9 * NS) == pytest.approx(4.4e-12, rel=0.005)
+    # an exponential decay counts until it falls below the floor
+    decay = np.where(t >= 10 * NS, 300e-6 * np.exp(-(t - 10 * NS) / (2 * NS)), 0.0)
+    assert avalanche_charge(t, decay, 10 * NS) == pytest.approx(
+        300e-6 * 2 * NS * (1 - 50 / 300), rel=0.005)
+
+
+def test_avalanche_charge_no_value():
+    t = np.arange(0, 100 * NS, 7 * PS)
+    held = 300e-6 * (ramp(t, 11 * NS, 0.1 * NS, 0, 1) - ramp(t, 25 * NS, 0.1 * NS, 0, 1))
+    with pytest.raises(MeasureError):
+        avalanche_charge(t, -held, 10.9 * NS)               # sign swapped
+    with pytest.raises(MeasureError):
+        avalanche_charge(t, held, 30 * NS)                  # after the avalanche
+    with pytest.raises(MeasureError):
+        avalanche_charge(t, held, 10.9 * NS, span=10 * NS)  # still flowing at the window end
+    with pytest.raises(MeasureError):
+        avalanche_charge(t, held, 70 * NS)                  # window past the run
+    with pytest.raises(ValueError):
+        avalanche_charge(t, held[:-1], 10.9 * NS)
+    with pytest.raises(ValueError):
+        avalanche_charge(t, np.where(t > 50 * NS, np.nan, held), 10.9 * NS)
+
+
+# REPORT
+
+def test_report_lines():
+    def missing():
+        raise MeasureError("nothing found")
+
+    out = io.StringIO()
+    report({"one": lambda: 1.5, "each": lambda: np.array([2.0, 3.25]), "gone": missing,
+            "empty": lambda: [], "broken": lambda: [1.0, float("nan")], "last": lambda: 7},
+           out)
+    lines = out.getvalue().splitlines()
+    assert lines[:4] == ["one = 1.5", "each = 2", "each = 3.25", "gone: no value (nothing found)"]
+    assert lines[4].startswith("empty: no value")
+    assert lines[5].startswith("broken: no value")
+    assert lines[6:] == ["last = 7"]

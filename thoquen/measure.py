@@ -181,6 +181,26 @@ def event_energy(t, current, supply, onset, span, baseline):
     return supply * (average(t, current, onset, onset + span) - idle) * span
 
 
+def avalanche_charge(t, current, onset, floor=50e-6, span=40e-9):
+    """Charge carried by current from onset until it last falls below floor within span.
+
+    The current must rise above floor after onset and be below it again at
+    onset + span, where the avalanche must have ended.
+    """
+    t, current = _waveform(t, current)
+    stop = onset + span
+    if not t[0] <= onset < stop <= t[-1]:
+        raise MeasureError(f"window {onset:.4g} to {stop:.4g} s is not inside the run")
+    times, values = _clip(t, current, onset, stop)
+    if values.max() <= floor:
+        raise MeasureError(f"the current never exceeds {floor:.3g} A after {onset:.4g} s")
+    if values[-1] >= floor:
+        raise MeasureError(f"{values[-1]:.3g} A still flows {span * 1e9:.3g} ns after onset")
+
+    end = _crossing_points(times, values, floor, "fall")[-1]
+    return average(times, values, onset, end) * (end - onset)
+
+
 def worst(values, sense="max"):
     """Worst of several events' figures; any missing figure fails the lot."""
     values = list(values)
@@ -248,34 +268,67 @@ def armed_at(t, excess, rst, cal, times, vdd, excess_min=0.1):
             & (np.interp(times, t, cal) < vdd / 2))
 
 
-def count_errors(photons, armed, det_rises, window=5e-9, start=None, stop=None):
+def detection_due(t, excess, rst, cal, photons, vdd, excess_min=0.1):
+    """For each photon, the time from which its det edge is due, or NaN if it owes none.
+
+    A photon that finds the excess above excess_min fires the SPAD and is due
+    from the later of its onset and the next time the pixel is armed (rst and
+    cal both low). One that finds the pixel never armed again is due at +inf.
+    """
+    t, excess = _waveform(t, excess)
+    _, rst = _waveform(t, rst)
+    _, cal = _waveform(t, cal)
+    photons = _instants(photons, "photons")
+    disarmed = np.maximum(rst, cal)
+    rearms = _crossing_points(t, disarmed, vdd / 2, "fall")
+
+    due = np.full(photons.shape, np.nan)
+    fires = np.interp(photons, t, excess) > excess_min
+    armed = np.interp(photons, t, disarmed) < vdd / 2
+    due[fires & armed] = photons[fires & armed]
+    for index in np.flatnonzero(fires & ~armed):
+        later = rearms[rearms >= photons[index]]
+        due[index] = later[0] if later.size else np.inf
+    return due
+
+
+def count_errors(photons, due, det_rises, window=5e-9, start=None, stop=None):
     """Missed and extra detections, as (missed, extra).
 
-    Every armed photon must be answered by exactly one det rising edge within
-    `window` after it. Unarmed photons are ignored. Only photons and edges
-    within [start, stop] are counted, but edges are matched over the whole
-    run so that a photon just before start cannot leave an extra behind.
+    Each photon with a due time (see detection_due) owes exactly one det
+    rising edge between its onset and `window` after its due time; a NaN due
+    time owes none. Only photons and edges within [start, stop] are counted.
+    Photons outside it take only the edges left over, so that one just before
+    start can neither leave an extra behind nor take a counted photon's edge.
     """
-    photons = np.asarray(photons, dtype=float)
-    armed = np.asarray(armed, dtype=bool)
-    edges = np.sort(np.asarray(det_rises, dtype=float))
-    if photons.shape != armed.shape:
-        raise ValueError("one armed flag per photon")
+    photons = _instants(photons, "photons")
+    due = np.asarray(due, dtype=float)
+    edges = np.sort(_instants(det_rises, "det edges"))
+    if photons.shape != due.shape:
+        raise ValueError("one due time per photon")
+    if not 0 <= window < np.inf:
+        raise ValueError(f"window must be zero or more, not {window}")
+    owed = ~np.isnan(due)
+    if np.any(due[owed] < photons[owed]):
+        raise ValueError("a photon is due before its onset")
     low = -np.inf if start is None else start
     high = np.inf if stop is None else stop
 
-    # Earliest free edge first, which is a maximum matching for equal windows.
+    # Earliest deadline first, each taking the earliest free edge, gives a maximum matching.
+    counted = (photons >= low) & (photons <= high)
+    deadline = due + window
     matched = np.zeros(edges.size, dtype=bool)
     missed = 0
-    for photon in np.sort(photons[armed]):
-        free = np.flatnonzero(~matched & (edges >= photon) & (edges <= photon + window))
-        if free.size:
-            matched[free[0]] = True
-        elif low <= photon <= high:
-            missed += 1
+    for group in (owed & counted, owed & ~counted):
+        for index in np.flatnonzero(group)[np.lexsort((photons[group], deadline[group]))]:
+            free = np.flatnonzero(~matched & (edges >= photons[index])
+                                  & (edges <= deadline[index]))
+            if free.size:
+                matched[free[0]] = True
+            elif counted[index]:
+                missed += 1
 
-    counted = (edges >= low) & (edges <= high)
-    extra = int(np.sum(counted & ~matched))
+    extra = int(np.sum((edges >= low) & (edges <= high) & ~matched))
     return missed, extra
 
 
@@ -308,6 +361,16 @@ def since_last_edge(times, edges, within):
     return times[near], gaps[near]
 
 
+def time_to_next(starts, stops):
+    """For each start, the time to the first stop after it."""
+    starts = _instants(starts, "starts")
+    stops = np.sort(_instants(stops, "stops"))
+    following = np.searchsorted(stops, starts, side="right")
+    if np.any(following >= stops.size):
+        raise MeasureError("an edge has no following edge before the end of the run")
+    return stops[following] - starts
+
+
 def isolated(times, before, after):
     """Whether each time has no other less than `before` earlier nor `after` later."""
     times = _instants(times, "times")
@@ -328,9 +391,18 @@ def report(figures, out):
     """Print each figure as 'name = value', or 'name: no value (why)' where it has none.
 
     Each figure is a function of its own, so one without a value voids no other.
+    A figure that gives a list prints one line per value under its name.
     """
     for name, measure in figures.items():
         try:
-            out.write(f"{name} = {measure():.6g}\n")
+            values = measure()
+            if np.ndim(values) == 0:
+                values = [values]
+            if len(values) == 0:
+                raise MeasureError("no events")
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError("an event has no value")
+            lines = "".join(f"{name} = {value:.6g}\n" for value in values)
         except (MeasureError, ValueError, KeyError, IndexError, OSError) as error:
-            out.write(f"{name}: no value ({error})\n")
+            lines = f"{name}: no value ({error})\n"
+        out.write(lines)

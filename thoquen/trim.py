@@ -91,10 +91,9 @@ vref vref 0 {TARGET}
 vcal cal 0 {vdd if calibrating else 0}
 vrst rst 0 0
 vq_on q_on 0 0
-vpup_b pup_b 0 {vdd}
 {bits}
 xdac vdd 0 iref code4 code3 code2 code1 code0 pre sense vbho bias_dac
-xpair vdd 0 pre anode sense pup_b bias_pair
+xpair vdd 0 pre anode sense anode bias_pair
 xcomp vdd 0 sense iref rst det comparator
 xquench vdd 0 q_on anode quench_switch
 xreset vdd 0 rst cal q_on anode reset_switch

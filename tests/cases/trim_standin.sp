@@ -10,7 +10,7 @@ rbho vbho vss 1meg
 .ends bias_dac
 
 * sense follows the anode past the threshold on pre, and det follows sense.
-.subckt bias_pair vdd vss pre anode sense pup_b
+.subckt bias_pair vdd vss pre anode sense ccb
 bsense sense vss v = 0.05 + 0.55*(1 + tanh((v(anode) - v(pre))/20m))/2
 .ends bias_pair
 .subckt comparator vdd vss sense vbp rst det

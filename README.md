@@ -15,8 +15,10 @@ At power-up a SAR engine in SystemVerilog trims the comparator threshold to 150 
     SPAD ---anode------+---[reset_switch]<--rst---+   keeper gate: NOR(cal, q_on)
       |   (100 fF)     |                          |
   vref --[cal_switch]--+                     [holdoff_delay]<-- sel1:0, vbho
-            ^ cal      |                          ^  ^   pup_b
-            |     [bias_pair]--sense--[comparator]+--+-> det
+            ^ cal      |                          ^
+            |   [coupling_switch]<-- det, rst, cal|
+            |          | ccb                      |
+            |     [bias_pair]--sense--[comparator]+---> det
             |      ^  ^ pre     ^  |       ^ vbp (iref line)
             |      |  |         |  +--- I_L sink (inside bias_dac)
             |     [bias_dac]<-- code4:0, iref (1 uA); vbho line
@@ -31,6 +33,16 @@ high enough for M_D to stay saturated at the trip when a hot lvt PMOS has a lowe
 first stage's NMOS. The DAC current I_T moves the pre-bias. I_L comes from a mirror of one NMOS
 unit inside `bias_dac`, with its feeders in the same common-centroid array as the DAC, and I_0
 sits below I_L, so the lowest codes never trip and the trimmed code lands mid-range.
+
+The coupling capacitor C_c (14 x 14 um) carries the avalanche's edge from the anode onto `pre`.
+Its anode plate (`ccb`) reaches the anode through an NMOS switch S in `coupling_switch`. S opens
+when `det` rises, so C_c keeps the charge it had at detection while the quench lifts the anode
+to vdd and `rst` pulls it back to ground, and `pre` sees neither swing. In `rst` the pair relaxes
+`pre` with only about 60 fF on it, within about 0.5 ns, and S closes while `rst` still holds the
+anode. A small capacitor on `ccb`, precharged after S closes and pulled to ground when S opens,
+makes up for the charge that C_c misses during detection. `rst` therefore lasts 1.4 to 2.6 ns,
+and the pixel is armed again within about 2.6 ns of the hold-off's end. While `cal` is high S
+stays closed.
 
 ## Results
 
@@ -187,8 +199,8 @@ after the last decision and `ready` rises one cycle later, 2.65 us after `enable
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `pixel` | whole pixel and its engine, photons every 170 ns from 0.1 us (some during calibration, one 2 ns after `cal` falls, one inside a hold-off), photons 3, 10 and 30 ns after `rst` falls made by bench logic from `rst` itself, steps under 0.1 ns over each event after `ready`, and a copy pixel held in calibration, trimmed by an engine of its own and then swept by a slow `vref` ramp | `startup_us`, `count_errors`, `delay_ns` (worst over every armed photon after `ready`), `quench_rise_ns`, `quench_hold_mv`, `holdoff_ns`, `reset_ns`, `event_energy_pj`, `rearm_pre_mv`, `rearm_margin_mv`, `rearm_photons`, `rearm_gap_ns`, `rearm_gap_min_ns`, `rearm_delay_ns`, `pre_peak_v`, `sense_peak_v`, `idle_power_uw`, `code`, `copy_code`, `trim_threshold_mv` |
-| `holdoff` | `holdoff_delay` at 01 (or any setting, for `make holdoff`) fed from the pixel's own `bias_dac`, driven by kit buffers, loaded by the quench and reset switches | `holdoff_ns`, `rst_width_ns`, `pup_lead_ns`, `quench_gap_ns` |
+| `pixel` | whole pixel and its engine, photons every 170 ns from 0.1 us (some during calibration, one 2 ns after `cal` falls, one inside a hold-off), photons 1, 3, 10 and 30 ns after `rst` falls and one 0.6 ns after `rst` rises made by bench logic from `rst` itself, steps under 0.1 ns over each event after `ready`, and a copy pixel held in calibration, trimmed by an engine of its own and then swept by a slow `vref` ramp | `startup_us`, `count_errors`, `missed`, `extra`, `delay_ns` (worst over every armed photon after `ready`), `quench_rise_ns`, `quench_hold_mv`, `holdoff_ns`, `reset_ns`, `event_energy_pj`, `rearm_pre_mv`, `rearm_margin_mv`, `rearm_photons`, `rearm_gap_ns`, `rearm_gap_min_ns`, `rearm_delay_ns`, `rearm1_delay_ns`, `rst_width_ns`, `dead_time_ns`, `rst_photon_charge_pc`, `rst_photon_delay_ns`, `cal_photon_charge_pc`, `pre_peak_v`, `sense_peak_v`, `pre_over_supply_v`, `sense_over_supply_v`, `idle_power_uw`, `code`, `copy_code`, `trim_threshold_mv` |
+| `holdoff` | `holdoff_delay` at 01 (or any setting, for `make holdoff`) fed from the pixel's own `bias_dac`, driven by kit buffers, loaded by the quench, reset and coupling switches | `holdoff_ns`, `rst_width_ns`, `cal_rst_width_ns`, `quench_gap_ns`, `holdoff_again_ns` |
 | `trim` | SAR by operating points in one ngspice session, then up and down anode sweeps at the trimmed code, at code 31, at code 10 and at the first code from 0 that trips | `code`, `code_margin`, `threshold_mv`, `headroom_mv`, `threshold_low_mv`, `untrimmed_mv`, `high_code`, `threshold_high_mv` |
 | `pairstart` | DAC and pair at code 10000 from a supply ramp, `pre` starting at 0 and at vdd | `settle_ns` |
 | `jitter` | trim, then `.noise` at the trip point, input noise over the anode slope of a 0.6 V avalanche | `jitter_ps` (an estimate from `.noise`) |
@@ -201,8 +213,18 @@ after the last decision and `ready` rises one cycle later, 2.65 us after `enable
 `rearm_margin_mv` is the sense-node level at which the copy pixel's first stage trips on its
 slow sweep, less the highest sense-node level of the main pixel within 30 ns after `rst` falls.
 `event_energy_pj` is vdd times the supply charge of one event over 60 ns above the mean of the
-20 ns before it. Each figure of `pixel` and `trim` is measured on its own, and one without a value
-is printed as `name: no value (reason)` while the others stand.
+20 ns before it. The event whose `rst` holds a photon is left out of `reset_ns`, `rearm_pre_mv` and
+`rearm_margin_mv`. Each figure of `pixel` and `trim` is measured on its own, and one without a value
+is printed as `name: no value (reason)` while the others stand. `rst_width_ns` and `dead_time_ns`
+(`det` rising to `rst` falling) are printed once for each event after `ready`.
+
+The count starts when `cal` falls. Every photon that finds the excess above 0.1 V fires the SPAD
+and must be answered by exactly one rising edge of `det`, within 5 ns of its onset or, if `rst` or
+`cal` is high at its onset, within 5 ns of the moment both are low again. A photon inside `rst`
+is therefore owed one late detection after `rst` falls, and one that finds the excess at 0.1 V or
+below is owed none. `rst_photon_charge_pc` and `cal_photon_charge_pc` are the SPAD's charge from
+the onset of the photon inside `rst` and of the photon after `cal` falls until its current last
+falls below 50 uA, within 40 ns.
 
 The SPAD model (`benches/spad.sp`) is a switch with 2 kOhm in series and 100 fF on the anode. It
 closes on a trigger while the excess is above 0.1 V and opens when the excess falls below 0.1 V,
