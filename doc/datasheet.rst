@@ -17,13 +17,14 @@ with no trim of V_T.
 Sources
 -------
 
-The detection path was resized for the fifth corner, fs_hot (four detector units, C_c 13 x 13 um,
-I_L 5.0 uA, I_0 38 units, ``rst`` of 10 to 17 ns). The tables and plots below were not regenerated
-after that change: they are from the run of the earlier sizes (commit 2c9769e) at four corners,
-and the README's results table holds the figures of ``signoff run signoff/thoquen.toml`` on this
-design at five corners. The main changes there: detection delay 0.87 to 1.09 ns at 0.6 V excess
-(worst fs_hot), reset 0.46 to 1.89 ns, hold-off 7.76 to 10.30 ns, event energy up to 2.95 pJ,
-static power 12.85 uW at tt.
+The re-arm work changed the reset and restore: C_c (now 14 x 14 um) floats on its anode side
+through a coupling switch from detection to late in ``rst``, the pull-up of ``pre`` is gone, and
+``rst`` lasts 1.4 to 2.6 ns. The section "Re-arm" below and the README's results table hold the
+figures of ``signoff run signoff/thoquen.toml`` on this design at five corners. The
+Characteristics table and the threshold, delay and hold-off plots were not regenerated: they are
+from the run of earlier sizes (commit 2c9769e) at four corners, and their reset, energy and delay
+figures no longer hold. The count-loss figures and plot data come from ``make countloss`` on this
+design.
 
 Each figure below names where it came from:
 
@@ -379,6 +380,66 @@ so the model leaves out part of the untrimmed spread. Its one sample of 10,000 o
 after trim was trimmed to code 7 on a steep part of its own curve, where one code step is more
 than 39 mV.
 
+Re-arm
+------
+
+.. image:: datasheet/timing.png
+
+One event at tt and 0.6 V excess (``make timing``, drawn blocks extracted). ``det`` rises about
+0.9 ns after onset and the coupling switch opens, so ``pre`` no longer follows the anode. The
+quench lifts the anode to vdd, the hold-off ends about 8 ns later, and ``rst`` pulls the anode to
+ground in about 0.3 ns while ``pre`` relaxes without C_c. The switch closes about 0.6 ns into
+``rst``, and ``rst`` falls about 1.5 ns after it rose. The second event in the picture is a photon
+3 ns after ``rst`` falls.
+
+The table gives the worst over the five corners and both excess biases, from the clean-clone
+``signoff run signoff/thoquen.toml`` (drawn blocks extracted, ``coupling_switch``,
+``holdoff_delay`` and ``cal_switch`` from the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range over corners
+     - Worst at
+     - Limit
+   * - Width of ``rst`` after the hold-off
+     - 1.40 to 2.58 ns
+     - ss_hot
+     - at most 3 ns (project)
+   * - Width of the calibration-end ``rst``
+     - 1.07 to 2.13 ns
+     - ss_hot
+     - at most 3 ns (project)
+   * - Dead time, ``det`` rising to ``rst`` falling
+     - 9.16 to 12.42 ns
+     - fs_hot
+     - at most 14 ns (project)
+   * - Reset, ``rst`` rising to the anode within 50 mV of rest
+     - 0.25 to 0.40 ns
+     - ss_hot
+     - at most 3 ns
+   * - Detection delay of a photon 1 to 30 ns after ``rst`` falls, 0.6 V
+     - 0.91 to 1.18 ns
+     - fs_hot
+     - at most 1.2 ns
+   * - SPAD charge of a photon 0.6 ns into ``rst``, 0.6 / 1.2 V excess
+     - up to 0.64 / 1.23 pC
+     - ss_hot
+     - at most 1 / 2 pC (project)
+   * - SPAD charge of a photon 2 ns after ``cal`` falls, 0.6 / 1.2 V excess
+     - up to 0.28 / 0.56 pC
+     - ss_hot
+     - at most 1 / 2 pC (project)
+   * - Re-arm margin of the sense node
+     - 118 to 532 mV
+     - ff_hot
+     - at least 50 mV (project)
+   * - ``pre`` above the supply, every event
+     - -1.01 to -0.08 V
+     - ss_cold
+     - at most 0.1 V (project)
+
 Detection delay
 ---------------
 
@@ -397,11 +458,12 @@ Count loss
 
 .. image:: datasheet/countloss.png
 
-The SPAD is blind for 8.93 ns after onset at tt, until the reset has pulled the anode back. A photon
-in the next 5.45 ns, while ``rst`` is still high, fires the SPAD but is held until ``rst`` falls,
+The SPAD is blind for 8.85 ns after onset at tt, until the reset has pulled the anode back. A photon
+in the next 1.27 ns, while ``rst`` is still high, fires the SPAD but is held until ``rst`` falls,
 so its detection and its own dead time start there. On one seeded train of 96 photons at 50 Mcps
-the whole pixel counted 62 and the model, on the same train, 62 (``make countloss``, tt). The
-model's loss at 50 Mcps is 32.5 %, 1 % of the photons are lost at 1.1 Mcps and 10 % at 12 Mcps.
+the whole pixel counted 66 and the model, on the same train, 66 (``make countloss``, tt, this
+design; 62 on the earlier sizes with a 5.45 ns reset window). The loss at 50 Mcps is 31.3 % on the
+pixel and 30.8 % on the model. The plot was not redrawn from this record.
 
 Hold-off
 --------
@@ -466,7 +528,7 @@ and the pair's units are interleaved in one well with dummies.
      - 855 um2
      - .. image:: layout/bias_dac.png
    * - ``bias_pair``
-     - 172 um2
+     - 298 um2
      - .. image:: layout/bias_pair.png
    * - ``comparator``
      - 44 um2
@@ -481,18 +543,20 @@ and the pair's units are interleaved in one well with dummies.
 Open items
 ----------
 
-These stand in ``signoff/pending``:
+These stand in ``signoff/pending``, from ``make -j8 -k crossings`` on this design
+(``doc/crossings.rst``):
 
-- Detection delay at the crossings, extracted: 1.229 ns at fs 1.98 V 125 C, 1.529 ns at fs 1.62 V
-  125 C and 1.369 ns at ss 1.62 V 125 C with resistors and capacitors low, against the
-  specification's 1.2 ns. Three attempts are recorded in ``doc/design_failures.rst``. A larger C_c
-  would speed detection, but it first needs a restore of ``pre`` that does not rely on the pair
-  relaxing it.
-- Re-arm margin at ff 1.98 V 125 C with resistors and capacitors high, extracted: 40.6 mV against
-  the project's 50 mV. No photon was missed or counted twice there.
+- Highest threshold over the codes at ff 1.98 V -40 C: 233.5 mV against the specification's
+  240 mV.
+- Pair start-up at sf 1.98 V -40 C with the passives high: 314.2 ns against 300 ns.
+- At ff 1.98 V -40 C with 1.2 V excess a photon during calibration held the SPAD at about 68 uA
+  through the calibration switch until ``cal`` fell, so the charge of the photon after ``cal``
+  falls has no value there.
 
-Not run: no crossing was run under mismatch, and ``holdoff_delay`` and ``cal_switch`` are not
-drawn, so they are simulated from their schematics with estimated wire loads.
+Not run: no crossing was run under mismatch, and ``holdoff_delay``, ``cal_switch`` and
+``coupling_switch`` are not drawn, so they are simulated from their schematics with estimated
+wire loads. The pull of the coupling switch's compensation drives its floating plate to about
+-0.5 V at ff_hot during the hold-off (design review D1).
 
 The plots are made by ``make datasheet`` (``doc/plots.py``) from the records in ``doc/records/`` and
 the model.

@@ -429,3 +429,17 @@ was redrawn afterwards.
      - minor
      - d1 is now buffered by two inverters, and its slow load is a separate device.
      - Netlist reading; rst_width at five corners.
+   * - D1
+     - Found on reading the waveforms after the compensation capacitor was sized (4.6 x 4.6 um),
+       after the fresh review: when S opens, kb's fall pulls ``ccb`` and ``pre`` down together, so
+       ``ccb`` reaches -0.54 V at ff_hot and -0.31 V at ss_cold (0.6 V excess, one-photon deck at
+       the engine's code). S then conducts a little from the anode, which sits at vdd, and ``pre``
+       drops to 0.04 V at ff_hot, so the sense node falls to 0.05 V in the hold-off and ``det`` is
+       held high only by the slow pull-up of the first stage (``x`` at most 0.17 V against a trip
+       near vdd / 2).
+     - risk
+     - Not mended here. Every row holds at five corners and at the eight pixel crossings, but the
+       landing of ``pre`` then depends on S's leakage. The next step is to pull kb down at the
+       start of ``rst``, once the anode has fallen, rather than when S opens.
+     - hold-off, quench_hold and count_errors at five corners and in the crossing record.
+

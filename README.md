@@ -46,56 +46,62 @@ stays closed.
 
 ## Results
 
-Every figure below is from `signoff run signoff/thoquen.toml` on this commit, worst over the five
-locked corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C and
-fs_hot, fs 1.62 V 125 C with resistors and capacitors low) and both excess biases where the row
-has them. The five drawn blocks (`bias_dac`, `bias_pair`, `comparator`, `quench_switch`,
-`reset_switch`) are simulated from their extracted layouts, and `holdoff_delay` and `cal_switch`
-from the schematic. The wires between blocks are allowances in `circuits/pixel.sp` (10 fF on
-`anode`, 6 fF on `pre`, 3 fF on `sense`, from the floorplan and growth budget in
-`doc/mismatch.rst`) and estimates elsewhere, so `signoff run` reports the rows "met on the
-schematic". The pixel bench runs the whole pixel with the engine in d_cosim, with photons 3, 10
-and 30 ns after `rst` falls as well as the regular train.
+Every figure below is from `signoff run signoff/thoquen.toml` in a clean-clone `.ci/run` of the
+commit that brought the coupling switch, worst over the five locked corners (tt 1.8 V 27 C,
+ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C and fs_hot, fs 1.62 V 125 C with
+resistors and capacitors low) and both excess biases where the row has them. The five drawn blocks
+(`bias_dac`, `bias_pair`, `comparator`, `quench_switch`, `reset_switch`) are simulated from their
+extracted layouts, and `holdoff_delay`, `cal_switch` and `coupling_switch` from the schematic. The
+wires between blocks are allowances in `circuits/pixel.sp` (10 fF on `anode`, 6 fF on `pre`,
+3 fF on `sense`, from the floorplan and growth budget in `doc/mismatch.rst`) and estimates
+elsewhere, so `signoff run` reports the rows "met on the schematic". The pixel bench runs the whole
+pixel with the engine in d_cosim, with photons 1, 3, 10 and 30 ns after `rst` falls and one inside
+`rst` as well as the regular train.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Detection delay, 0.6 V excess | at most 1.2 ns | 1.087 ns | fs_hot |
-| Detection delay one code higher in threshold, model bench's SPAD run (project row) | at most 1.2 ns | 1.093 ns | fs_hot |
-| Detection delay of the photons 3, 10 and 30 ns after `rst` falls (project row) | at most 1.2 ns | 1.059 ns | fs_hot |
-| Detection delay at tt, stretch | at most 0.6 ns | 0.877 ns, missed | tt |
-| Quench rise, 1.2 V excess | at most 2.5 ns | 1.411 ns | ss_cold |
-| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 218 mV above | ss_cold |
-| Reset, within 50 mV of rest | at most 3 ns | 1.887 ns | ss_hot |
-| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.76 to 10.30 ns | fs_hot |
-| Hold-off at 01, whole pixel, shortest and longest (project rows) | 6 to 11 ns | 7.75 to 10.53 ns | fs_hot |
-| Peak of `pre` during a quench (printed, no row) | | 2.12 V at a 1.98 V supply | ff_hot |
-| Threshold after trim, trim bench | 115 to 185 mV | 155.4 to 164.9 mV | ss_cold |
-| Threshold after trim, 20 mismatch samples at tt | 115 to 185 mV | 152.9 to 172.9 mV | tt |
-| Trimmed code from the nearer end, corners / 20 samples (project rows) | at least 3 / 2 | 8 / 5 | ff_hot / tt |
-| Threshold with the engine's code, whole pixel | 115 to 185 mV | 155.0 to 164.2 mV | ss_cold |
-| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 156.6 to 182.4 mV | tt |
-| Threshold at code 31 | at most 60 mV | -25.3 to 41.5 mV | fs_hot |
-| Highest threshold over the codes | at least 240 mV | 276 to 557 mV | tt |
+| Detection delay, 0.6 V excess, every armed photon | at most 1.2 ns | 1.182 ns (photon 1 ns after re-arm) | fs_hot |
+| Detection delay one code higher in threshold, model bench's SPAD run (project row) | at most 1.2 ns | 1.167 ns | fs_hot |
+| Detection delay of the photons 1 to 30 ns after `rst` falls (project rows) | at most 1.2 ns | 1.182 ns | fs_hot |
+| Detection delay at tt, stretch | at most 0.6 ns | 0.920 ns, missed | tt |
+| Quench rise, 1.2 V excess | at most 2.5 ns | 1.140 ns | ss_hot |
+| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 397 mV above | ss_cold |
+| Reset, within 50 mV of rest | at most 3 ns | 0.405 ns | ss_hot |
+| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.75 to 10.28 ns | fs_hot |
+| Hold-off at 01, whole pixel, shortest and longest (project rows) | 6 to 11 ns | 7.75 to 10.48 ns | fs_hot |
+| Width of `rst` after the hold-off, pixel / hold-off bench (project rows) | at most 3 ns | 1.40 to 2.58 / 1.41 to 2.59 ns | ss_hot |
+| Width of the calibration-end `rst` (project row) | at most 3 ns | 1.07 to 2.13 ns | ss_hot |
+| Dead time, `det` rising to `rst` falling, every event (project row) | at most 14 ns | 9.16 to 12.42 ns | fs_hot |
+| SPAD charge of a photon 0.6 ns after `rst` rises, 0.6 / 1.2 V excess (project rows) | at most 1 / 2 pC | 0.64 / 1.23 pC | ss_hot |
+| SPAD charge of a photon 2 ns after `cal` falls, 0.6 / 1.2 V excess (project rows) | at most 1 / 2 pC | 0.28 / 0.56 pC | ss_hot |
+| `pre` and the sense node above the supply, every event after the trim (project rows) | at most 0.1 V | -0.084 / -0.180 V | ss_cold |
+| Threshold after trim, trim bench | 115 to 185 mV | 159.4 to 164.9 mV | ss_cold |
+| Threshold after trim, 20 mismatch samples at tt | 115 to 185 mV | 151.0 to 171.0 mV | tt |
+| Trimmed code from the nearer end, corners / 20 samples (project rows) | at least 3 / 2 | 9 / 5 | ff_hot / tt |
+| Threshold with the engine's code, whole pixel | 115 to 185 mV | 159.0 to 164.2 mV | ss_cold |
+| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 152.9 to 169.3 mV | tt |
+| Threshold at code 31 | at most 60 mV | -19.7 to 43.8 mV | fs_hot |
+| Highest threshold over the codes | at least 240 mV | 276 to 422 mV | tt |
 | Detector headroom at the trip (project row) | at least 150 mV | 181 mV | fs_hot |
-| Pair start-up | at most 300 ns | 245 ns | ss_cold |
+| Pair start-up | at most 300 ns | 239 ns | ss_hot |
 | Start-up, enable to first detection | at most 4 us | 2.721 us | fs_hot |
 | Photons missed or counted twice, corners and 5 mismatch samples | 0 | 0 | all |
-| Re-arm margin of the sense node (project row) | at least 50 mV | 77.7 mV | ff_hot |
-| Energy of one detection (project row) | at most 3 pJ | 2.95 pJ | ff_hot |
+| Re-arm margin of the sense node (project row) | at least 50 mV | 117.9 mV | ff_hot |
+| Energy of one detection (project row) | at most 3 pJ | 1.73 pJ | ff_hot |
 | Static power at tt | at most 15 uW | 12.85 uW | tt |
-| Jitter, estimated from .noise, stretch | at most 15 ps | 2.51 ps | tt |
-| Model detection delay against the transistors, 0.6 V excess | at most 15 % | 8.3 % | ss_cold |
+| Jitter, estimated from .noise, stretch | at most 15 ps | 2.46 ps | tt |
+| Model detection delay against the transistors, 0.6 V excess | at most 15 % | 6.2 % | ff_hot |
 | Engine's self-checking bench against the model, failures | 0 | 0 (73 cases) | Icarus |
 | Unknown outputs after reset | 0 | 0 | Icarus |
 | Worst setup or hold slack of the routed engine, 5 % derate | at least 0 ns | 0.157 ns (hold) | ff -40 C 1.95 V |
 | Routing, antenna and GDS DRC violations of the routed engine | 0 | 0 | OpenROAD, KLayout |
 
-The delay at fs_hot splits as follows for one photon at the trimmed code (0.6 V excess, the same
-extracted blocks and allowances): 0.14 ns for the anode to reach the threshold, 0.45 ns for the
-sense node to reach the first stage's static trip (0.40 V), 0.40 ns for the first stage to pull
-`x` to half the supply, and 0.10 ns from `x` to `det`. At tt the same parts are 0.15, 0.43, 0.19
-and 0.10 ns. The first stage is the slowest part at fs_hot, where its lvt NMOS passes only
-7.5 uA at 0.6 V.
+The re-arm takes its time as follows after the hold-off ends (pixel bench, five corners):
+0.2 to 0.4 ns from `ho` to `rst`, 0.2 to 0.4 ns for the anode to fall, then `pre` relaxes with the
+coupling switch open and the switch closes 0.5 to 0.9 ns into `rst`, and `rst` falls 1.4 to 2.6 ns
+after it rose. `pre` then stands 8 to 44 mV above its rest, and the sense node at most a few mV
+above its own. The coupling switch adds about 0.06 ns to the detection delay at fs_hot (its
+channel and junctions on the anode); C_c at 14 x 14 um (was 13 x 13) gives back about 0.02 ns.
 
 Each drawn block has a configuration of its own (`signoff/BLOCK.toml`, tt, ss_cold and ff_hot),
 which judges DRC (KLayout and Magic), LVS and one row on the block alone:
@@ -103,7 +109,7 @@ which judges DRC (KLayout and Magic), LVS and one row on the block alone:
 | Block | Area | Wiring | Row (extracted) |
 |---|---|---|---|
 | `bias_dac` | 855 um2 | 187 fF | code 0, code 16, span and sink currents within their bands |
-| `bias_pair` | 265 um2 | 41 fF | coupling of an anode step onto `pre` at least 0.8 (0.944 worst) |
+| `bias_pair` | 298 um2 | 43 fF | coupling of an anode step onto `pre` at least 0.8 (0.954 worst) |
 | `comparator` | 44 um2 | 9.4 fF | sense step to `det` at most 1.7 ns (1.51 ns at ss_cold) |
 | `quench_switch` | 37 um2 | 8.3 fF | `q_on` to anode at 1.2 V into 130 fF at most 1.2 ns (1.04 ns at ss_cold) |
 | `reset_switch` | 62 um2 | 12.0 fF | `rst` to anode within 50 mV at most 0.5 ns (0.29 ns at ss_cold) |
@@ -112,13 +118,16 @@ Layout pictures are in `doc/layout/` (rendered by `python3 layout/render.py` aft
 layout`). The datasheet is `doc/datasheet.rst`. Open items are listed in `signoff/pending`,
 which CI prints.
 
-The crossings of the supply and temperature ranges (`make -j8 crossings`) ran on the resized
-design at four of the eight crossings before make stopped on a miss: at ff 1.98 V -40 C the highest
-threshold over the codes is 233.5 mV against at least 240 mV. At those four (ff 1.98 V -40 C,
-ff 1.62 V 125 C, sf 1.62 V -40 C, ss 1.98 V 125 C) the detection delay is 0.79 to 0.97 ns, the
-re-arm margin 119 to 420 mV and no photon is missed or counted twice. The other four crossings were
-not run, `doc/crossings.rst` still holds the run on the earlier sizes, and all three crossing
-items stand in `signoff/pending`.
+`make -j8 -k crossings` ran on this design: the trim, hold-off and pair start-up benches at all
+twenty combinations of the five processes, 1.62 and 1.98 V, and -40 and 125 C (passives high), and
+the whole pixel at the eight crossings of earlier runs (`doc/crossings.rst`, regenerated by
+`signoff/crossings/table.py`). At the eight pixel crossings the detection delay is 0.82 to 1.16 ns
+at 0.6 V excess (worst ss 1.62 V 125 C with the passives low), the re-arm margin at least 116 mV,
+and no photon is missed or counted twice. The short benches miss two rows: the highest threshold
+over the codes is 233.5 mV at ff 1.98 V -40 C (at least 240 mV), and the pair start-up takes
+314.2 ns at sf 1.98 V -40 C (at most 300 ns). The shortest hold-off is 6.33 ns at sf 1.62 V
+125 C. These, and one photon during calibration at 1.2 V excess that latched through the
+calibration switch at ff 1.98 V -40 C, stand in `signoff/pending`.
 
 ## Mismatch budget
 
@@ -145,13 +154,12 @@ its command):
 |---|---|---|
 | `make model` | the model bench at the five corners | delay agreement 6.5 to 8.3 % at 0.6 V; transistors 0.852 to 1.077 ns, 0.864 to 1.093 ns one code higher in threshold |
 | `make spread` | 16 `opspread` and 20 `trim` transistor samples, then 10,000 model samples with their sigmas | not rerun on the resized detection path: after trim sigma 4.3 mV (model) and 4.1 mV (transistors), before trim 30.0 and 47.8 mV, on the earlier sizes |
-| `make countloss` | the whole pixel on a seeded 50 Mcps train of 96 photons, against the model on the same train | 59 counted by both (62 on the earlier sizes, whose `rst` was shorter) |
+| `make countloss` | the whole pixel on a seeded 50 Mcps train of 96 photons, against the model on the same train | 66 counted by both on this design (dead time 8.85 ns, reset window 1.27 ns at tt); 59 with the 10 ns `rst` |
 | `make holdoff` | the hold-off bench at its four settings and five corners | 3.1 to 4.7, 7.7 to 10.3, 14.0 to 17.6 and 24.0 to 30.2 ns |
 
-The model, count-loss and hold-off records ran on this design before its last change (the restore
-device held on through the quench, and a longer calibration-end pulse), which moves neither the
-hold-off nor the detection of a single photon. The model's threshold fit at ss_hot is poor
-(14.7 mV rms, with a slope factor at its bound), while its delay still agrees within 6.5 %.
+The count-loss record ran on this design. The model and hold-off records ran on the design before
+the coupling switch and were not rerun; the model bench itself runs in CI at five corners (figures
+in the table above). `make timing` draws the datasheet's timing diagram from a pixel run at tt.
 
 `make datasheet` draws the datasheet's plots from these records (`doc/plots.py`, needs
 matplotlib, which it installs if missing).
@@ -173,9 +181,10 @@ make test     # installs numpy and pytest if missing, then runs the measurement 
 
 `make layout` draws the five blocks into `build/layout/` from their Magic scripts, `make signoff`
 runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the whole of CI:
-tools, build, `make test`, `signoff run`, and the pending list. On the 8-core machine the whole of `.ci/run` took 15 min 22 s of wall time and 85.8 min of CPU
+tools, build, `make test`, `signoff run`, and the pending list. On the 8-core machine the whole of `.ci/run` took 26 min 3 s of wall time and 128 min of CPU
 time (user plus system, `/usr/bin/time`) on a clean clone with an empty HOME, of which `signoff
-run` on the six configurations took 910 s. By its CPU time a 2-core machine would take roughly 45 to 50 minutes; that was not measured.
+run` on the six configurations took 1551 s. By its CPU time a 2-core machine would take roughly
+65 to 70 minutes; that was not measured.
 `make -j4 crossings`, `make mismatch` and the model's records above run outside CI.
 
 ## Pixel ports
@@ -239,9 +248,9 @@ waveforms, `tests/test_logic_bench.py` the engine's bench on the engine and on a
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Hold-off group switch on `sel0` in place of `sel1` | `tests/faults/holdoff_setting_swap.patch` | row holdoff in `signoff/thoquen.toml` |
+| Hold-off group switch on `sel0` in place of `sel1` | `tests/faults/holdoff_setting_swap.patch` | row holdoff in `signoff/thoquen.toml` (18.19 ns at fs_hot) |
 | A detector unit of the pair drawn in the follower's role | `tests/faults/pair_unit_role.patch` | LVS in `signoff/bias_pair.toml` |
-| C_c drawn at half its area (moves the model's delay from 1.03 to 1.24 ns at ss_hot) | `tests/faults/coupling_half_area.patch` | row detect_delay in `signoff/thoquen.toml` (1.754 ns at ss_hot) |
+| C_c drawn at half its area (9.9 x 9.9 um in place of 14 x 14) | `tests/faults/coupling_half_area.patch` | row detect_delay in `signoff/thoquen.toml` (1.303 ns at fs_hot) |
 | The engine clears a bit on one sample of `det` | `tests/faults/engine_one_sample.patch` | row logic_bench (10 failures) |
 
 ## Repository
