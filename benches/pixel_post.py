@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from thoquen.measure import (MeasureError, armed_at, avalanche_charge, average, count_errors,
+from thoquen.measure import (MeasureError, avalanche_charge, average, count_errors,
                              crossings, detection_due, event_energy, highest, isolated,
                              quench_margin, report, reset_time, since_last_edge,
                              threshold_from_sweeps, time_to_next, worst)
@@ -56,9 +56,10 @@ class Pixel:
         self.det_rises = crossings(t, waves["v(det_pixel)"], half, "rise")
         self.rst_rises = crossings(t, self.rst, half, "rise")
         self.rst_falls = crossings(t, self.rst, half, "fall")
-        excess = self.vex - self.anode
-        self.armed = armed_at(t, excess, self.rst, self.cal, self.photons, self.vdd)
-        self.due = detection_due(t, excess, self.rst, self.cal, self.photons, self.vdd)
+        self.due = detection_due(t, self.vex - self.anode, self.rst, self.cal, self.photons,
+                                 self.vdd)
+        self.fires = ~np.isnan(self.due)
+        self.armed = self.due == self.photons    # fires with rst and cal low
 
     def edge(self, name, edge="rise"):
         found = crossings(self.t, self.waves[name], self.half, edge)
@@ -97,8 +98,7 @@ class Pixel:
     def rst_onsets(self):
         """Photons after ready that fire the SPAD while rst is high."""
         inside = np.interp(self.photons, self.t, self.rst) > self.half
-        fires = ~np.isnan(self.due)
-        chosen = self.photons[inside & fires & (self.photons > self.ready)]
+        chosen = self.photons[inside & self.fires & (self.photons > self.ready)]
         if chosen.size == 0:
             raise MeasureError("no photon fires the SPAD inside rst after ready")
         return chosen
@@ -106,7 +106,7 @@ class Pixel:
     @cached_property
     def hosts(self):
         """Whether each event's rst holds a photon that fires the SPAD."""
-        fires = self.photons[~np.isnan(self.due)]
+        fires = self.photons[self.fires]
         return [bool(np.any((fires > rise) & (fires < fall))) for _, _, rise, fall in self.events]
 
     @cached_property
@@ -161,7 +161,7 @@ def figures(pixel):
     def energies():
         # Skip an event whose span or baseline overlaps another event's span.
         current = -waves["i(vdd)"]
-        fires = pixel.photons[~np.isnan(pixel.due)]
+        fires = pixel.photons[pixel.fires]
         alone = fires[isolated(fires, ENERGY_BASELINE + ENERGY_SPAN, ENERGY_SPAN)]
         return [event_energy(t, current, pixel.vdd, onset, ENERGY_SPAN, ENERGY_BASELINE)
                 for onset, _, _, _ in pixel.events if onset in alone]
