@@ -256,7 +256,7 @@ def figures(pixel):
         "rst_photon_charge_pc": lambda: worst(map(charge, pixel.rst_onsets)) * 1e12,
         "rst_photon_delay_ns": lambda: worst(
             first_after(pixel.det_rises, onset) - onset for onset in pixel.rst_onsets) * 1e9,
-        "cal_photon_charge_pc": lambda: charge(first_after(pixel.photons, pixel.cal_fall)) * 1e12,
+        "cal_photon_charge_pc": lambda: charge(pixel.cal_fall) * 1e12,
         "pre_peak_v": lambda: highest(t, waves["v(xpix.pre)"], pixel.ready, t[-1]),
         "sense_peak_v": lambda: highest(t, waves["v(xpix.sense)"], pixel.ready, t[-1]),
         "pre_over_supply_v": lambda: over_supply("v(xpix.pre)"),

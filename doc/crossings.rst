@@ -366,158 +366,158 @@ pixel
      - 0.8446..0.85864
      - 8.0549..8.133
      - 369.82
-     - -0.61791
+     - -0.61791 and 5 more
      - 1.4046
      - none
      - none
    * - ff_hot_lv vex=0.6
      - 0
-     - 1.004
-     - 1.004
-     - 1.2987
+     - 1.0074
+     - 1.0074
+     - 1.302
      - 1011.9
-     - 0.30204
+     - 0.30201
      - 7.8577
-     - 1.7157..1.7212
-     - 9.4555..9.5778
+     - 1.7161..1.7211
+     - 9.4559..9.5778
      - 138.99
-     - -0.68675 and 5 more
-     - 1.045
+     - -0.68714 and 5 more
+     - 1.0456
      - none
      - none
    * - ff_hot_lv vex=1.2
      - 0
-     - 0.64953
-     - 0.64953
-     - 0.98891
+     - 0.64661
+     - 0.64661
+     - 0.98563
      - 419.68
-     - 0.30229
+     - 0.3024
      - 7.8206
-     - 1.715..1.7276
-     - 9.4386..9.5384
+     - 1.7148..1.7276
+     - 9.4282..9.5384
      - 143.49
-     - -0.43601 and 5 more
-     - 0.91619
+     - -0.43481 and 5 more
+     - 0.91566
      - none
      - none
    * - ss_hot_hv vex=0.6
      - 0
-     - 1.064
-     - 1.064
-     - 1.3498
+     - 1.0639
+     - 1.0639
+     - 1.3497
      - 1368.5
-     - 0.31747
+     - 0.31745
      - 8.8139
-     - 2.0146..2.0225
-     - 10.68..10.834
+     - 2.0143..2.0225
+     - 10.686..10.834
      - 284.9
      - -0.77713 and 5 more
-     - 1.7021
+     - 1.7026
      - none
      - none
    * - ss_hot_hv vex=1.2
      - 0
-     - 0.66245
-     - 0.66245
-     - 0.97988
+     - 0.66265
+     - 0.66265
+     - 0.97823
      - 778.08
      - 0.31802
      - 8.7766
-     - 2.0142..2.024
-     - 10.639..10.796
+     - 2.015..2.024
+     - 10.638..10.796
      - 285.34
-     - -0.47212 and 5 more
-     - 1.5206
+     - -0.47562 and 5 more
+     - 1.5197
      - none
      - none
    * - sf_cold_lv vex=0.6
      - 0
-     - 0.88765
-     - 0.88765
-     - 1.252
-     - 1002.1
+     - 0.88496
+     - 0.88496
+     - 1.2529
+     - 1001.8
      - 0.28607
      - 6.9315
-     - 1.5922..1.6119
-     - 8.3597..8.5236
-     - 412.69
-     - -0.30212 and 5 more
-     - 0.93029
+     - 1.592..1.6143
+     - 8.3895..8.5236
+     - 412.47
+     - -0.30227 and 5 more
+     - 0.93092
      - none
      - none
    * - sf_cold_lv vex=1.2
      - 0
-     - 0.60872
-     - 0.60872
-     - 1.0307
-     - 402.36
-     - 0.28631
+     - 0.6132
+     - 0.6132
+     - 1.0347
+     - 402.22
+     - 0.28618
      - 6.9021
-     - 1.5905..1.6125
-     - 8.3789..8.5067
-     - 418.97
-     - -0.039281 and 5 more
-     - 0.81873
+     - 1.5903..1.6053
+     - 8.3899..8.5067
+     - 418.96
+     - -0.039278 and 5 more
+     - 0.81905
      - none
      - none
    * - fs_hot_hv vex=0.6
      - 0
-     - 1.0862
-     - 1.0862
-     - 1.3434
-     - 1375.5
-     - 0.77735
+     - 1.09
+     - 1.09
+     - 1.3486
+     - 1375.4
+     - 0.77743
      - 10.567
-     - 1.5625..1.5696
-     - 11.823..12.133
+     - 1.5625..1.5697
+     - 11.789..12.133
      - 241.87
-     - -1.0088 and 5 more
-     - 1.7028
+     - -1.0095 and 5 more
+     - 1.7032
      - none
      - none
    * - fs_hot_hv vex=1.2
      - 0
-     - 0.65337
-     - 0.65337
-     - 0.9357
+     - 0.65371
+     - 0.65371
+     - 0.93635
      - 779.66
-     - 0.78455
+     - 0.78579
      - 10.479
-     - 1.5622..1.57
-     - 11.733..12.049
+     - 1.5624..1.57
+     - 11.73..12.049
      - 244.32
-     - -0.71319 and 5 more
+     - -0.71681 and 5 more
      - 1.5234
      - none
      - none
    * - fs_hot_lv vex=0.6
      - 0
-     - 1.1554
-     - 1.1554
-     - 1.5338
-     - 1004.8
+     - 1.1544
+     - 1.1544
+     - 1.5408
+     - 1004.5
      - 0.37205
      - 10.529
-     - 1.9319..1.9395
-     - 12.16..12.461
-     - 245.51
-     - -0.68004 and 5 more
-     - 1.0618
+     - 1.9315..1.9395
+     - 12.152..12.461
+     - 245.52
+     - -0.67985 and 5 more
+     - 1.0621
      - none
      - none
    * - fs_hot_lv vex=1.2
      - 0
-     - 0.7221
-     - 0.7221
-     - 1.0994
+     - 0.7223
+     - 0.7223
+     - 1.0991
      - 417.13
-     - 0.37083
+     - 0.37163
      - 10.45
-     - 1.9343..1.9408
-     - 12.145..12.388
+     - 1.9344..1.9408
+     - 12.139..12.388
      - 255.33
      - -0.44731 and 5 more
-     - 0.90526
+     - 0.90554
      - none
      - none
    * - ss_rc_low vex=0.6
@@ -526,10 +526,10 @@ pixel
      - 1.1569
      - 1.5847
      - 979.41
-     - 0.40222
+     - 0.40223
      - 8.6419
      - 2.5674..2.5746
-     - 11.079..11.214
+     - 11.076..11.214
      - 296.06
      - -0.47997 and 5 more
      - 1.0287
@@ -537,14 +537,14 @@ pixel
      - none
    * - ss_rc_low vex=1.2
      - 0
-     - 0.74701
-     - 0.74701
-     - 1.1709
+     - 0.7471
+     - 0.7471
+     - 1.171
      - 414.93
-     - 0.40338
+     - 0.40184
      - 8.6542
      - 2.5673..2.5746
-     - 11.099..11.225
+     - 11.098..11.225
      - 296.86
      - -0.24163 and 5 more
      - 0.8757
@@ -552,35 +552,33 @@ pixel
      - none
    * - ff_rc_high vex=0.6
      - 0
-     - 0.9291
-     - 0.9291
-     - 1.1582
+     - 0.92537
+     - 0.92537
+     - 1.1544
      - 1375.8
-     - 0.24506
+     - 0.24509
      - 7.9132
-     - 1.3956..1.4042
-     - 9.1882..9.3156
+     - 1.3956..1.4035
+     - 9.2111..9.3156
      - 116.47
-     - -0.99543 and 5 more
-     - 1.8152
+     - -0.99566 and 5 more
+     - 1.8153
      - none
      - none
    * - ff_rc_high vex=1.2
      - 0
-     - 0.57961
-     - 0.57961
-     - 0.84435
+     - 0.57882
+     - 0.57882
+     - 0.84387
      - 778.66
      - 0.24556
      - 7.9004
-     - 1.3965..1.4025
-     - 9.1689..9.2984
+     - 1.3965..1.4031
+     - 9.1619..9.2984
      - 116.99
-     - -0.70765 and 5 more
-     - 1.6391
+     - -0.70927 and 5 more
+     - 1.6384
      - none
      - none
 
-Rows missed at these crossings:
-
-- ff_cold_hv: row cal_photon_charge_high, not measured: 1 of 2 runs gave no value: at ff_cold_hv vex=1.2, no line 'cal_photon_charge_pc = number' was printed (only: count_errors, missed, extra, startup_us, cal_photon_gap_ns, events, delay_ns, first_delay_ns and 26 more); see build/crossings/ff_cold_hv.pixel/spec/pixel/ff_cold_hv_vex_1.2/run.log
+No row of this bench is missed at these crossings.

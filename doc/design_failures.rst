@@ -285,6 +285,68 @@ Compensation capacitor slowed detection
    armed: 30 ps more delay at fs_hot for 16 fF. Its far plate is now precharged to vdd only after
    S closes in ``rst`` and then floats, and the delay cost is under 5 ps.
 
+Compensation kick moved to the start of rst
+   The pull of kb when S opens drives ``ccb`` to about -0.55 V at tt and ff_hot (0.6 V excess)
+   and pulls ``pre`` down with it, because ``pre`` floats while the anode is high. S's gate is at
+   0 V, so S then conducts from the anode into ``ccb`` for part of the hold-off, and its ``ccb``
+   junction is forward biased (design review D1). kb's pull-down was put behind ``rst`` (two NMOS
+   in series, gates ``rst`` and ``open``) so that the kick would land while M_F holds ``pre``. It
+   did not: at the start of ``rst`` the anode is still high and ``pre`` still floats, so ``ccb``
+   reached -0.6 V there instead, and ``pre`` was still 0.4 to 0.5 V under rest when S closed. The
+   photon 1 ns after re-arm took 1.13 ns at ss_cold against 0.97 ns. Reverted. Run: the whole
+   pixel at tt, ss_cold and ff_hot, both excess biases, drawn blocks extracted, with ``ccb``,
+   ``open_b`` and ``kb`` saved.
+
+Clamp of pre out of reach for a static device
+   A static clamp, a PMOS from ``pre`` to ground with its gate at a reference that tracks V_T, must
+   stay off up to the 0.6 V-excess swing of ``pre`` (rest plus 0.47 V) and sink about 250 uA by the
+   supply plus 0.1 V. At ss_cold ``pre`` rests at 0.91 V (whole pixel run above), so the two
+   levels are only 0.34 V apart at 1.62 V. By hand, below threshold at -40 C the device gains a
+   decade every 60 to 65 mV, so going from an off current of 10 nA to the onset of strong
+   inversion takes about 0.2 V, and 250 uA then needs about 0.2 V of overdrive and a width of 20
+   um or more at minimum length, some 10 fF on ``pre`` against its 6 fF allowance. No size meets
+   both ends at the cold low-supply corners, so no clamp was drawn. S removes the cause instead:
+   the current through C_c stops when S opens, and ``pre`` peaks 0.08 V under the supply at worst
+   (ss_cold, 1.2 V excess).
+
+Crossings at all twenty corners
+-------------------------------
+
+Pair start-up 314 ns at sf 1.98 V -40 C
+   With the drawn blocks the start-up reads 314.2 ns there, against 255.1 ns on the schematic.
+   Most of the difference is 22.4 fF of wiring from ``iref`` to vdd in the DAC's layout. The PMOS
+   gates and that wiring drag ``iref`` up to 1.70 V during the 50 ns supply ramp, and only the
+   1 uA reference then pulls it down to rest at 0.85 V (about 150 ns). ``vbn`` waits for it
+   (about 60 ns more), and ``pre`` settles last (about 100 ns more), since C_c's charge must also
+   leave through the bench's 50 kOhm anode path. The three attempts ran on the schematic, each
+   with an estimate for the drawn wiring from an exploration deck that is not committed:
+
+   1. Fifteen feeder units into a three-unit diode for the NMOS line: 273.0 ns on the schematic
+      (about 334 ns drawn), since the extra units load ``iref``, and about 1 uW more at tt.
+      Dropped.
+   2. C_c back from 14 x 14 to 13 x 13 um: 177.2 ns (about 231 ns drawn), coupling ratio 0.952,
+      but the detection delay at fs_hot rises by 11 ps on the schematic, about 1.19 ns drawn
+      against 1.2 ns. Dropped.
+   3. An 8 x 8 um MIM capacitor from ``iref`` to ground, which holds the line low through the
+      ramp: 43.6 to 168.1 ns over the twenty corners on the schematic (about 218 ns worst drawn),
+      with the trim, delay and power figures unchanged. It meets, but it ties the PMOS line to
+      ground: at sf 1.98 V -40 C a 50 mV supply step in 0.5 ns moves the units' V_SG by 21 mV in
+      place of 2 mV, and ``pre`` by 52 mV in place of 13 mV for about 20 ns. It also needs the
+      DAC redrawn. Not taken here. The DAC redraw of the trim yield work takes it up together
+      with keeping ``iref``'s wiring off vdd.
+
+Calibration photon charge without a value at ff 1.98 V -40 C
+   At 1.2 V excess the train's photon 1.07 ns before ``cal`` falls was still being quenched
+   passively through the calibration switch when ``cal`` fell. Its avalanche carried on through
+   the calibration-end pulse and was detected once after it, and the photon 2 ns after ``cal``
+   falls then found the SPAD quenched, so the charge row had nothing to measure. An earlier
+   reading took this for a latch at about 68 uA. The calibration photons do all quench passively
+   there, and the switch carries 20 uA at 0.1 V under the excess (operating point at ff 1.98 V
+   -40 C). The row now integrates the SPAD's charge from ``cal`` falling, which takes in an
+   avalanche that the calibration-end pulse meets as well as the photon after it: 0.656 pC
+   there, and the same figures as before wherever the photon after ``cal`` fired. A calibration
+   switch of L 8 was tried first and changed nothing in this case, so it was not kept.
+
 Model and records
 -----------------
 

@@ -327,9 +327,11 @@ was redrawn afterwards.
        supply; a clamp was asked for whatever the restore.
      - major
      - C_c keeps its charge with ``pre`` detached instead: its anode plate floats between about 0
-       and vdd - V_r, and ``pre`` never follows the quench. A clamp device would add capacitance
-       to ``pre`` and guard a swing that no longer occurs, so none was added. This departs from the
-       finding's fix, and the over-supply rows stand in for the clamp.
+       and vdd - V_r, and ``pre`` never follows the quench. No clamp device was added, which
+       departs from the finding's fix. A static clamp cannot both stay off at rest plus 0.47 V and
+       sink 250 uA by the supply plus 0.1 V at ss_cold, where the two are 0.34 V apart, within the
+       6 fF allowance (design failures, "Clamp of pre out of reach for a static device"). The
+       over-supply rows stand in for the clamp.
      - Rows pre_over_supply and sense_over_supply at both excess biases.
    * - R38
      - A blanking that frees the anode while ``pre`` settles gains no time and fails the reset row.
@@ -416,13 +418,14 @@ was redrawn afterwards.
      - A photon during calibration latches the SPAD unless the calibration path exceeds about
        7 kOhm.
      - risk
-     - Partly confirmed. At the five corners the calibration switch quenches the SPAD passively.
-       At the crossing ff 1.98 V -40 C with 1.2 V excess a photon during calibration held about
-       68 uA through it until ``cal`` fell (about 13 kOhm with 0.9 V across it), and was then
-       counted once after the calibration-end pulse; the trimmed threshold there was within
-       range. Open in ``signoff/pending`` (crossing_cal_photon_charge).
-     - The pixel bench's photons during calibration; threshold_trimmed_engine; the crossing
-       record.
+     - Not confirmed. Every photon during calibration quenches passively at the five corners and
+       at the crossings, ff 1.98 V -40 C included, where the switch carries 20 uA with the anode
+       0.1 V under a 1.2 V excess. There a photon 1.07 ns before ``cal`` falls was still being
+       quenched when ``cal`` fell, carried on through the calibration-end pulse and was counted
+       once after it. The calibration charge row now integrates from ``cal`` falling, so it covers
+       that avalanche too (0.656 pC against 2 pC there).
+     - The pixel bench's photons during calibration; cal_photon_charge and
+       cal_photon_charge_high; threshold_trimmed_engine; the crossing record.
    * - G5
      - The second inverter of the window drove nothing, and the slow edge of d1 drove the gate
        directly.
@@ -438,8 +441,12 @@ was redrawn afterwards.
        held high only by the slow pull-up of the first stage (``x`` at most 0.17 V against a trip
        near vdd / 2).
      - risk
-     - Not mended here. Every row holds at five corners and at the eight pixel crossings, but the
-       landing of ``pre`` then depends on S's leakage. The next step is to pull kb down at the
-       start of ``rst``, once the anode has fallen, rather than when S opens.
+     - Not mended. Every row holds at five corners and at the eight pixel crossings, but the
+       landing of ``pre`` depends on S's leakage. Pulling kb down at the start of ``rst`` was
+       tried and moved the same -0.6 V excursion there, with ``pre`` 0.4 to 0.5 V under rest when
+       S closed (design failures, "Compensation kick moved to the start of rst"). Even once the
+       anode has fallen, M_F holds ``pre`` only at its rest gm, so ``pre`` would take an estimated 2.5 ns
+       (about 100 fF over 40 uS) to recover from a later kick, longer than ``rst``. Today's kick
+       at S opening has the whole hold-off for that. No mend was found in this work.
      - hold-off, quench_hold and count_errors at five corners and in the crossing record.
 

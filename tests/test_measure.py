@@ -498,6 +498,8 @@ def test_avalanche_charge_known():
     decay = np.where(t >= 10 * NS, 300e-6 * np.exp(-(t - 10 * NS) / (2 * NS)), 0.0)
     assert avalanche_charge(t, decay, 10 * NS) == pytest.approx(
         300e-6 * 2 * NS * (1 - 50 / 300), rel=0.005)
+    # an avalanche already flowing at the onset counts from the onset only
+    assert avalanche_charge(t, held, 18 * NS) == pytest.approx(300e-6 * 7.05 * NS, rel=0.005)
 
 
 def test_avalanche_charge_no_value():
