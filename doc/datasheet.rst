@@ -39,8 +39,9 @@ Each figure below names where it came from:
 - **model**: ``thoquen/model.py`` with parameters fitted by the model bench at the same corner.
 
 The corners of those tables are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V,
-125 C) and ff_hot (ff, 1.98 V, 125 C). Outside them the crossings of the supply and temperature
-ranges were run once on the earlier sizes (``doc/crossings.rst``).
+125 C) and ff_hot (ff, 1.98 V, 125 C). The crossings of the supply and temperature ranges, run
+on this design at all twenty corners of the range for the short benches, are summarised under
+"Open items" and listed in ``doc/crossings.rst``.
 
 Pins
 ----
@@ -427,7 +428,7 @@ The table gives the worst over the five corners and both excess biases, from the
      - up to 0.64 / 1.23 pC
      - ss_hot
      - at most 1 / 2 pC (project)
-   * - SPAD charge of a photon 2 ns after ``cal`` falls, 0.6 / 1.2 V excess
+   * - SPAD charge from ``cal`` falling, with a photon 2 ns after it, 0.6 / 1.2 V excess
      - up to 0.28 / 0.56 pC
      - ss_hot
      - at most 1 / 2 pC (project)
@@ -543,20 +544,72 @@ and the pair's units are interleaved in one well with dummies.
 Open items
 ----------
 
-These stand in ``signoff/pending``, from ``make -j8 -k crossings`` on this design
-(``doc/crossings.rst``):
+``make -j8 -k crossings`` ran on this design (``doc/crossings.rst``). Over the twenty corners
+of the range the short benches give:
 
-- Highest threshold over the codes at ff 1.98 V -40 C: 233.5 mV against the specification's
-  240 mV.
-- Pair start-up at sf 1.98 V -40 C with the passives high: 314.2 ns against 300 ns.
-- At ff 1.98 V -40 C with 1.2 V excess a photon during calibration held the SPAD at about 68 uA
-  through the calibration switch until ``cal`` fell, so the charge of the photon after ``cal``
-  falls has no value there.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst over the twenty corners
+     - Where
+     - Limit
+   * - Hold-off at 01
+     - 6.33 to 10.30 ns
+     - sf 1.62 V 125 C, fs 1.98 V 125 C
+     - 6 to 11 ns
+   * - Width of the calibration-end ``rst`` and of ``rst`` after the hold-off
+     - 2.13 and 2.59 ns
+     - ss 1.62 V 125 C
+     - at most 3 ns
+   * - Threshold after trim
+     - 151.6 to 164.9 mV
+     - sf 1.98 V -40 C, ss 1.62 V -40 C
+     - 115 to 185 mV
+   * - Trimmed code from the nearer end
+     - 9
+     - ff 1.98 V 125 C
+     - at least 3
+   * - Threshold at code 31
+     - 44.9 mV
+     - fs 1.62 V -40 C
+     - at most 60 mV
+   * - Highest threshold over the codes
+     - 233.5 mV, missed
+     - ff 1.98 V -40 C
+     - at least 240 mV
+   * - Detector headroom at the trip
+     - 155 mV
+     - fs 1.62 V -40 C
+     - at least 150 mV
+   * - Pair start-up
+     - 314.2 ns, missed
+     - sf 1.98 V -40 C
+     - at most 300 ns
+
+At the eight pixel crossings the detection delay is 0.82 to 1.16 ns at 0.6 V excess (worst ss
+1.62 V 125 C with the passives low), the re-arm margin at least 116 mV, the dead time at most
+12.46 ns, the calibration-end charge at most 0.77 pC at 1.2 V excess, and no photon is missed or
+counted twice.
+
+Under mismatch (``signoff run``, 20 samples each) the bottom of the range at fs_hot reads at most
+52.0 mV (at most 60 mV), and the top at tt misses on 3 of 20 samples (221.0, 225.0 and 239.3 mV
+against at least 240 mV).
+
+These stand in ``signoff/pending``, with the attempts in the design failures:
+
+- Highest threshold over the codes, at ff 1.98 V -40 C and on 3 of the 20 samples at tt. Both are
+  left for the DAC redraw of the trim yield work.
+- Pair start-up at sf 1.98 V -40 C with the passives high. Its third attempt, a capacitor from
+  ``iref`` to ground, meets on the schematic but costs supply rejection and a DAC redraw.
 
 Not run: no crossing was run under mismatch, and ``holdoff_delay``, ``cal_switch`` and
 ``coupling_switch`` are not drawn, so they are simulated from their schematics with estimated
 wire loads. The pull of the coupling switch's compensation drives its floating plate to about
--0.5 V at ff_hot during the hold-off (design review D1).
+-0.55 V when S opens, at tt and ff_hot (design review D1). No clamp of ``pre`` was built: a
+static clamp cannot both stay off over the detection swing and hold ``pre`` under the supply
+plus 0.1 V at the cold low-supply corners within its capacitance allowance, and ``pre`` peaks at
+least 0.04 V under the supply over the five corners and the crossings.
 
 The plots are made by ``make datasheet`` (``doc/plots.py``) from the records in ``doc/records/`` and
 the model.

@@ -312,6 +312,29 @@ Clamp of pre out of reach for a static device
 Crossings at all twenty corners
 -------------------------------
 
+Highest threshold 233.5 mV at ff 1.98 V -40 C
+   At the cold corners the first code that trips sits nearly a full step (111 nA) past the point
+   where I_T equals I_L, so the follower is weakly inverted there and the threshold at that code is
+   217 to 236 mV at the eight tt, ss, ff and sf cold corners, against 374 mV at 20 nA past the
+   trip. The top therefore depends on where I_T - I_L falls within a step, about 40 mV a code. The
+   three attempts ran on the schematic with the trim bench:
+
+   1. Ten sink units (I_L 5.5 uA) and 44 offset units to keep the trimmed code: 239.7 mV at
+      ff 1.98 V -40 C, and the bottom of the range up 8 mV at fs_hot (51.5 mV). Missed.
+   2. 37 offset units and a trim stack (one unit in series with five in parallel) that moves the
+      cold corners' first code away from a full step: 245.2 mV there, but the pair start-up at sf
+      1.98 V -40 C went from 255.1 to 265.5 ns on the schematic. Dropped.
+   3. Both: ten sink units, 42 offset units and a stack of one unit over six. Every trim row meets
+      at the twenty corners and the five locked corners (range top 248.8 mV at worst, start-up at
+      most 216.8 ns), but the bottom of the range reaches 58.2 mV at fs_hot against 60 mV, and in
+      mismatch draws of the same family single samples topped out at 190 mV. The position within
+      a step is random from die to die, so the top is not safe under mismatch. It also needs the
+      DAC redrawn. Not taken.
+
+   The top under mismatch needs a change of the pair or of the steps near the top of the range,
+   which is left for the DAC redraw of the trim yield work. Runs: ``signoff sim`` of the crossing
+   configuration, trim bench, ``--schematic``, in a separate checkout.
+
 Pair start-up 314 ns at sf 1.98 V -40 C
    With the drawn blocks the start-up reads 314.2 ns there, against 255.1 ns on the schematic.
    Most of the difference is 22.4 fF of wiring from ``iref`` to vdd in the DAC's layout. The PMOS

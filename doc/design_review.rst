@@ -297,9 +297,12 @@ was redrawn afterwards.
      - The crossings sample 8 of the 20 corners of the range; the top of the DAC range is
        233.5 mV at ff 1.98 V -40 C.
      - major
-     - Not closed here; it belongs to the crossing work at all 20 corners.
-     - ``crossing_dac_range_high`` and the other crossing rows in ``signoff/pending``; the crossing
-       record of this change.
+     - ``make crossings`` runs the trim, hold-off and pair start-up benches at all twenty corners of
+       the range, each with the passives high, and the whole pixel at eight crossings. Two rows
+       miss there: the range top (233.5 mV at ff 1.98 V -40 C) and the pair start-up (314.2 ns at
+       sf 1.98 V -40 C). Both stand in ``signoff/pending`` with three recorded attempts each.
+     - ``doc/crossings.rst``; ``crossing_dac_range_high`` and ``crossing_pair_startup`` in
+       ``signoff/pending``.
    * - R34
      - ``pre`` peaked 0.11 to 0.18 V above the supply at every quench, and the sense node 0.03 V
        lower.
@@ -342,8 +345,10 @@ was redrawn afterwards.
    * - R39
      - The low end of the range under mismatch would be judged at tt, where it cannot fail.
      - minor
-     - Not closed here; it belongs to the crossing and trim yield work.
-     - Pending, with the range rows.
+     - The bottom of the range is judged on 20 samples at fs_hot (52.0 mV worst, at most 60 mV),
+       and the top on 20 samples at tt, where 3 samples miss (221.0 mV lowest). The top stays
+       pending for the DAC redraw of the trim yield work.
+     - Rows dac_range_low_mismatch and dac_range_high_mismatch (pending).
    * - F1
      - Fresh review of the changed plan: a photon during ``rst`` latches the SPAD through the
        reset switch (at least 167 uA at 0.6 V excess) until ``rst`` ends, and is reported up to
