@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thoquen.measure import (MeasureError, armed_at, avalanche_charge, average, band_entry,
+from thoquen.measure import (MeasureError, avalanche_charge, average, band_entry,
                              count_errors, crossings, detection_due, edge_delay, event_energy,
                              highest, isolated, lowest, quench_margin, report, reset_time,
                              settle_time, since_last_edge, threshold_from_sweeps, time_to_next,
@@ -340,7 +340,7 @@ def test_armed_from_waveforms():
     rst = ramp(t, 60 * NS, 0.1 * NS) - ramp(t, 63 * NS, 0.1 * NS)
     cal = 1.8 - ramp(t, 10 * NS, 0.1 * NS)
     times = np.array([5, 20, 50, 62, 80]) * NS
-    flags = armed_at(t, excess, rst, cal, times, vdd=1.8)
+    flags = detection_due(t, excess, rst, cal, times, vdd=1.8) == times
     assert flags.tolist() == [False, True, False, False, True]
 
 

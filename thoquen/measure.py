@@ -257,17 +257,6 @@ def _flip(v, det, level, edge, name):
 
 # COUNT ERRORS
 
-def armed_at(t, excess, rst, cal, times, vdd, excess_min=0.1):
-    """Whether the pixel is armed at each of `times` (excess above excess_min, rst and cal low)."""
-    t, excess = _waveform(t, excess)
-    _, rst = _waveform(t, rst)
-    _, cal = _waveform(t, cal)
-    times = np.asarray(times, dtype=float)
-    return ((np.interp(times, t, excess) > excess_min)
-            & (np.interp(times, t, rst) < vdd / 2)
-            & (np.interp(times, t, cal) < vdd / 2))
-
-
 def detection_due(t, excess, rst, cal, photons, vdd, excess_min=0.1):
     """For each photon, the time from which its det edge is due, or NaN if it owes none.
 
