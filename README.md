@@ -185,8 +185,9 @@ make test     # installs numpy and pytest if missing, then runs the measurement 
 `make layout` draws the five blocks into `build/layout/` from their Magic scripts, `make signoff`
 runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the whole of CI:
 tools, build, `make test`, `signoff run`, and the pending list. On the 8-core machine the whole
-of `.ci/run` took 27 min 20 s of wall time and 128 min of CPU time (user plus system,
-`/usr/bin/time`) on a clean clone with an empty HOME. By its CPU time a 2-core machine would take
+of `.ci/run` took 23 min 6 s of wall time and 124 min of CPU time (user plus system,
+`/usr/bin/time`) on a clean clone with an empty HOME, on the commit that dropped `armed_at` (27 min
+20 s and 128 min on the one before it). By its CPU time a 2-core machine would take
 roughly 65 to 70 minutes; that was not measured.
 `make -j4 crossings`, `make mismatch` and the model's records above run outside CI.
 
