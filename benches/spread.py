@@ -7,11 +7,13 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from thoquen import model
-from thoquen.trim import TARGET
+from thoquen.trim import TARGET, UNTRIMMED
 
 SAMPLES = 10000
 SEED = 1
 LIMITS = (0.115, 0.185)
+AGREEMENT = 0.15     # model sigma before trim against the transistor samples'
+MARGIN = 2           # codes from either end at four sigma
 
 
 def figures(path):
@@ -39,11 +41,24 @@ def column(rows, name):
     return np.array(values)
 
 
+def untrimmed_thresholds(trims):
+    """Thresholds at the untrimmed code, +inf where that code is below the first code that trips."""
+    values = []
+    for row in trims:
+        if "untrimmed_mv" in row:
+            values.append(row["untrimmed_mv"] * 1e-3)
+        elif row.get("high_code", -1) > UNTRIMMED:
+            values.append(np.inf)
+        else:
+            raise SystemExit("a trim run has no untrimmed_mv although its untrimmed code trips")
+    return np.array(values)
+
+
 def summary(values, scale=1e3):
     finite = values[np.isfinite(values)] * scale
     outside = np.sum(~np.isfinite(values)) + np.sum((finite < LIMITS[0] * scale)
                                                      | (finite > LIMITS[1] * scale))
-    return (f"mean {np.mean(finite):.1f}, sigma {np.std(finite):.1f}, min {np.min(finite):.1f}, "
+    return (f"mean {np.mean(finite):.1f}, sigma {np.std(finite, ddof=1):.1f}, min {np.min(finite):.1f}, "
             f"max {np.max(finite):.1f} mV; {outside} outside 115 to 185 mV")
 
 
@@ -59,13 +74,17 @@ def main():
     spread_runs = runs(mismatch_folder, "opspread", "*sample*")
     unit = column(spread_runs, "i_u_na") * 1e-9
     mismatch = model.Mismatch(
-        offset_current=float(np.std(column(spread_runs, "i_0_minus_i_l_ua"))) * 1e-6,
-        pair=float(np.std(column(spread_runs, "pair_trip_mv"))) * 1e-3,
-        unit=float(np.std(unit) / np.mean(unit)),
+        offset_current=float(np.std(column(spread_runs, "i_0_minus_i_l_ua"), ddof=1)) * 1e-6,
+        pair=float(np.std(column(spread_runs, "pair_trip_mv"), ddof=1)) * 1e-3,
+        unit=float(np.std(unit, ddof=1) / np.mean(unit)),
         unit_current=float(np.mean(unit)))
 
-    nominal, before, after, codes = model.spread(threshold, mismatch, TARGET, SAMPLES, SEED)
+    nominal, before, after, codes = model.spread(threshold, mismatch, TARGET, SAMPLES, SEED,
+                                                 untrimmed=UNTRIMMED)
     trims = runs(trim_folder, "trim", "*sample*")
+    untrimmed = untrimmed_thresholds(trims)
+    error = model.sigma_error(before, untrimmed)
+    margin = model.code_margin(codes)
 
     print(f"Model threshold at tt: detector {threshold.detector * 1e3:.1f} mV, "
           f"n_0 {threshold.code_zero:.2f}, inversion {threshold.inversion:.3f} a code, "
@@ -75,15 +94,27 @@ def main():
           f"unit {mismatch.unit * 100:.1f} % of {mismatch.unit_current * 1e9:.0f} nA")
     print()
     print(f"Model, {SAMPLES} samples, seed {SEED}")
-    print(f"  before trim (code {nominal}): {summary(before)}; "
+    print(f"  before trim (code {UNTRIMMED}): {summary(before)}; "
           f"{np.sum(~np.isfinite(before))} never trip")
     print(f"  after trim: {summary(after)}; codes {codes.min()} to {codes.max()}, "
           f"{np.sum((codes == 0) | (codes == 31))} at an end of the range")
     print()
     print(f"Transistors, {len(trims)} samples of the trim bench")
-    print(f"  before trim (code 10): {summary(column(trims, 'untrimmed_mv') * 1e-3)}")
+    print(f"  before trim (code {UNTRIMMED}): {summary(untrimmed)}; "
+          f"{np.sum(~np.isfinite(untrimmed))} never trip")
     print(f"  after trim: {summary(column(trims, 'threshold_mv') * 1e-3)}; codes "
           f"{int(column(trims, 'code').min())} to {int(column(trims, 'code').max())}")
+
+    print()
+    print(f"Model sigma before trim against the transistor samples: {error * 100:+.1f} % "
+          f"(at most {AGREEMENT * 100:.0f} % apart)")
+    print(f"Trimmed code of the model: mean {np.mean(codes):.2f}, sigma {np.std(codes, ddof=1):.2f}; "
+          f"at four sigma {margin:.1f} codes from the nearer end (at least {MARGIN})")
+    failures = []
+    if abs(error) > AGREEMENT:
+        failures.append("the model's sigma before trim parts from the transistors'")
+    if margin < MARGIN:
+        failures.append("the trimmed code comes within two codes of an end at four sigma")
 
     # HISTOGRAMS FOR THE DATASHEET
     edges = np.arange(0, 400, 5)
@@ -92,9 +123,10 @@ def main():
     finite = before[np.isfinite(before)] * 1e3
     print("  histogram before " + " ".join(str(n) for n in np.histogram(finite, edges)[0]))
     print("  histogram after " + " ".join(str(n) for n in np.histogram(after * 1e3, edges)[0]))
-    print("Transistor samples, before: " + " ".join(
-        f"{v:.1f}" for v in column(trims, "untrimmed_mv")))
+    print("Transistor samples, before: " + " ".join(f"{v * 1e3:.1f}" for v in untrimmed))
     print("Transistor samples, after: " + " ".join(f"{v:.1f}" for v in column(trims, "threshold_mv")))
+    if failures:
+        raise SystemExit("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -6,10 +6,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from thoquen.measure import report
-from thoquen.trim import (CODES, SWEEP, deck, flip, read_sweeps, run, sar, set_code, sweep_pair,
-                          threshold, value)
-
-UNTRIMMED = 10      # the code that trims the pixel at tt without mismatch
+from thoquen.trim import (CODES, SWEEP, UNTRIMMED, deck, flip, read_sweeps, run, sar, set_code,
+                          sweep_pair, threshold, value)
 
 
 def highest(folder, vdd):

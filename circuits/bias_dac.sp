@@ -1,4 +1,4 @@
-* bias_dac: reference diode, offset and binary cells into pre, the I_L sink and the hold-off line
+* bias_dac: reference diode, offset and binary cells into pre, the I_L sink, a start-up kick and the hold-off line
 .subckt bias_dac vdd vss iref code4 code3 code2 code1 code0 pre sense vbho
 
 * REFERENCE DIODE
@@ -15,8 +15,9 @@ xref7 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1
 xref8 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OFFSET I_0
-* 38 units, 4.2 uA, about 0.8 uA below I_L: the codes that leave I_T under I_L never trip,
-* so the trimmed code sits mid-range with room for mismatch either way.
+* 38 units, 4.2 uA, about 0.7 uA below I_L: the codes that leave I_T under I_L never trip,
+* so the trimmed code sits mid-range with room for mismatch either way. With one unit more a tail
+* sample at tt trips at code 0 with two units of excess, and the top of its range falls to 245 mV.
 xoff0 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff1 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff2 pre iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -150,6 +151,14 @@ xsink5 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=
 xsink6 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink7 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink8 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* START-UP KICK
+* The supply ramp lifts kick through the capacitor, and xkp pulls iref down until the feeders have
+* charged vbn, which then empties kick through xkd. Without it the gates drag iref up with vdd and
+* only the 1 uA reference brings it back. Once vbn is up a supply step cannot reach xkp's threshold.
+xkc kick vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ about 50 fF against 2 fF of xkp gate
+xkd kick vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkp iref kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HOLD-OFF LINE
 * A diode of its own, so that the DAC's kick on iref at quench does not move the hold-off current.

@@ -2,41 +2,79 @@
 .subckt holdoff_delay vdd vss vbho det cal sel1 sel0 q_on rst
 
 * RAMP CURRENT
-xua charge vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ same device as the reference diode, 0.25 uA, always on
-xub unit_b vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ unit, off at 11
-xuc1 unit_c vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ unit, on at 00 and 01
-xuc2 unit_c vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ unit
-xud1 unit_d vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ unit, on at 00 only
-xud2 unit_d vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ unit
-xud3 unit_d vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ unit
-xud4 unit_d vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ unit
-
-* Units in use leave triode at every ramp start and return at its end, and their channel charge kicks vbho by about 80 mV.
-* The line is decoupled here, which keeps the kick under 10 mV.
+* Every unit is the device of the line's diode in bias_dac (0.5/4, 0.28 uA), so each ratio is a unit count.
+* Eight units at setting 01 (2.2 uA) let a gate-oxide capacitor set most of the ramp capacitance; units
+* are chosen at their gates, so no switch sits in the ramp path and no node between unit and ramp is
+* left at vdd to dump into the ramp at its start.
+xua0 charge vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ group A, two units, always on
+xua1 charge vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub0 charge gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ group B, two units, off at 11
+xub1 charge gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuc0 charge gate_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ group C, four units, on at 00 and 01
+xuc1 charge gate_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuc2 charge gate_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuc3 charge gate_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xud0 charge gate_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ group D, eight units, on at 00 only
+xud1 charge gate_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xud2 charge gate_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xud3 charge gate_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xud4 charge gate_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xud5 charge gate_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xud6 charge gate_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xud7 charge gate_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Units in use leave triode at every ramp start and return at its end, and their channel charge kicks vbho.
+* The line is decoupled here, which holds the kick of the eight units near 10 mV.
 xdecap vdd vbho vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ about 0.5 pF, low V_T so it stays inverted at ss_cold
 
 * SETTING SWITCHES
-xsb1 charge sel1 unit_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum, carries 0.25 uA
-xsb0 charge sel0 unit_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum
-xsc charge sel1 unit_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum
-xsd0 unit_d_series sel0 unit_d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
-xsd1 charge sel1 unit_d_series vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+* Static gate selection: an enabled group's gates follow vbho through a pass device, a disabled group's
+* gates sit at vdd. Regular-V_T pass and pull-up devices of L 0.5 leak under 1 nA into vbho at 125 C.
+xb1p en_b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ en_b = NAND(sel1, sel0), minimum
+xb0p en_b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum
+xb1n en_b sel1 en_b_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
+xb0n en_b_s sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+xcp en_c sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ en_c = NOT sel1, minimum
+xcn en_c sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum
+xe1p en_d_s sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ en_d = NOR(sel1, sel0), minimum
+xe0p en_d sel0 en_d_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
+xe1n en_d sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum
+xe0n en_d sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum
+xgbn gate_b en_b vbho vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ passes vbho, settles the group's kick within 1 ns
+xgbp gate_b en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ parks the gates at vdd
+xgcn gate_c en_c vbho vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xgbn
+xgcp gate_c en_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xgbp
+xgdn gate_d en_d vbho vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xgbn
+xgdp gate_d en_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xgbp
 
 * RAMP
-* Low-V_T pair so that 1 uA still passes near the 0.8 V trip at ss_cold.
+* Low-V_T pair so that 2 uA still passes near the 0.8 V trip at ss_cold.
 xstartn charge clear_b ramp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xstartp ramp clear charge vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ shortest lvt PMOS
-xclear ramp discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum, holds the ramp against the units' dump
-* The dynamic trip of the threshold inverter stays near 0.83 V at every corner instead of following vdd, so a MIM cap
-* (about +25 % and -20 % at this size) would not be compensated. The gate oxide moves only 4 %.
-xcap ramp vdd ramp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ about 3.5 fF of the 8 fF on the ramp, 8.5 ns at 1.1 uA
+xclear ramp discharge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ holds the ramp at 0 while the units' drains dump about 10 fC into it
+* The ramp is a gate-oxide capacitor, which the corners do not move, inverted over the whole swing (vdd - ramp
+* stays above 0.75 V). It is about 60 % of the 23 fF on the ramp; the rest is the units' drains, the start
+* pair and the comparator's input.
+xcap vdd ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.35 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 10 fF, 8.5 ns at 2.2 uA
 
 * THRESHOLD
-xtp ho_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum, least Miller load on the ramp
-xtn ho_b ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum
-xsnap ramp ho_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, positive feedback speeds the slow trip at ss
-xhp ho ho_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum, light load on ho_b
-xhn ho ho_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum
+* The ramp trips at vref_h, the gate voltage of a low-V_T NMOS diode fed by one unit of the line. At 0.28 uA
+* its length puts it at its zero-temperature-coefficient point (0.76 V, within 1 mV from -40 to 125 C), and
+* vref_h rises with the line current, which takes back about a quarter of the line's spread.
+xrl vref_h vbho vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58                             $ one unit, 0.28 uA, the block's only static current
+xrd vref_h vref_h vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ zero-temperature-coefficient density at one unit
+xrc vss vref_h vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ about 130 fF, holds the comparator's kick on vref_h under 1 mV
+* Comparator: a low-V_T pair into a mirror, on only while the ramp runs, then one NMOS gain stage.
+xpa pd_a ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ offset about 8 mV against 6 fF on the ramp
+xpb out vref_h tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ as xpa
+xtail tail clear_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum; a wider tail starves the mirror at 1.62 V
+xma pd_a pd_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ L 0.35 keeps the pair saturated at sf 1.62 V -40 C
+xmb out pd_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ as xma
+xoutc out clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum, holds out low while the ramp is held
+xin ho_b out vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ switches once out passes a low V_T, not mid-supply
+xip ho_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ weak load, draws only between the trip and the clear
+xsnap ramp ho_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum, pulls the ramp up once tripped so the pair stays steered
+xhp ho ho_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, light load on ho_b
+xhn ho ho_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum
 
 * QUENCH GATING
 xap1 armed_1 ho vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1           $ three in series
@@ -64,10 +102,10 @@ xwp clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xwn clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ minimum
 
 * RAMP RELEASE
-* The ramp is released about 0.3 ns after the units connect, so that the first part of their channel dump goes to vss.
+* The ramp is released about 0.5 ns after the units connect, so that their drains' dump goes to vss.
 xl1p clear_d1 clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum
-xl1n clear_d1 clear_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ slow fall, half the delay
-xl2p clear_late_b clear_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ slow rise, half the delay
+xl1n clear_d1 clear_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ slow fall, half the delay
+xl2p clear_late_b clear_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ slow rise, half the delay
 xl2n clear_late_b clear_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum
 xyp1 discharge clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum
 xyp2 discharge clear_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum

@@ -479,29 +479,37 @@ Hold-off
      - ss_cold
      - ss_hot
      - ff_hot
+     - fs_hot
    * - 00
-     - 3.11 ns
-     - 4.12 ns
-     - 3.29 ns
-     - 3.25 ns
+     - 3.94 ns
+     - 5.09 ns
+     - 4.69 ns
+     - 3.42 ns
+     - 4.60 ns
    * - 01 (nominal)
-     - 7.76 ns
-     - 8.83 ns
-     - 8.50 ns
-     - 7.85 ns
+     - 8.17 ns
+     - 9.63 ns
+     - 9.31 ns
+     - 7.44 ns
+     - 9.41 ns
    * - 10
-     - 14.9 ns
-     - 16.2 ns
-     - 15.9 ns
-     - 14.0 ns
+     - 16.7 ns
+     - 18.6 ns
+     - 18.7 ns
+     - 15.5 ns
+     - 19.0 ns
    * - 11
-     - 28.8 ns
-     - 30.2 ns
-     - 29.9 ns
-     - 24.0 ns
+     - 33.5 ns
+     - 36.3 ns
+     - 37.1 ns
+     - 30.9 ns
+     - 37.1 ns
 
 From the hold-off bench at each setting (``make holdoff``, schematic of ``holdoff_delay``). The
-specification's 6 to 11 ns applies to 01.
+specification's 6 to 11 ns applies to 01. The ramp is 2, 4, 8 or 16 units of the hold-off line
+on a gate-oxide capacitor, and a small comparator ends it against a reference made from the same
+line. At 01 the twenty corners of the range read 7.29 to 9.63 ns, and 20 mismatch samples at tt
+read 7.65 to 9.35 ns with a sigma of 0.392 ns (the project's aim is 0.35 ns, still open).
 
 Calibration engine
 ------------------

@@ -370,6 +370,44 @@ Calibration photon charge without a value at ff 1.98 V -40 C
    there, and the same figures as before wherever the photon after ``cal`` fired. A calibration
    switch of L 8 was tried first and changed nothing in this case, so it was not kept.
 
+Trim and hold-off yield
+-----------------------
+
+Top of the range set by the first tripping step
+   On 20 samples at tt the top read 221 to 512 mV with three samples under 240 mV, and 0.4 % of
+   the model's samples ended outside 115 to 185 mV after trim. With two follower units the first
+   code that trips can carry up to one whole DAC unit of excess current, at an inversion
+   coefficient of about 0.55, where the threshold is only about 235 mV at tt, and a pair offset
+   below zero takes it under 240 mV. Fix: four follower units, so that one unit of excess sits
+   lower in inversion, and a poly resistor R_F (about 46 kOhm) between ``pre`` and the follower's
+   sources, so the range gains about R_F (I_T - I_L) at its bottom instead of at its top. The top
+   then read 244.7 to 544 mV on 20 samples at tt and 261.2 mV at worst over the twenty corners,
+   with the drawn blocks. It is still only 243 to 253 mV at one whole unit of excess at the cold
+   corners (B1 in the design review).
+
+Pair start-up with the gates dragged up by the supply
+   The start-up kick (a 5 x 5 um MIM capacitor from vdd that turns on an NMOS pulling ``iref``
+   down until ``vbn`` is up) replaces the 8 x 8 um capacitor from ``iref`` to ground of the third
+   start-up attempt, which cost supply rejection, and the redrawn DAC keeps ``iref``'s wiring away
+   from vdd. The pair start-up bench reads 156 to 220 ns at the five corners with the drawn
+   blocks. The fresh reading found the kick too strong at ff 1.98 V 125 C (B2).
+
+Hold-off spread from the trip inverter and the switched units
+   The hold-off read 6.33 to 10.30 ns over the twenty corners and 0.685 ns rms over 20 samples at
+   tt (schematic). The minimum inverter's trip moved with the NMOS and PMOS corners apart, the
+   setting switches in the ramp path dumped the charge of their internal nodes into the ramp at
+   its start, and four units of 0.28 uA charged only about 8 fF, most of it junctions. Fix: eight
+   units chosen at their gates, a gate-oxide capacitor for most of the ramp's 23 fF, and a small
+   comparator against a reference from one more unit into a long lvt NMOS diode. The twenty corners
+   now read 7.29 to 9.63 ns.
+
+Hold-off sigma 0.39 ns with the new ramp
+   Over 20 samples at tt the new hold-off reads 7.65 to 9.35 ns with a sigma of 0.392 ns, against
+   0.35 ns. ``make mismatch`` over 16 seeds puts most of it in the ramp current (6.7 % rms at
+   2.5 uA), ahead of the trip (20.8 mV rms of about 830 mV) and the ramp capacitance (0.6 %). The
+   current still comes through the single NMOS unit ``xfh`` and the two-unit PMOS diode of the
+   hold-off line, so the next attempt is more area in that line. Not yet tried.
+
 Model and records
 -----------------
 

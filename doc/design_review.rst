@@ -6,6 +6,13 @@ plan, and again later from the plan alone. Each row below is a fault they showed
 case. The last column names the run that now covers it. Figures quoted here come from the
 schematic runs named in the README.
 
+The trim yield work changed the threshold pair (four follower units behind a poly resistor R_F)
+and added a start-up kick on ``iref``, and it changed the hold-off's trip to a comparator. Each
+changed plan went to one fresh reviewer with only the specification, that plan and the
+netlists. The B rows come from the reading of the pair and DAC, after the schematic had been sized
+and while the DAC was redrawn; the H rows from the reading of the hold-off, which ran while the
+change was being landed.
+
 R32 to R35 come from the review of the resized detection path, and R36 to R39 from a fresh
 reading of the plan for the re-arm work. Closing R32 changed the architecture: the bottom plate of
 C_c now hangs on the anode through a switch S (block ``coupling_switch``), which opens on ``det``
@@ -217,10 +224,15 @@ was redrawn afterwards.
    * - R23
      - The hold-off fills its window over the corners and spreads by 0.76 ns rms under mismatch.
      - major
-     - Not closed here; it belongs to the hold-off yield work. The hold-off now reads 7.75 to
-       10.28 ns on its bench and 7.72 to 10.54 ns in the pixel at the five corners.
-     - holdoff, holdoff_in_pixel and holdoff_in_pixel_shortest at five corners; the crossing
-       record.
+     - Partly closed. The ramp is now eight 0.5/4 units chosen at their gates (no switch in the
+       ramp path), on a gate-oxide capacitor, and it trips a small comparator against a reference
+       made by one more unit into a long lvt NMOS diode near its zero-temperature-coefficient point.
+       The hold-off bench reads 7.29 to 9.63 ns over the twenty corners of the range (was 6.33 to
+       10.30 ns), and 7.65 to 9.35 ns on 20 samples at tt, but its sigma is 0.392 ns against the
+       0.35 ns aim, so holdoff_sigma is pending. This change has not been read by a fresh reviewer
+       before it landed (see the H rows).
+     - holdoff_mismatch and holdoff_sigma (20 samples at tt); holdoff, holdoff_in_pixel and
+       holdoff_in_pixel_shortest at five corners; the crossing record, not rerun on this design.
    * - R24
      - fs 1.62 V 125 C with the passives low: 1.43 to 1.53 ns detection delay, extracted.
      - blocker
@@ -234,9 +246,14 @@ was redrawn afterwards.
      - The trimmed code spreads by about 3 codes rms, and the model spreads less than the
        transistors.
      - major
-     - Not closed here; it belongs to the trim yield work. The growth it needs is budgeted in
-       ``doc/mismatch.rst`` (units longer, not wider).
-     - trim_code_margin_mismatch (5 codes worst on 20 samples); the spread record, not rerun.
+     - Closed for the rows at tt. The model's untrimmed sigma now comes out within 15 % of the
+       20 transistor samples at the same code (``make spread`` fails otherwise, and a test reads
+       the record), and the trimmed code stays at least two codes from either end at four sigma.
+       The follower grew to four units behind a poly resistor R_F, so the first code that trips
+       sits lower in inversion and the range reaches down without lowering its top. The B rows
+       hold what the fresh reading of that change found.
+     - trim_code_margin_mismatch, dac_range_high_mismatch and dac_range_low_mismatch on 20
+       samples; the spread record.
    * - R26
      - Rows read "met on the schematic" while ``holdoff_delay`` and ``cal_switch`` are
        schematics and the wires between blocks are estimates.
@@ -454,4 +471,32 @@ was redrawn afterwards.
        (about 100 fF over 40 uS) to recover from a later kick, longer than ``rst``. Today's kick
        at S opening has the whole hold-off for that. No mend was found in this work.
      - hold-off, quench_hold and count_errors at five corners and in the crossing record.
+   * - B1
+     - The top of the range at one whole unit of excess current is only 243 to 253 mV at 1.98 V
+       and -40 C (sf, ss, tt, ff), against a pair offset of about 14 mV rms. On 20 samples at
+       sf 1.98 V -40 C three tops read 211.5, 236.6 and 237.5 mV. Mismatch is drawn at typical
+       only, where the lowest of the same seeds is 279.7 mV.
+     - major
+     - Open. The rows hold at tt on 20 samples (244.7 mV lowest) and nominal at every corner of
+       the range (261.2 mV lowest, at ff 1.98 V -40 C). A top cell of half a unit, a higher
+       detector overdrive or larger pair units would raise the one-unit top by 35 to 45 mV.
+     - dac_range_high_mismatch at tt; no row draws samples at a cold corner yet.
+   * - B2
+     - The start-up kick drives ``vbn`` to 1.57 V against 0.69 V at ff 1.98 V 125 C, code 16,
+       the sense node then toggles ``det`` and R_F stretches the settling of ``pre`` (about 50 ns
+       time constant with C_c). On the reviewer's own power-up deck ss 1.98 V -40 C took 291 to
+       296 ns for codes 11 to 14, and 306 ns with the high poly corner, which the kit's process
+       corners do not load.
+     - major
+     - Open. The project's pair start-up bench reads 156 to 220 ns at the five corners with the
+       drawn blocks extracted. A weaker kick (0.42/4) gave 145 ns at ff 125 C and 241 to 272 ns
+       at ss -40 C in the reviewer's deck, not yet tried in the bench.
+     - pair_startup at five corners; the crossing record, not rerun on this design.
+   * - B3
+     - The plan's C_c, the span at code 31 and the poly corner behind some figures disagreed with
+       the netlist.
+     - minor
+     - C_c is 14 x 14 um as drawn, R_F about 46 kOhm at 27 C (108 to 158 mV of span at code 31
+       over poly corner and temperature). The datasheet's figures name their runs.
+     - Netlist reading.
 

@@ -2,45 +2,55 @@ Mismatch budget
 ===============
 
 The trimmed threshold depends on I_T - I_L and on the offset of the pair, so their spread sets
-how many codes the search needs on either side of its nominal code. The table below is from the
-sizes before the detection path was resized for fs_hot (three detector units, 36 offset units,
-8 sink units). ``make mismatch`` runs the
-bench ``opspread`` on 16 fixed seeds at tt (``signoff/records/mismatch.toml``), with the drawn
-``bias_dac`` and ``bias_pair`` extracted. It prints the sink current I_L, the offset current
-I_0 at code 0, the unit step, and the pair's trip with ideal currents (5 uA into ``pre``, 4.4 uA
-out of the detector).
+how many codes the search needs on either side of its nominal code. The hold-off depends on its
+ramp current, its ramp capacitance and the level at which its comparator trips. ``make mismatch``
+runs the bench ``opspread`` on 16 fixed seeds at tt (``signoff/records/mismatch.toml``), with the
+drawn ``bias_dac`` and ``bias_pair`` extracted and ``holdoff_delay`` as a schematic. It prints the
+sink current I_L, the offset current I_0 at code 0, the unit step, the pair's trip with ideal
+currents (5 uA into ``pre``, 4.4 uA out of the detector), and the hold-off's terms at setting 01.
+The figures below are from the ``make spread`` run of the four-unit follower with R_F and the
+gate-selected hold-off (``doc/records/spread.txt``).
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Sigma over 16 seeds
-     - In codes of 111 nA
-   * - I_L (4.4 uA)
-     - 0.32 uA
+     - Effect
+   * - I_L (about 4.8 uA)
+     - 0.368 uA
      -
-   * - I_0 (4.0 uA)
-     - 0.23 uA
+   * - I_0 (about 4.3 uA)
+     - 0.206 uA
      -
    * - I_0 - I_L
-     - 0.22 uA
-     - 2.0
+     - 0.322 uA
+     - about 2.9 codes of 111 nA
    * - unit step
-     - 14 nA (13 %)
+     - 18.3 nA (17 %)
      -
    * - pair trip
-     - 13.8 mV
-     - about 1.2 (about 12 mV a code near 150 mV)
+     - 10.0 mV
+     - about 0.6 code (about 18 mV a code near 150 mV)
+   * - hold-off ramp current (about 2.5 uA)
+     - 0.168 uA (6.7 %)
+     -
+   * - hold-off ramp capacitance (about 22.4 fF)
+     - 0.14 fF (0.6 %)
+     -
+   * - hold-off trip (about 830 mV)
+     - 20.8 mV (2.5 %)
+     -
+   * - hold-off ramp time (about 7.6 ns)
+     - 0.371 ns
+     - most of the hold-off's 0.392 ns on 20 samples
 
-The two add to about 2.3 codes rms. The twenty trim samples of ``signoff run`` at tt land at
-codes 7 to 18 (nominal 10), about 3 codes rms, with 151 to 163 mV after trim. The corners put the
-nominal code at 7 to 11 and the crossings at 8 to 16, so at least 7 codes remain at either end
-at every corner, and the trim only fails beyond about 3 sigma of the I_0 - I_L and pair spread at
-the worst crossing.
-
-Most of the I_L spread comes from the ten PMOS feeder units (pfet_01v8 0.5/1), which were moved
-from L 2 to L 1 to halve the gate load on ``iref`` for the pair start-up. With L 2 the same run
-on the schematic gave 0.29 uA for I_L and 0.21 uA for I_0 - I_L.
+The four follower units halve the pair's offset in codes. I_0 - I_L spreads more on these 16
+seeds than on the last run of the same bench (0.16 uA), with the same units, so part of the
+difference is the small sample. The 20 trim samples and the model's 10,000 give the trimmed code
+directly, and the spread record prints both (``make spread``). The hold-off's current still
+comes through a single NMOS unit and a two-unit PMOS diode in the hold-off line of ``bias_dac``,
+which is where its remaining spread sits.
 
 Growth budget for the next work
 -------------------------------

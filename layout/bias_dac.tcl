@@ -45,11 +45,15 @@ foreach {name type params} {
     bd_nd nfet_01v8 {w 0.5 l 4 nf 1 topc 0 botc 1}
     bd_ps pfet_01v8 {w 0.42 l 0.15 nf 1 topc 0 botc 1}
     bd_ns nfet_01v8 {w 0.42 l 0.15 nf 1 topc 0 botc 1}
+    bd_nk nfet_01v8 {w 0.42 l 0.5 nf 1 topc 1 botc 0}
 } {
     load $name
     sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
         $params {guard 0}]
 }
+load bd_kc
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    {w 5 l 5 bconnect 0}]
 load bias_dac_parts
 snap internal
 
@@ -400,6 +404,62 @@ r psd [expr {$xtap0 - 0.165}] [expr {$yvss - 0.1}] [expr {$xtap1 + 0.165}] [expr
 r psc $xtap0 [expr {$yvss - 0.085}] $xtap1 [expr {$yvss + 0.085}]
 r locali [expr {$xtap0 - 0.08}] [expr {$yvss - 0.085}] [expr {$xtap1 + 0.08}] [expr {$yvss + 0.085}]
 r viali $xtap0 [expr {$yvss - 0.085}] $xtap1 [expr {$yvss + 0.085}]
+
+# START-UP KICK
+# Left of the switch cells: xkd and xkp stand on the ground rail, carried on to the left, and the
+# capacitor lies below it. iref reaches xkp on its own track under the switch cells, and vbn comes
+# down from the metal4 bar outside the array.
+set xkd -21.5
+set xkp -18.5
+set yk -3.4
+set xrail -24.0
+r metal1 $xrail [expr {$yvss - 0.15}] [expr {$cellx(2) - 0.8}] [expr {$yvss + 0.15}]
+r psd [expr {$xrail + 0.235}] [expr {$yvss - 0.1}] [expr {$xtap0 - 0.165}] [expr {$yvss + 0.1}]
+r psc [expr {$xrail + 0.4}] [expr {$yvss - 0.085}] $xtap0 [expr {$yvss + 0.085}]
+r locali [expr {$xrail + 0.32}] [expr {$yvss - 0.085}] $xtap0 [expr {$yvss + 0.085}]
+r viali [expr {$xrail + 0.4}] [expr {$yvss - 0.085}] $xtap0 [expr {$yvss + 0.085}]
+foreach x [list $xkd $xkp] {
+    place bd_nk $x $yk
+    r metal1 [expr {$x - 0.51}] [expr {$yvss}] [expr {$x - 0.28}] [expr {$yk - 0.2}]
+}
+
+# kick: capacitor top plate, xkd drain and xkp gate
+set xkc -20.0
+set ykc -9.0
+place bd_kc $xkc $ykc
+set xv [expr {$xkd + 0.05}]
+r metal4 [expr {$xv - 0.165}] [expr {$ykc - 1.0}] [expr {$xv + 0.165}] [expr {$yvss - 0.2}]
+via3 $xv [expr {$yvss - 0.2}]
+strap $xv [expr {$yvss - 0.2}] -2.6
+via2 $xv -2.6
+via1 $xv -2.6
+r metal1 $xv -2.72 [expr {$xkp + 0.115}] -2.48
+r metal1 [expr {$xkp - 0.115}] [expr {$yk + 0.33}] [expr {$xkp + 0.115}] -2.48
+r metal1 [expr {$xkd + 0.28}] [expr {$yk - 0.365}] [expr {$xkd + 0.9}] [expr {$yk + 0.055}]
+r metal1 [expr {$xkd + 0.67}] [expr {$yk - 0.365}] [expr {$xkd + 0.9}] -2.48
+
+# iref to xkp drain
+track [expr {$xkp + 0.8}] [expr {$cellx(2) + 2.9}] $yiref
+via1 [expr {$xkp + 0.8}] $yiref
+r metal1 [expr {$xkp + 0.28}] [expr {$yk - 0.365}] [expr {$xkp + 0.92}] [expr {$yk + 0.055}]
+r metal1 [expr {$xkp + 0.68}] [expr {$yk - 0.365}] [expr {$xkp + 0.92}] $yiref
+
+# vbn to xkd gate, from the metal4 bar
+set xg [expr {$xkd - 0.95}]
+r metal1 $xg [expr {$yk + 0.215}] $xkd [expr {$yk + 0.445}]
+r metal1 [expr {$xg - 0.115}] [expr {$yk + 0.215}] [expr {$xg + 0.115}] -1.5
+via1 $xg -1.5
+via2 $xg -1.5
+via3 $xg -1.5
+r metal3 [expr {$xg - 0.25}] -1.75 [expr {$xg + 0.25}] -1.25
+r metal4 [expr {$xg - 0.165}] -1.5 [expr {$xg + 0.165}] [expr {$yvbn + 0.15}]
+r metal4 [expr {$xg - 0.165}] [expr {$yvbn - 0.15}] [expr {-$xvbn}] [expr {$yvbn + 0.15}]
+
+# vdd to the capacitor's bottom plate, up the gap beside the switch cells to the tap column
+r metal3 [expr {$xkc + 2.93}] [expr {$ykc + 2.0}] [expr {$xkc + 3.41}] -0.54
+r metal3 [expr {$xkc + 2.93}] -0.86 [expr {-$xtap + 0.19}] -0.54
+via2 [expr {-$xtap}] -0.7
+via1 [expr {-$xtap}] -0.7
 
 # NMOS MIRROR
 # One column of units right of the array, dummies at the ends. The ninth sink sits between the

@@ -161,3 +161,43 @@ def test_spread_after_trim_is_narrower_than_before():
     finite = before[np.isfinite(before)]
     assert np.std(after) < np.std(finite) / 3
     assert np.all(after >= 0.15)
+
+
+def test_spread_before_trim_is_taken_at_the_given_code():
+    none = model.Mismatch(offset_current=0.0, pair=0.0, unit=0.0, unit_current=111e-9)
+    nominal, before, _, _ = model.spread(CURVE, none, 0.15, 5, seed=1, untrimmed=20)
+    assert nominal != 20
+    assert np.allclose(before, float(CURVE.volts(20)))
+
+
+def test_sigma_error_is_signed_relative_to_the_transistors():
+    narrow = np.array([-1.0, 1.0, -1.0, 1.0])
+    wide = 2 * narrow
+    assert model.sigma_error(wide, narrow) == pytest.approx(1.0)
+    assert model.sigma_error(narrow, wide) == pytest.approx(-0.5)
+    assert model.sigma_error(np.append(wide, np.inf), narrow) == pytest.approx(1.0)
+
+
+def test_sigma_error_fails_without_spread_or_values():
+    with pytest.raises(ValueError):
+        model.sigma_error([0.1, 0.2], [0.15, 0.15])
+    with pytest.raises(ValueError):
+        model.sigma_error([0.1, np.inf], [0.1, 0.2])
+    with pytest.raises(ValueError):
+        model.sigma_error([], [0.1, 0.2])
+
+
+def test_code_margin_at_four_sigma():
+    codes = np.array([9, 11, 9, 11])     # mean 10, sample sigma 2/sqrt(3)
+    sigma = 2 / np.sqrt(3)
+    assert model.code_margin(codes) == pytest.approx(10 - 4 * sigma)
+    high = codes + 12                  # mean 22, nearer to code 31
+    assert model.code_margin(high) == pytest.approx(31 - 22 - 4 * sigma)
+    assert model.code_margin(high[::-1]) == pytest.approx(model.code_margin(high))
+
+
+def test_code_margin_fails_on_garbled_codes():
+    with pytest.raises(ValueError):
+        model.code_margin([10])
+    with pytest.raises(ValueError):
+        model.code_margin([10, np.nan, 11])

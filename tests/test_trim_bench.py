@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from thoquen.trim import UNTRIMMED
+
 ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "trim_standin.sp"
 
@@ -38,7 +40,7 @@ def test_trim_known_answer_with_codes_that_never_trip(tmp_path):
     # points are 2 mV apart
     assert values["threshold_mv"] == pytest.approx(155 - 1.8, abs=0.5)
     assert values["threshold_low_mv"] == pytest.approx(125 - 1.8, abs=0.5)
-    assert values["untrimmed_mv"] == pytest.approx(335 - 1.8, abs=0.5)
+    assert values["untrimmed_mv"] == pytest.approx(435 - 10 * UNTRIMMED - 1.8, abs=0.5)
     # codes 0 and 1 never trip, so the highest threshold is that of code 2
     assert values["high_code"] == 2
     assert values["threshold_high_mv"] == pytest.approx(415 - 1.8, abs=0.5)

@@ -301,10 +301,11 @@ class Mismatch:
     unit_current: float    # nominal unit step (A)
 
 
-def spread(threshold, mismatch, target, samples, seed):
-    """Thresholds before trim (at the nominal code) and after it, over `samples` draws."""
+def spread(threshold, mismatch, target, samples, seed, untrimmed=None):
+    """Thresholds before trim (at `untrimmed`, else the nominal code) and after it, over `samples` draws."""
     generator = np.random.default_rng(seed)
     nominal = search(threshold.volts, target)
+    untrimmed = nominal if untrimmed is None else untrimmed
     before = np.empty(samples)
     after = np.empty(samples)
     codes = np.empty(samples, dtype=int)
@@ -320,7 +321,30 @@ def spread(threshold, mismatch, target, samples, seed):
             bits = (int(code) >> np.arange(5)) & 1
             return float(drawn.volts(np.sum(bits * weights * scale)))
 
-        before[index] = volts(nominal)
+        before[index] = volts(untrimmed)
         codes[index] = search(volts, target)
         after[index] = volts(codes[index])
     return nominal, before, after, codes
+
+
+def sigma_error(model_values, transistor_values):
+    """Relative difference of the model's sigma from the transistors', over the finite values."""
+    sigmas = []
+    for values in (model_values, transistor_values):
+        values = np.asarray(values, dtype=float)
+        finite = values[np.isfinite(values)]
+        if finite.size < 2:
+            raise ValueError("a sigma needs two finite values or more")
+        sigmas.append(float(np.std(finite, ddof=1)))
+    if sigmas[1] == 0:
+        raise ValueError("the transistor values do not spread")
+    return (sigmas[0] - sigmas[1]) / sigmas[1]
+
+
+def code_margin(codes, sigmas=4.0, codes_in_range=CODES):
+    """Codes between the mean +- `sigmas` sigma of the trimmed codes and the nearer end of the range."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < 2 or not np.all(np.isfinite(codes)):
+        raise ValueError("the code margin needs two trimmed codes or more")
+    mean, sigma = float(np.mean(codes)), float(np.std(codes, ddof=1))
+    return min(mean - sigmas * sigma, codes_in_range - 1 - (mean + sigmas * sigma))

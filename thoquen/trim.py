@@ -7,6 +7,7 @@ from thoquen.raw import read_wrdata
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET = 0.15
 CODES = 32
+UNTRIMMED = 11      # default code of an untrimmed pixel, next to the code that trims tt without mismatch
 SWEEP = (-0.2, 0.6, 0.002)
 PROBES = "v(anode) v(det) v(pre) v(sense)"
 

@@ -34,6 +34,13 @@ first stage's NMOS. The DAC current I_T moves the pre-bias. I_L comes from a mir
 unit inside `bias_dac`, with its feeders in the same common-centroid array as the DAC, and I_0
 sits below I_L, so the lowest codes never trip and the trimmed code lands mid-range.
 
+The follower is four units behind a poly resistor R_F of about 50 kOhm, so the threshold loses a
+further R_F (I_T - I_L). The drop is small at the first code that trips, where the follower carries
+at most about one DAC unit, and about 0.13 V at code 31, so the range reaches down at fs_hot while
+its top stays high at the cold corners. At power-up a capacitor from vdd turns on an NMOS that pulls
+`iref` down until the NMOS line is up, so the DAC does not wait for the 1 uA reference to discharge
+the gates that the supply ramp dragged up.
+
 The coupling capacitor C_c (14 x 14 um) carries the avalanche's edge from the anode onto `pre`.
 Its anode plate (`ccb`) reaches the anode through an NMOS switch S in `coupling_switch`. S opens
 when `det` rises, so C_c keeps the charge it had at detection while the quench lifts the anode
@@ -134,10 +141,13 @@ or counted twice. Two rows miss and stand in `signoff/pending` with three record
 
 ## Mismatch budget
 
-`make mismatch` prints the spread of I_L, I_0 and the pair's trip over 16 seeds at tt; the
-budget is in `doc/mismatch.rst`. I_0 - I_L spreads by 0.22 uA rms (2.0 codes) and the pair by
-13.8 mV (about 1.2 codes), and the 20 trim samples at tt land at codes 7 to 18 around the nominal
-code 10.
+`make mismatch` prints the spread of I_L, I_0, the pair's trip and the hold-off's ramp current,
+ramp capacitance and trip over 16 seeds at tt; the budget is in `doc/mismatch.rst`. On the run in
+`doc/records/spread.txt` I_0 - I_L spreads by 0.32 uA rms (about 2.9 codes), the pair by 10.0 mV
+(about 0.6 code) and the hold-off's ramp current by 6.7 %, which is most of the hold-off's
+0.39 ns. `make spread` draws 10,000 model samples with those sigmas, checks that the model's
+untrimmed sigma stays within 15 % of the 20 transistor samples and that the trimmed code stays two
+codes from either end at four sigma, and fails otherwise.
 
 ## Model
 
