@@ -351,14 +351,17 @@ Threshold and trim
 
 .. image:: datasheet/threshold.png
 
-The model bench fits the threshold curve to transistor sweeps at eight codes at each corner
-(``make model``, within 0.52 mV rms of the sweeps). Codes 0 to 3 never trip, because the DAC's
-offset current I_0 lies below I_L, so the trimmed code lands mid-range. Circles mark the trimmed
-code, which the engine's search and the model's search agree on at every corner.
+The model bench fits the threshold curve to transistor sweeps at eight codes at each corner. The
+plot and its fits (within 0.52 mV rms) are from the ``make model`` record of the two-unit follower,
+which was not rerun on the four-unit follower with R_F. On this design codes 0 to 6 never trip at
+tt, because the DAC's offset current I_0 lies below I_L, and the trim bench ends at code 12 there.
+Circles mark the trimmed code, which the engine's search and the model's search agreed on at every
+corner of that record.
 
 .. image:: datasheet/spread.png
 
-Before trim (code 10, which trims a pixel without mismatch at tt) and after trim, at tt:
+Before trim (code 11, the default of an untrimmed pixel next to the code 12 that trims tt without
+mismatch) and after trim, at tt, from ``make spread`` (``doc/records/spread.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -367,19 +370,20 @@ Before trim (code 10, which trims a pixel without mismatch at tt) and after trim
      - Before trim
      - After trim
    * - Model, 10,000 samples
-     - mean 158 mV, sigma 30.0 mV, 22 % outside 115 to 185 mV
-     - mean 156 mV, sigma 4.3 mV, 1 sample outside (189 mV)
-   * - Transistors, 20 samples
-     - mean 180 mV, sigma 47.8 mV, 6 outside
-     - mean 156 mV, sigma 4.1 mV, 150.3 to 163.0 mV
+     - mean 185 mV, sigma 64.9 mV, 280 never trip
+     - mean 161 mV, sigma 7.5 mV, 83 outside 115 to 185 mV, codes 1 to 24
+   * - Transistors, 20 samples (drawn DAC and pair)
+     - mean 165 mV, sigma 53.9 mV, 1 never trips
+     - 150.9 to 175.1 mV, codes 5 to 18
 
-The model draws I_0 - I_L (0.215 uA rms), the pair's trip (13.4 mV rms) and the DAC units (12.8 %
-of 107 nA each), with the sigmas of 16 transistor samples of ``opspread`` (``make spread``). After
-trim the two agree. Before trim the 20 transistor samples spread more than the model does: on the
-model's own distribution, 20 samples show a sigma of 47.8 mV or more about once in a hundred draws,
-so the model leaves out part of the untrimmed spread. Its one sample of 10,000 outside the band
-after trim was trimmed to code 7 on a steep part of its own curve, where one code step is more
-than 39 mV.
+The model draws I_0 - I_L (0.322 uA rms), the pair's trip (10.0 mV rms) and the DAC units (16.5 %
+of 111 nA each), with the sigmas of 16 transistor samples of ``opspread``. Its sigma before trim
+is 20 % above the transistors', against the 15 % the record allows, and its trimmed code (mean
+12.0, sigma 3.0 codes) comes within 0.1 code of the end of the range at four sigma, against two
+codes. Both are open (``signoff/pending``). The 20 transistor samples all trim inside 115 to
+185 mV and keep at least 5 codes from either end. The follower's poly resistor R_F adds a term
+R_F (I_T - I_L) that the model's EKV curve does not carry, so its fit to the transistor sweeps at
+tt is 2.0 mV rms, against 0.7 mV before.
 
 Re-arm
 ------
@@ -552,8 +556,11 @@ and the pair's units are interleaved in one well with dummies.
 Open items
 ----------
 
-``make -j8 -k crossings`` ran on this design (``doc/crossings.rst``). Over the twenty corners
-of the range the short benches give:
+The four-unit follower with R_F, the start-up kick and the gate-selected hold-off came after the
+last ``make crossings``, so the crossing record (``doc/crossings.rst``) still describes the
+two-unit follower and the inverter-trip hold-off. It is not rerun on this design. Runs of the
+short benches in a separate checkout on the new pair and DAC, with the drawn blocks, read at the
+twenty corners of the range:
 
 .. list-table::
    :header-rows: 1
@@ -562,62 +569,42 @@ of the range the short benches give:
      - Worst over the twenty corners
      - Where
      - Limit
-   * - Hold-off at 01
-     - 6.33 to 10.30 ns
-     - sf 1.62 V 125 C, fs 1.98 V 125 C
+   * - Hold-off at 01 (schematic of ``holdoff_delay``, run before the start-up kick was added to ``bias_dac``)
+     - 7.29 to 9.63 ns
+     - ff 1.98 V -40 C, ss 1.62 V -40 C
      - 6 to 11 ns
-   * - Width of the calibration-end ``rst`` and of ``rst`` after the hold-off
-     - 2.13 and 2.59 ns
-     - ss 1.62 V 125 C
-     - at most 3 ns
-   * - Threshold after trim
-     - 151.6 to 164.9 mV
-     - sf 1.98 V -40 C, ss 1.62 V -40 C
-     - 115 to 185 mV
-   * - Trimmed code from the nearer end
-     - 9
-     - ff 1.98 V 125 C
-     - at least 3
    * - Threshold at code 31
-     - 44.9 mV
-     - fs 1.62 V -40 C
+     - -57.9 mV
+     - fs 1.62 V 125 C
      - at most 60 mV
    * - Highest threshold over the codes
-     - 233.5 mV, missed
+     - 261.2 mV
      - ff 1.98 V -40 C
      - at least 240 mV
    * - Detector headroom at the trip
-     - 155 mV
+     - 155.1 mV
      - fs 1.62 V -40 C
      - at least 150 mV
-   * - Pair start-up
-     - 314.2 ns, missed
-     - sf 1.98 V -40 C
-     - at most 300 ns
 
-At the eight pixel crossings the detection delay is 0.82 to 1.16 ns at 0.6 V excess (worst ss
-1.62 V 125 C with the passives low), the re-arm margin at least 116 mV, the dead time at most
-12.46 ns, the calibration-end charge at most 0.77 pC at 1.2 V excess, and no photon is missed or
-counted twice.
+These stand in ``signoff/pending``:
 
-Under mismatch (``signoff run``, 20 samples each) the bottom of the range at fs_hot reads at most
-52.0 mV (at most 60 mV), and the top at tt misses on 3 of 20 samples (221.0, 225.0 and 239.3 mV
-against at least 240 mV).
+- The crossing record of the range top and of the pair start-up, until ``make crossings`` is
+  rerun on this design.
+- The hold-off's sigma over 20 samples at tt, 0.392 ns against 0.35 ns.
+- The spread record's two checks: the model's untrimmed sigma is 20 % above the transistors'
+  (at most 15 %), and its trimmed code comes within 0.1 code of the end of the range at four
+  sigma (at least 2).
 
-These stand in ``signoff/pending``, with the attempts in the design failures:
-
-- Highest threshold over the codes, at ff 1.98 V -40 C and on 3 of the 20 samples at tt. Both are
-  left for the DAC redraw of the trim yield work.
-- Pair start-up at sf 1.98 V -40 C with the passives high. Its third attempt, a capacitor from
-  ``iref`` to ground, meets on the schematic but costs supply rejection and a DAC redraw.
+The fresh reading of the new pair and DAC (design review B1 and B2) found the range top only 243
+to 253 mV at one whole unit of excess current at the cold corners, where no row draws mismatch
+samples, and the start-up kick too strong at ff 1.98 V 125 C. Both are open.
 
 Not run: no crossing was run under mismatch, and ``holdoff_delay``, ``cal_switch`` and
 ``coupling_switch`` are not drawn, so they are simulated from their schematics with estimated
 wire loads. The pull of the coupling switch's compensation drives its floating plate to about
 -0.55 V when S opens, at tt and ff_hot (design review D1). No clamp of ``pre`` was built: a
 static clamp cannot both stay off over the detection swing and hold ``pre`` under the supply
-plus 0.1 V at the cold low-supply corners within its capacitance allowance, and ``pre`` peaks at
-least 0.04 V under the supply over the five corners and the crossings.
+plus 0.1 V at the cold low-supply corners within its capacitance allowance.
 
 The plots are made by ``make datasheet`` (``doc/plots.py``) from the records in ``doc/records/`` and
 the model.

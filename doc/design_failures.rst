@@ -379,11 +379,29 @@ Top of the range set by the first tripping step
    code that trips can carry up to one whole DAC unit of excess current, at an inversion
    coefficient of about 0.55, where the threshold is only about 235 mV at tt, and a pair offset
    below zero takes it under 240 mV. Fix: four follower units, so that one unit of excess sits
-   lower in inversion, and a poly resistor R_F (about 46 kOhm) between ``pre`` and the follower's
+   lower in inversion, and a poly resistor R_F (about 50 kOhm) between ``pre`` and the follower's
    sources, so the range gains about R_F (I_T - I_L) at its bottom instead of at its top. The top
-   then read 244.7 to 544 mV on 20 samples at tt and 261.2 mV at worst over the twenty corners,
+   then read 276.4 to 447.2 mV on 20 samples at tt and 261.2 mV at worst over the twenty corners,
    with the drawn blocks. It is still only 243 to 253 mV at one whole unit of excess at the cold
    corners (B1 in the design review).
+
+Other ways to the top of the range
+   These ran on the schematic and the drawn blocks in a separate checkout, before R_F was chosen:
+
+   - One follower and two detector units doubled the inversion per code and raised the top at tt
+     from 276 to 341 mV, but the detector's lower gm cost 94 ps at fs_hot (0.954 to 1.048 ns for
+     one photon on the schematic). Dropped.
+   - Two and four units at L 1.2 gave 325 mV at tt, with 212 ps more delay at fs_hot and about
+     10 fF more gate on ``pre``. Dropped.
+   - R_F of 40 kOhm met every corner nominal, but the bottom at fs_hot reached 56.4 mV on 20
+     samples. At 55 kOhm the re-arm margin at ff_hot fell from 118 to 92 mV. About 50 kOhm kept.
+   - Three follower units left the top at 248 mV at ff 1.98 V -40 C. Four kept.
+   - Thirty-nine offset units let one tt sample trip at code 0 with about two units of excess
+     current (top 244.7 mV). Back to 38 units with R_F at about 50 kOhm.
+   - Twenty feeders of two stacked units cut sigma(I_0 - I_L) from 0.267 to 0.176 uA over 100
+     seeds, but the stack's ratio to a single unit moved with temperature, so the first tripping
+     code went from 4.8 at ss_cold to 7.7 at fs_hot and the bottom at fs_hot rose to 78.8 mV on 20
+     samples. Dropped.
 
 Pair start-up with the gates dragged up by the supply
    The start-up kick (a 5 x 5 um MIM capacitor from vdd that turns on an NMOS pulling ``iref``
@@ -397,7 +415,7 @@ Hold-off spread from the trip inverter and the switched units
    tt (schematic). The minimum inverter's trip moved with the NMOS and PMOS corners apart, the
    setting switches in the ramp path dumped the charge of their internal nodes into the ramp at
    its start, and four units of 0.28 uA charged only about 8 fF, most of it junctions. Fix: eight
-   units chosen at their gates, a gate-oxide capacitor for most of the ramp's 23 fF, and a small
+   units chosen at their gates, a gate-oxide capacitor (about 10 fF of the ramp's 22 fF), and a small
    comparator against a reference from one more unit into a long lvt NMOS diode. The twenty corners
    now read 7.29 to 9.63 ns.
 

@@ -10,7 +10,8 @@ The trim yield work changed the threshold pair (four follower units behind a pol
 and added a start-up kick on ``iref``, and it changed the hold-off's trip to a comparator. Each
 changed plan went to one fresh reviewer with only the specification, that plan and the
 netlists. The B rows come from the reading of the pair and DAC, after the schematic had been sized
-and while the DAC was redrawn; the H rows from the reading of the hold-off, which ran while the
+and while the DAC was redrawn (the reviewer read a version with 39 offset units and R_F of about
+46 kOhm; the landed one has 38 units and about 50 kOhm); the H rows from the reading of the hold-off, which ran while the
 change was being landed.
 
 R32 to R35 come from the review of the resized detection path, and R36 to R39 from a fresh
@@ -477,7 +478,7 @@ was redrawn afterwards.
        sf 1.98 V -40 C three tops read 211.5, 236.6 and 237.5 mV. Mismatch is drawn at typical
        only, where the lowest of the same seeds is 279.7 mV.
      - major
-     - Open. The rows hold at tt on 20 samples (244.7 mV lowest) and nominal at every corner of
+     - Open. The rows hold at tt on 20 samples (276.4 mV lowest) and nominal at every corner of
        the range (261.2 mV lowest, at ff 1.98 V -40 C). A top cell of half a unit, a higher
        detector overdrive or larger pair units would raise the one-unit top by 35 to 45 mV.
      - dac_range_high_mismatch at tt; no row draws samples at a cold corner yet.
@@ -496,7 +497,59 @@ was redrawn afterwards.
      - The plan's C_c, the span at code 31 and the poly corner behind some figures disagreed with
        the netlist.
      - minor
-     - C_c is 14 x 14 um as drawn, R_F about 46 kOhm at 27 C (108 to 158 mV of span at code 31
-       over poly corner and temperature). The datasheet's figures name their runs.
+     - C_c is 14 x 14 um as drawn, R_F about 50 kOhm at 27 C (about 130 mV at code 31, and 108 to 158 mV over
+       poly corner and temperature on the reviewer's 46 kOhm). The datasheet's figures name their runs.
+     - Netlist reading.
+   * - H1
+     - If ``det`` is still high, or rises again, as the reset pulse after a hold-off ends, the
+       ramp stays cleared, no further ``rst`` comes and ``q_on`` stays low. With the anode above
+       the threshold nothing then returns it, and the new comparator and its load draw 91 uA
+       (tt, ``det`` driven without the bench's latch). The inverter trip before it locked the same
+       way but drew nothing.
+     - blocker
+     - Open. The ramp must re-arm on the end of the hold-off pulse alone and start again on a
+       ``det`` that is high after re-arm. The hold-off bench's latch drops ``det`` after ``rst``
+       rises, so no bench shows the case yet.
+     - None yet; a hold-off bench case without the latch, with ``det`` high around the fall of
+       ``rst``, at ff 1.98 V -40 C and ss 1.62 V -40 C.
+   * - H2
+     - The hold-off's sigma cannot reach 0.35 ns with this change. Most of it is the line current
+       through the single NMOS unit ``xfh`` (4.5 % rms), which the reference tracks only in part,
+       and at ss 1.62 V -40 C three sigma reaches about 11.0 ns.
+     - major
+     - Open (holdoff_sigma in ``signoff/pending``). The next attempt grows ``xfh`` and the two
+       diodes of the hold-off line, about four times the area each.
+     - holdoff_sigma at tt; no hold-off row draws samples at a cold corner yet.
+   * - H3
+     - The one-shot's ``rst`` is 0.79 to 1.03 ns at 1.98 V -40 C (ff, fs, tt), shorter than the
+       1.4 ns its comment gives, and the calibration-end pulse 0.78 ns at ff 1.98 V -40 C.
+     - major
+     - Open. The one-shot is unchanged by this work; the reset row holds at the five corners and
+       at the pixel crossings of the last crossing record.
+     - reset_settle at five corners; the crossing record.
+   * - H4
+     - The comparator kicks ``vref_h`` by 10 mV at the trip and 17 to 28 mV after the snap, and
+       the ramp start dips ``vbho`` by 13 to 18 mV.
+     - minor
+     - Open. The second hold-off of the bench is 0.02 to 0.06 ns shorter than the first.
+     - holdoff_again_ns in the hold-off bench.
+   * - H5
+     - ``vref_h`` moves 2.4 to 12.6 mV from -40 to 125 C away from tt, and spans 0.71 to 0.82 V over
+       process, most of the corner spread of the hold-off.
+     - minor
+     - Taken into the budget; the corners read 7.29 to 9.63 ns.
+     - holdoff at five corners.
+   * - H6
+     - ``vbho`` and ``vref_h`` settle about 1.3 to 1.4 us after the reference starts, so a
+       calibration that ended sooner would give wrong first hold-offs.
+     - minor
+     - Open. The engine's calibration ends about 2.7 us after enable in the pixel bench, whose
+       first hold-offs are judged by holdoff_in_pixel.
+     - holdoff_in_pixel and holdoff_in_pixel_shortest at five corners.
+   * - H7
+     - The plan gave the ramp capacitor as 1.7/1 and about 13 fF, the netlist has 1.35/1.
+     - minor
+     - The netlist's 1.35/1 (about 10 fF of the 22.4 fF on the ramp by ``make mismatch``) is the
+       design; every figure here is from it.
      - Netlist reading.
 

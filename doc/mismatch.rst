@@ -46,8 +46,10 @@ gate-selected hold-off (``doc/records/spread.txt``).
      - most of the hold-off's 0.392 ns on 20 samples
 
 The four follower units halve the pair's offset in codes. I_0 - I_L spreads more on these 16
-seeds than on the last run of the same bench (0.16 uA), with the same units, so part of the
-difference is the small sample. The 20 trim samples and the model's 10,000 give the trimmed code
+seeds than on the last run of the same bench (0.16 uA), with the same units. Over 100 seeds of a
+copy of the same configuration (run in a separate checkout, not a record) it read 0.220 uA on the
+two-unit follower and 0.255 uA on this design, and the pair 14.9 and 12.1 mV, so the 16-seed
+figures are a high draw for I_0 - I_L and a low one for the pair. The 20 trim samples and the model's 10,000 give the trimmed code
 directly, and the spread record prints both (``make spread``). The hold-off's current still
 comes through a single NMOS unit and a two-unit PMOS diode in the hold-off line of ``bias_dac``,
 which is where its remaining spread sits.

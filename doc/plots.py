@@ -15,8 +15,8 @@ from thoquen import model
 
 RECORDS = os.path.join(HERE, "records")
 OUT = os.path.join(HERE, "datasheet")
-TEMPS = {"tt": 27, "ss_cold": -40, "ss_hot": 125, "ff_hot": 125}
-COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
+TEMPS = {"tt": 27, "ss_cold": -40, "ss_hot": 125, "ff_hot": 125, "fs_hot": 125}
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange", "fs_hot": "tab:green"}
 SIZE = (4.6, 3.2)
 
 
