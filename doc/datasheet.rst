@@ -513,7 +513,8 @@ From the hold-off bench at each setting (``make holdoff``, schematic of ``holdof
 specification's 6 to 11 ns applies to 01. The ramp is 2, 4, 8 or 16 units of the hold-off line
 on a gate-oxide capacitor, and a small comparator ends it against a reference made from the same
 line. At 01 the twenty corners of the range read 7.29 to 9.63 ns, and 20 mismatch samples at tt
-read 7.65 to 9.35 ns with a sigma of 0.392 ns (the project's aim is 0.35 ns, still open).
+read 7.65 to 9.35 ns with a sigma of 0.392 ns in a separate checkout before the start-up kick
+was added, and 0.412 ns in ``signoff run`` of this design (the project's aim is 0.35 ns, still open).
 
 Calibration engine
 ------------------
@@ -590,7 +591,7 @@ These stand in ``signoff/pending``:
 
 - The crossing record of the range top and of the pair start-up, until ``make crossings`` is
   rerun on this design.
-- The hold-off's sigma over 20 samples at tt, 0.392 ns against 0.35 ns.
+- The hold-off's sigma over 20 samples at tt, 0.412 ns against 0.35 ns (``signoff run``).
 - The spread record's two checks: the model's untrimmed sigma is 20 % above the transistors'
   (at most 15 %), and its trimmed code comes within 0.1 code of the end of the range at four
   sigma (at least 2).

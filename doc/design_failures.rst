@@ -420,7 +420,8 @@ Hold-off spread from the trip inverter and the switched units
    now read 7.29 to 9.63 ns.
 
 Hold-off sigma 0.39 ns with the new ramp
-   Over 20 samples at tt the new hold-off reads 7.65 to 9.35 ns with a sigma of 0.392 ns, against
+   Over 20 samples at tt the new hold-off reads 7.65 to 9.35 ns with a sigma of 0.392 ns (0.412 ns in
+   ``signoff run`` once the DAC had its kick, which changes the draws), against
    0.35 ns. ``make mismatch`` over 16 seeds puts most of it in the ramp current (6.7 % rms at
    2.5 uA), ahead of the trip (20.8 mV rms of about 830 mV) and the ramp capacitance (0.6 %). The
    current still comes through the single NMOS unit ``xfh`` and the two-unit PMOS diode of the

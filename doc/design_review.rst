@@ -229,7 +229,7 @@ was redrawn afterwards.
        ramp path), on a gate-oxide capacitor, and it trips a small comparator against a reference
        made by one more unit into a long lvt NMOS diode near its zero-temperature-coefficient point.
        The hold-off bench reads 7.29 to 9.63 ns over the twenty corners of the range (was 6.33 to
-       10.30 ns), and 7.65 to 9.35 ns on 20 samples at tt, but its sigma is 0.392 ns against the
+       10.30 ns), and 7.65 to 9.35 ns on 20 samples at tt, but its sigma is 0.412 ns (``signoff run``) against the
        0.35 ns aim, so holdoff_sigma is pending. This change has not been read by a fresh reviewer
        before it landed (see the H rows).
      - holdoff_mismatch and holdoff_sigma (20 samples at tt); holdoff, holdoff_in_pixel and

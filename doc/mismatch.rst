@@ -43,7 +43,7 @@ gate-selected hold-off (``doc/records/spread.txt``).
      -
    * - hold-off ramp time (about 7.6 ns)
      - 0.371 ns
-     - most of the hold-off's 0.392 ns on 20 samples
+     - most of the hold-off's 0.39 to 0.41 ns on 20 samples
 
 The four follower units halve the pair's offset in codes. I_0 - I_L spreads more on these 16
 seeds than on the last run of the same bench (0.16 uA), with the same units. Over 100 seeds of a

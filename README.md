@@ -65,6 +65,14 @@ elsewhere, so `signoff run` reports the rows "met on the schematic". The pixel b
 pixel with the engine in d_cosim, with photons 1, 3, 10 and 30 ns after `rst` falls and one inside
 `rst` as well as the regular train.
 
+The four-unit follower with R_F, the start-up kick on `iref` and the gate-selected hold-off came
+after that run, and the table is not yet redone for them. In the clean-clone `.ci/run` of commit
+41d9cd8, which brought them in, the six block configurations passed and `signoff run
+signoff/thoquen.toml` judged 47 of 48 spec items met, the open one being the pending
+`holdoff_sigma` (0.412 ns against 0.35 ns); its planted faults were still running when this was
+written. The changed rows' figures from separate runs are in the datasheet's open items and in
+`doc/design_review.rst` (R23, R25, B and H rows).
+
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Detection delay, 0.6 V excess, every armed photon | at most 1.2 ns | 1.182 ns (photon 1 ns after re-arm) | fs_hot |
