@@ -69,8 +69,9 @@ The four-unit follower with R_F, the start-up kick on `iref` and the gate-select
 after that run, and the table is not yet redone for them. In the clean-clone `.ci/run` of commit
 41d9cd8, which brought them in, the six block configurations passed and `signoff run
 signoff/thoquen.toml` judged 47 of 48 spec items met, the open one being the pending
-`holdoff_sigma` (0.412 ns against 0.35 ns); its planted faults were still running when this was
-written. The changed rows' figures from separate runs are in the datasheet's open items and in
+`holdoff_sigma` (0.412 ns against 0.35 ns), and 3 of 3 planted faults were caught; the run
+exited 0 and ended SIGNOFF OPEN. It took 54 min wall and 201 min CPU with other simulations
+sharing the machine, so its time does not replace the figure below. The changed rows' figures from separate runs are in the datasheet's open items and in
 `doc/design_review.rst` (R23, R25, B and H rows).
 
 | Row | Limit | Worst | Where |
