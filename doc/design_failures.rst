@@ -419,6 +419,27 @@ Hold-off spread from the trip inverter and the switched units
    comparator against a reference from one more unit into a long lvt NMOS diode. The twenty corners
    now read 7.29 to 9.63 ns.
 
+Hold-off attempts on the way to the comparator trip
+   These ran on the schematic in a separate checkout:
+
+   - An NMOS trip against 14 line units set the right level, but its current beyond the load grew
+     only at gm times the slope, so ``ho_b`` fell 2 to 3 ns late when hot (6.75 to 10.37 ns).
+     Replaced by a static reference diode and a pair comparator.
+   - Setting switches at the units' sources left about 45 fF of gate-source charge on a disabled
+     group, which drained into the ramp (0.04 V higher start at tt than at ss_cold). Replaced by
+     selection at the gates.
+   - A minimum clear device and a 0.3 ns release left the charge node at 0.66 V at release. A
+     clear device of W 1 and a 0.5 ns release fixed it.
+   - Low-threshold pass devices leaked about 26 nA into ``vbho`` at fs 125 C (ramp current down
+     about 5 %), and a low-threshold snap device leaked into the ramp. Both are regular-threshold
+     devices now.
+   - A tail of W 2, or a mirror of L 0.5, starved the comparator at 1.62 V -40 C (1.6 to 3.2 ns
+     to trip at sf and ss). A minimum tail and a mirror of L 0.35 fixed it.
+   - A tail of L 0.5 cuts the comparator's current while the ramp runs from 40 to 56 uA to 22
+     to 35 uA for about 0.05 ns more hold-off. It is not in this design: it came after the CI
+     run, and the event energy at ff_hot (2.42 pJ in the pixel, limit 3 pJ) is the figure it
+     would lower.
+
 Hold-off sigma 0.39 ns with the new ramp
    Over 20 samples at tt the new hold-off reads 7.65 to 9.35 ns with a sigma of 0.392 ns (0.412 ns in
    ``signoff run`` once the DAC had its kick, which changes the draws), against
