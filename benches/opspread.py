@@ -70,12 +70,12 @@ let iunits = {unit_current(HOLDOFF_UNITS)}
 meas tran ramp_start when v(xhold.ramp)=0.02 rise=1 td={DETECT_AT}
 meas tran ramp_low when v(xhold.ramp)={RAMP_LOW} rise=1 td={DETECT_AT}
 meas tran ramp_high when v(xhold.ramp)={RAMP_HIGH} rise=1 td={DETECT_AT}
-meas tran trip when v(xhold.ho_b)=$&half fall=1 td={DETECT_AT}
-meas tran trip_v find v(xhold.ramp) at=$&trip
+meas tran ho_trip when v(xhold.ho_b)=$&half fall=1 td={DETECT_AT}
+meas tran trip_v find v(xhold.ramp) at=$&ho_trip
 meas tran ramp_i avg iunits from=$&ramp_low to=$&ramp_high
 meas tran ramp_q integ iunits from=$&ramp_low to=$&ramp_high
 meas tran ref_v find v(xhold.vref_h) at=$&ramp_start
-let ramp_t = trip - ramp_start
+let ramp_t = ho_trip - ramp_start
 echo "hoi $&ramp_i"
 echo "hoq $&ramp_q"
 echo "hov $&trip_v"
