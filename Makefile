@@ -72,12 +72,13 @@ timing: rtl layout
 		"make timing: signoff sim pixel at tt, drawn blocks extracted"
 
 # Crossings of the supply and temperature ranges, once each, outside CI: make -j8 -k crossings
-# The short benches run at all twenty corners of the range, the whole pixel at eight of them.
+# The short benches run at all twenty corners of the range, the whole pixel and the calibration
+# with one photon at eight of them.
 CROSSINGS := ff_cold_hv ff_hot_lv ss_hot_hv sf_cold_lv fs_hot_hv fs_hot_lv ss_rc_low ff_rc_high
 RANGE := $(foreach process,tt ss ff sf fs,$(foreach supply,lv hv,$(foreach temp,cold hot,r_$(process)_$(supply)_$(temp))))
 SHORT_BENCHES := trim holdoff pairstart
 crossings: $(foreach corner,$(RANGE),$(foreach bench,$(SHORT_BENCHES),build/crossings/$(corner).$(bench).log)) \
-	$(foreach corner,$(CROSSINGS),build/crossings/$(corner).pixel.log)
+	$(foreach corner,$(CROSSINGS),build/crossings/$(corner).pixel.log build/crossings/$(corner).calphoton.log)
 	$(PYTHON) signoff/crossings/table.py
 
 build/crossings/%.log: rtl layout

@@ -22,14 +22,17 @@ NEVER = 10_000_000              # uV, a code that never trips
 # Bench timing, in step with cal_engine_tb.sv (ps)
 PERIOD = 100_000
 ENABLE_DELAY = 30_000           # enable rises this long after a rising edge
-LAG_NS = 60
-PHOTON_NS = 30
+# The transistors away from a tie: det settles within 137 ns of a code and one avalanche holds
+# it for up to 89 ns (calphoton at five corners).
+LAG_NS = 150
+PHOTON_NS = 90
 WATCH_EDGES = 40
 GUARD = 2_000                   # photon edges kept this far from rising clock edges
 
 # Engine timing, counted in rising edges after enable rises: two for the reset synchroniser,
-# four of settling, then four per bit whose first two sample det.
-FIRST_SAMPLE = 7
+# four of settling, then four per bit. The engine samples det at the first three edges of a step
+# and decides on the last two of them.
+FIRST_DECISION = 10
 STEP = 4
 BITS = 5
 
@@ -89,12 +92,18 @@ def trials(code):
     return [(code & ~((2 << bit) - 1)) | (1 << bit) for bit in reversed(range(BITS))]
 
 
-def sample_edges(step):
-    return FIRST_SAMPLE + STEP * step, FIRST_SAMPLE + STEP * step + 1
-
-
 def decision_edge(step):
-    return FIRST_SAMPLE + STEP * step + 3
+    return FIRST_DECISION + STEP * step
+
+
+def sample_edges(step):
+    """The edges whose samples of det decide the step."""
+    return decision_edge(step) - 2, decision_edge(step) - 1
+
+
+def unused_edge(step):
+    """The step's first sample, which det may take before it has settled."""
+    return decision_edge(step) - 3
 
 
 def expected_changes(code):
@@ -113,14 +122,15 @@ def covers(photon, time):
 
 
 def window_cases(case):
-    """One photon at one of the two samples of each step where the curve keeps det low."""
+    """One photon at one of the three samples of each step where the curve keeps det low."""
     anode = round(TARGET * 1e6)
     cases = []
     for step, trial in enumerate(trials(case.expected)):
         if anode > case.thresholds[trial]:
             continue
         bit = BITS - 1 - step
-        for which, edge in zip(("first", "second"), sample_edges(step)):
+        edges = (unused_edge(step),) + sample_edges(step)
+        for which, edge in zip(("unused", "first", "second"), edges):
             photon = edge_time(edge) - PHOTON_NS * 500
             cases.append(Case(f"{case.name}_bit{bit}_{which}", case.thresholds, case.expected,
                               [photon]))

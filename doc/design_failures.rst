@@ -473,3 +473,53 @@ Planted C_c fault disconnected the capacitor in its first version
    smaller plates, so the capacitor was open and the pixel never detected. The planted patch
    keeps the lower edge and the stubs on the plates, so LVS reports only the area (36 against
    72.25 um2), and the detection delay reaches 1.754 ns at ss_hot.
+
+One avalanche during calibration
+--------------------------------
+
+A stale first sample let one avalanche clear a bit
+   The engine decided each bit on the samples of ``det`` 100 and 200 ns after the trial code. A
+   code step kicks the DAC's reference line by 90 to 140 mV (the gate charge of the cells it
+   switches on) and the anode through C_c, so after the tripping code 16 ``det`` fell 101 ns later
+   at tt and 122 ns later at ss_cold, and the first sample still read the old code's high. One
+   photon 8 ns before the second sample then cleared bit 3 at step 1: code 7 at tt (279.6 mV),
+   ss_cold (264.9 mV) and ff_hot (236.0 mV), against 115 to 185 mV (first version of the
+   ``calphoton`` bench, six pixels, drawn blocks extracted). Without a photon the stale sample
+   still moved the trim at ss_cold, to code 12 and 139.1 mV, where the static search gives 11.
+   Fix: the decision takes the samples at 200 and 300 ns, the second of them straight from the
+   synchroniser's first flop, which has a whole period to settle. The step and the start-up are
+   unchanged. The same six-pixel bench with the new samples then ended every pixel on the
+   photon-free pixel's code at tt, ss_cold, ff_hot and fs_hot, at 0.6 and 1.2 V excess.
+
+The Icarus bench could not see it
+   Its behavioural pixel let ``det`` follow a code change after 60 ns and held it 30 ns a photon,
+   shorter than the transistors. It now uses 150 and 90 ns (the longest settling and hold away
+   from a tie were 137 and 89 ns), with a photon at each of a step's three samples. The engine
+   deciding on its first two samples fails 48 of its cases (planted fault
+   ``engine_early_samples``).
+
+A trial code 3 mV from the reference at ss_hot
+   With the new samples one photon 8 ns before the last sample of the last step still ends the
+   trim one code lower at ss_hot (code 12, 168.8 mV, against 13 without the photon). Code 13's
+   static threshold is 153 mV: ``det`` takes 242 ns to fall after the code, and the photon holds
+   it high for about 145 ns, both beyond the samples' 200 ns and 100 ns. Attempts:
+
+   - The samples at 200 and 300 ns, the design as it lands: one code at ss_hot only.
+   - Half the calibration switch's resistance (L 2): ``det`` after the step from 14 to 13 at
+     ss_hot settled in 242.4 ns against 245.3 ns (fixed codes, no engine, in a scratch deck). The
+     slow part is the pair and the sense node near their trip, not the anode. Dropped.
+   - Five-cycle steps deciding on the samples at 300 and 400 ns (start-up 0.5 us longer): still
+     code 12 at ss_hot, because the photon 8 ns before the 300 ns sample holds ``det`` past the
+     400 ns one. Dropped.
+
+   Both the settling and the hold grow without bound as a trial code's threshold nears the
+   reference, so some trial close enough to it stays open to one avalanche at any sample times.
+   The shift is one code and the trim stays inside 115 to 185 mV. The row stands in
+   ``signoff/pending``.
+
+Eight engines in one d_cosim instance stalled ngspice
+   A wrapper with a 56-bit output vector held the transient at time zero for over 30 minutes,
+   while four engines (28 bits) ran normally; d_cosim with Icarus does not take vectors wider
+   than 32 bits. The bench has five engines and brings out only their codes (25 bits). Icarus also
+   runs one simulation in a process, so the engines cannot be split over several instances.
+

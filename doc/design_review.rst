@@ -6,6 +6,11 @@ plan, and again later from the plan alone. Each row below is a fault they showed
 case. The last column names the run that now covers it. Figures quoted here come from the
 schematic runs named in the README.
 
+The engine now decides each bit on the second and third samples of ``det`` in a step, not the
+first two. That changed plan went to one fresh reviewer with only the specification and the plan,
+after the engine had been changed and before it landed. Its findings are the E rows, and K1 is the
+fault that led to the change.
+
 The trim yield work changed the threshold pair (four follower units behind a poly resistor R_F)
 and added a start-up kick on ``iref``, and it changed the hold-off's trip to a comparator. Each
 changed plan went to one fresh reviewer with only the specification, that plan and the
@@ -552,4 +557,54 @@ was redrawn afterwards.
      - The netlist's 1.35/1 (about 10 fF of the 22.4 fF on the ramp by ``make mismatch``) is the
        design; every figure here is from it.
      - Netlist reading.
-
+   * - K1
+     - ss_cold: ``det`` still high 100 ns after a trial code, plus one avalanche, cleared a kept
+       bit (code 7, 265 mV).
+     - blocker
+     - Decide on the samples at 200 and 300 ns.
+     - cal_photon rows, ``calphoton`` bench.
+   * - E1
+     - ss_hot, last step: the trial code's threshold is 153 mV, ``det`` settles in 242 ns and one
+       avalanche holds it about 145 ns, so one photon between about 155 and 300 ns after the code
+       clears bit 0 and the trim ends one code lower (168.8 mV).
+     - major
+     - Open, in ``signoff/pending`` with three attempts (design failures). Five-cycle steps
+       deciding at 300 and 400 ns were tried and still end one code lower, because the hold of
+       one avalanche also grows without bound as the trial nears the reference.
+     - cal_photon_code_shift_ss_hot (pending), cal_photon_threshold at five corners.
+   * - E2
+     - Two avalanches in one step, before each deciding sample, clear a kept bit (step 1 at tt:
+       code 7, about 280 mV). With 90 ns of ``det`` each, a rate r does so with a probability of
+       about (r x 90 ns) squared a kept step, 0.8 % at 1 Mcps.
+     - major
+     - Not mended: repeating a step on an avalanche would be a new engine feature. The datasheet
+       states that the trim assumes a SPAD close to dark, with these figures.
+     - Datasheet; no bench sends two photons in one step.
+   * - E3
+     - The reviewer read the ss_hot figures as contradicting each other (one code step of 4 mV).
+     - minor
+     - No fault: the steps are counted 0 to 4, and the last decides bit 0. At ss_hot the path is
+       16, 8, 12, 14, 13; code 13 trims to 153 mV (static, ``trim``) and code 12 to 168.8 mV
+       (``calphoton``, whose ramps read code 13 at 149.3 mV). The docs name the step by its bit.
+     - ``calphoton`` prints ``det_settle_ns`` for every step of pixel 0.
+   * - E4
+     - The Icarus bench lets ``det`` settle 150 ns after a code change and holds it 90 ns a photon,
+       so it never shows the ties of E1.
+     - major
+     - Kept as it is: the behavioural pixel models ``det`` away from a tie (137 ns and 89 ns are
+       the longest the transistors showed there), where the engine's answer is defined. A tie has
+       two right answers, and the transistor bench judges it.
+     - logic_bench; ``calphoton`` on transistors at five corners and eight crossings.
+   * - E5
+     - The new rule had not run at the crossings or on mismatch samples; at a crossing with less
+       comparator headroom a trial code away from the reference might settle later than 200 ns.
+     - major
+     - ``make crossings`` now runs ``calphoton`` with the whole pixel at the eight pixel crossings,
+       and the pixel's five mismatch samples at tt run the new rule in CI.
+     - The crossing record; function_mismatch and threshold_trimmed_engine_mismatch.
+   * - E6
+     - The bench places photons only 8 ns before samples, on two of the five steps.
+     - minor
+     - Kept: each ``calphoton`` run is about six minutes for five pixels. The photons before the
+       three samples follow the first cleared bit wherever the search puts it.
+     - ``calphoton``.

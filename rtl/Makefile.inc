@@ -1,5 +1,5 @@
 RTL_ENGINE := rtl/cal_engine.sv
-RTL_COSIM := build/rtl/cal_engine_cosim.vvp build/rtl/cal_engine_pair_cosim.vvp
+RTL_COSIM := build/rtl/cal_engine_cosim.vvp build/rtl/cal_engine_pair_cosim.vvp build/rtl/cal_engine_array_cosim.vvp
 
 .PHONY: rtl
 rtl: $(RTL_COSIM)

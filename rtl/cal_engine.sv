@@ -21,7 +21,6 @@ module cal_engine (
     logic       reset_n;
     logic       det_meta;
     logic       det_sync;
-    logic       det_first;                  // first of the two samples of a step
     logic [1:0] phase;
     logic [2:0] bit_index;
     state_t     state;
@@ -48,16 +47,17 @@ module cal_engine (
     end
 
     // SEQUENCE AND SEARCH
-    // After a trial code set at edge k, det_meta samples det at k+1 and k+2.
-    // Those two samples reach the decision at k+4 as det_first and det_sync,
-    // and the sample taken at k+3 is not used. A bit is cleared only when
-    // both are high, to avoid clearing it on one avalanche during calibration.
+    // After a trial code set at edge k, det_meta samples det at k+1, k+2 and
+    // k+3. The decision at k+4 takes the last two, det_sync from k+2 and
+    // det_meta from k+3, because det can take over 100 ns to settle after a
+    // trial code that stops the pixel tripping. A bit is cleared only when
+    // both are high, so one avalanche 100 ns or shorter cannot clear it.
+    // det_meta has a whole period to resolve before the decision uses it.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state     <= SETTLE;
             phase     <= 2'd0;
             bit_index <= 3'd4;
-            det_first <= 1'b0;
             code      <= 5'b10000;
             cal       <= 1'b1;
             ready     <= 1'b0;
@@ -71,10 +71,8 @@ module cal_engine (
 
                 SEARCH: begin
                     phase <= phase + 2'd1;
-                    if (phase == 2'd2)
-                        det_first <= det_sync;
                     if (phase == 2'd3) begin
-                        if (det_first && det_sync)
+                        if (det_sync && det_meta)
                             code[bit_index] <= 1'b0;
                         if (bit_index == 3'd0) begin
                             cal   <= 1'b0;

@@ -49,15 +49,17 @@ def test_engine_passes(tmp_path):
     assert values["cases"] > 60
 
 
-def test_planted_fault_fails(tmp_path):
+@pytest.mark.parametrize("fault, case", [("engine_one_sample", "second"),
+                                         ("engine_early_samples", "first")])
+def test_planted_fault_fails(tmp_path, fault, case):
     root = copy_project(tmp_path / "project")
-    patch = root / "tests" / "faults" / "engine_one_sample.patch"
+    patch = root / "tests" / "faults" / f"{fault}.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=root, check=True, capture_output=True)
     result = run_bench(root, tmp_path / "out")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["failures"] > 0
-    assert "second" in result.stdout
+    assert f"_{case}:" in result.stdout
 
 
 def test_missing_engine_fails(tmp_path):
@@ -97,15 +99,21 @@ def test_trials_and_changes():
     assert logic.expected_changes(31) == [(10, 24), (14, 28), (18, 30), (22, 31)]
 
 
+def test_sample_edges_lead_the_decision():
+    assert [logic.unused_edge(0), *logic.sample_edges(0), logic.decision_edge(0)] == [7, 8, 9, 10]
+    assert logic.sample_edges(4) == (24, 25)
+
+
 def test_window_photon_covers_one_sample():
     case = logic.curve_case("code_31", logic.curve_for(31))
     windows = logic.window_cases(case)
-    assert len(windows) == 10
+    assert len(windows) == 15
     for step in range(logic.BITS):
-        edges = [logic.edge_time(edge) for edge in logic.sample_edges(step)]
-        for which, window in zip((0, 1), windows[2 * step:2 * step + 2]):
+        edges = [logic.edge_time(edge)
+                 for edge in (logic.unused_edge(step),) + logic.sample_edges(step)]
+        for which, window in enumerate(windows[3 * step:3 * step + 3]):
             covered = [logic.covers(window.photons[0], time) for time in edges]
-            assert covered == [which == 0, which == 1]
+            assert covered == [which == index for index in range(3)]
 
 
 def test_train_never_covers_both_samples():

@@ -17,7 +17,7 @@ module cal_engine_reset_tb;
     logic       ready;
 
     int     lag_ns;
-    real    lag = 60.0;                     // ns from a code change to det
+    real    lag = 150.0;                    // ns from a code change to det
     bit     following = 1'b0;               // det follows the pixel in the last search
     bit     counting = 1'b0;
     int     unknown_edges = 0;

@@ -16,8 +16,8 @@ module cal_engine_tb;
     logic       cal;
     logic       ready;
 
-    real    lag = 60.0;                     // ns from a code change to det
-    real    photon_width = 30.0;            // ns
+    real    lag = 150.0;                    // ns from a code change to det
+    real    photon_width = 90.0;            // ns
     int     threshold [0:31];               // uV
     int     anode;                          // uV
     logic   curve_det;

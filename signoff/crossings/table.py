@@ -18,7 +18,9 @@ FIGURES = {
     "pixel": ["count_errors", "delay_ns", "rearm1_delay_ns", "quench_rise_ns", "quench_hold_mv",
               "reset_ns", "holdoff_ns", "rst_width_ns", "dead_time_ns", "rearm_margin_mv",
               "pre_over_supply_v", "event_energy_pj", "code", "trim_threshold_mv"],
+    "calphoton": ["code", "code_shift", "threshold_mv", "photon_lead_ns"],
 }
+WHOLE_PIXEL = ["pixel", "calphoton"]
 # Rows that the specification sets at typical only, which a run at another corner still prints
 TYPICAL_ONLY = ["detect_delay_fast", "static_power", "function_typical", "jitter"]
 HEAD = """Crossing runs
@@ -26,17 +28,18 @@ HEAD = """Crossing runs
 
 The short benches (trim, hold-off, pair start-up) were run once at all twenty combinations of the
 five processes, both supply ends (1.62 and 1.98 V) and both temperature ends (-40 and 125 C),
-and the whole pixel at eight of them, outside CI, with ``make -j8 -k crossings`` (corners in
-``signoff/crossings/thoquen_crossings.toml``). The twenty corners are named r_PROCESS_SUPPLY_TEMP
-and have resistors and capacitors high, the side that slows the pair start-up; the trim and the
-hold-off do not depend on the passives. Drawn blocks are simulated from their extracted layouts,
-the rest from the schematic. This file is written from the run logs by
-``python3 signoff/crossings/table.py``; a cell reads "none" where the bench printed no value.
+and the whole pixel and the calibration with one photon (``calphoton``) at eight of them, outside
+CI, with ``make -j8 -k crossings`` (corners in ``signoff/crossings/thoquen_crossings.toml``). The
+twenty corners are named r_PROCESS_SUPPLY_TEMP and have resistors and capacitors high, the side
+that slows the pair start-up; the trim and the hold-off do not depend on the passives. Drawn blocks
+are simulated from their extracted layouts, the rest from the schematic. This file is written from
+the run logs by ``python3 signoff/crossings/table.py``; a cell reads "none" where the bench printed
+no value.
 
-Pixel corners: ff_cold_hv (ff, 1.98 V, -40 C), ff_hot_lv (ff, 1.62 V, 125 C), ss_hot_hv (ss,
-1.98 V, 125 C), sf_cold_lv (sf, 1.62 V, -40 C), fs_hot_hv (fs, 1.98 V, 125 C), fs_hot_lv (fs,
-1.62 V, 125 C), ss_rc_low (ss, 1.62 V, 125 C, resistors and capacitors low), ff_rc_high (ff,
-1.98 V, 125 C, resistors and capacitors high).
+Corners of the whole-pixel benches: ff_cold_hv (ff, 1.98 V, -40 C), ff_hot_lv (ff, 1.62 V, 125 C),
+ss_hot_hv (ss, 1.98 V, 125 C), sf_cold_lv (sf, 1.62 V, -40 C), fs_hot_hv (fs, 1.98 V, 125 C),
+fs_hot_lv (fs, 1.62 V, 125 C), ss_rc_low (ss, 1.62 V, 125 C, resistors and capacitors low),
+ff_rc_high (ff, 1.98 V, 125 C, resistors and capacitors high).
 """
 
 
@@ -94,7 +97,7 @@ def table(bench):
     lines.append("   * - Corner")
     lines += [f"     - {name}" for name in figures]
     notes = []
-    for corner in PIXEL_CORNERS if bench == "pixel" else RANGE_CORNERS:
+    for corner in PIXEL_CORNERS if bench in WHOLE_PIXEL else RANGE_CORNERS:
         for label, values in runs(bench, corner).items():
             lines.append(f"   * - {corner} {label}".rstrip())
             lines += [f"     - {values.get(name, 'none')}" for name in figures]

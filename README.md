@@ -76,7 +76,7 @@ sharing the machine, so its time does not replace the figure below. The changed 
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Detection delay, 0.6 V excess, every armed photon | at most 1.2 ns | 1.182 ns (photon 1 ns after re-arm) | fs_hot |
+| Detection delay, 0.6 V excess, armed photons after `ready` and after hold-off resets | at most 1.2 ns | 1.182 ns (photon 1 ns after re-arm) | fs_hot |
 | Detection delay one code higher in threshold, model bench's SPAD run (project row) | at most 1.2 ns | 1.167 ns | fs_hot |
 | Detection delay of the photons 1 to 30 ns after `rst` falls (project rows) | at most 1.2 ns | 1.182 ns | fs_hot |
 | Detection delay at tt, stretch | at most 0.6 ns | 0.920 ns, missed | tt |
@@ -113,6 +113,10 @@ sharing the machine, so its time does not replace the figure below. The changed 
 | Unknown outputs after reset | 0 | 0 | Icarus |
 | Worst setup or hold slack of the routed engine, 5 % derate | at least 0 ns | 0.157 ns (hold) | ff -40 C 1.95 V |
 | Routing, antenna and GDS DRC violations of the routed engine | 0 | 0 | OpenROAD, KLayout |
+
+A photon in the first few nanoseconds after the calibration-end `rst` falls fails the 1.2 ns
+detection-delay row at ss_hot and tt: `pre` has not yet settled from its calibration level to
+its armed one, and no row judges those photons yet.
 
 The re-arm takes its time as follows after the hold-off ends (pixel bench, five corners):
 0.2 to 0.4 ns from `ho` to `rst`, 0.2 to 0.4 ns for the anode to fall, then `pre` relaxes with the
@@ -217,15 +221,17 @@ roughly 65 to 70 minutes; that was not measured.
 | `anode` | inout | 0 to vdd | SPAD anode |
 | `vref` | in | 150 mV | calibration reference, through its own source impedance |
 | `iref` | out | about vdd - 0.85 V | 1 uA reference sunk by the bench |
-| `det` | out | CMOS | high from detection to the start of reset |
+| `det` | out | CMOS | high from detection to the start of reset; drives one sky130_fd_sc_hd__buf_2 input placed at the pixel; buffer it there before any longer wire. The detection-delay figures hold for that load. |
 | `code4` to `code0` | in | CMOS | DAC code, a larger code gives a lower threshold |
 | `cal` | in | CMOS | 1: calibration switch on, quench, reset, keeper and hold-off off; falling fires one `rst` |
 | `sel1`, `sel0` | in | CMOS | hold-off setting, 01 nominal |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V | one supply |
 
-The engine (`rtl/cal_engine.sv`) holds `cal` high with code 10000, waits 4 cycles, runs 5 SAR
-steps of 4 cycles and clears a bit only when both fresh samples of `det` are high. `cal` falls
-after the last decision and `ready` rises one cycle later, 2.65 us after `enable` at 10 MHz (pixel bench at tt).
+The engine (`rtl/cal_engine.sv`) holds `cal` high with code 10000, waits 4 cycles and runs 5 SAR
+steps of 4 cycles. It samples `det` 100, 200 and 300 ns after each trial code and clears the bit
+only when the last two samples are high, since `det` can take up to about 140 ns to fall after a
+trial code that stops the pixel tripping. `cal` falls after the last decision and `ready` rises
+one cycle later, 2.65 us after `enable` at 10 MHz (pixel bench at tt).
 
 ## Benches
 
@@ -238,7 +244,8 @@ after the last decision and `ready` rises one cycle later, 2.65 us after `enable
 | `jitter` | trim, then `.noise` at the trip point, input noise over the anode slope of a 0.6 V avalanche | `jitter_ps` (an estimate from `.noise`) |
 | `opspread` | bias currents and the pair's trip on ideal currents, for `make mismatch` | `i_l_ua`, `i_0_ua`, `i_u_na`, `i_0_minus_i_l_ua`, `pair_trip_mv` |
 | `model` | the model's fits from block runs, and the whole pixel with the SPAD at 0.6 and 1.2 V excess | `delay_ns`, `transistor_delay_ns`, `delay_error_pct`, the fitted parameters, `jitter_ps` |
-| `logic` | the engine in Icarus on behavioural pixels that follow the model's threshold curves, and its reset test | `failures`, `reset_unknowns`, `cases` |
+| `calphoton` | five pixels trimmed by five engines from a 20 ns supply ramp, held in calibration, then swept by a `vref` ramp; pixel 0 sees no photon, pixels 1 to 3 one photon 8 ns before the first, second or third sample of the step after the first cleared bit (placed by bench logic from the code), pixel 4 one photon 8 ns before the last sample of the last step | `threshold_mv` (each pixel), `code` (pixel 0), `code_shift` (each pixel with a photon, codes from pixel 0's), `photon_lead_ns` (photon to its sample's clock edge), `det_settle_ns` (pixel 0, trial code to the last edge of `det`, each step) |
+| `logic` | the engine in Icarus on behavioural pixels whose `det` follows the model's threshold curves 150 ns after each code change, with photons that hold `det` for 90 ns at each of a step's three samples and in seeded trains, and its reset test | `failures`, `reset_unknowns`, `cases` |
 | `flow` | the stock sky130_fd_sc_hd OpenROAD flow on the engine (`flow/`), then OpenSTA at ss and ff, -40 and 100 C, with a 5 % derate, antennas, unrouted nets and KLayout DRC of the GDS | `worst_slack_ns`, `violations`, slack at each corner |
 | `countloss` | the whole pixel on a seeded photon train, for `make countloss` | `counted`, `model_counted`, `dead_time_ns`, `window_ns` |
 
@@ -275,6 +282,7 @@ waveforms, `tests/test_logic_bench.py` the engine's bench on the engine and on a
 | A detector unit of the pair drawn in the follower's role | `tests/faults/pair_unit_role.patch` | LVS in `signoff/bias_pair.toml` |
 | C_c drawn at half its area (9.9 x 9.9 um in place of 14 x 14) | `tests/faults/coupling_half_area.patch` | row detect_delay in `signoff/thoquen.toml` (1.303 ns at fs_hot) |
 | The engine clears a bit on one sample of `det` | `tests/faults/engine_one_sample.patch` | row logic_bench (10 failures) |
+| The engine decides on the first two samples of a step, before `det` has settled | `tests/faults/engine_early_samples.patch` | row logic_bench (48 failures) |
 
 ## Repository
 
