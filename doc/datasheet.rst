@@ -570,11 +570,10 @@ and the pair's units are interleaved in one well with dummies.
 Open items
 ----------
 
-The four-unit follower with R_F, the start-up kick and the gate-selected hold-off came after the
-last ``make crossings``, so the crossing record (``doc/crossings.rst``) still describes the
-two-unit follower and the inverter-trip hold-off. It is not rerun on this design. Runs of the
-short benches in a separate checkout on the new pair and DAC, with the drawn blocks, read at the
-twenty corners of the range:
+``make -j8 -k crossings`` ran on this design, with the drawn blocks extracted: the trim, hold-off
+and pair start-up benches at the twenty corners of the range and the whole pixel and the
+calibration with one photon (``calphoton``) at eight crossings (``doc/crossings.rst``). No row of
+these benches is missed there. Worst over the twenty corners:
 
 .. list-table::
    :header-rows: 1
@@ -583,8 +582,8 @@ twenty corners of the range:
      - Worst over the twenty corners
      - Where
      - Limit
-   * - Hold-off at 01 (schematic of ``holdoff_delay``, run before the start-up kick was added to ``bias_dac``)
-     - 7.29 to 9.63 ns
+   * - Hold-off at 01 (schematic of ``holdoff_delay``)
+     - 7.27 to 9.63 ns
      - ff 1.98 V -40 C, ss 1.62 V -40 C
      - 6 to 11 ns
    * - Threshold at code 31
@@ -599,15 +598,23 @@ twenty corners of the range:
      - 155.1 mV
      - fs 1.62 V -40 C
      - at least 150 mV
+   * - Pair start-up
+     - 224.3 ns
+     - sf 1.62 V -40 C
+     - at most 300 ns
 
 These stand in ``signoff/pending``:
 
-- The crossing record of the range top and of the pair start-up, until ``make crossings`` is
-  rerun on this design.
 - The hold-off's sigma over 20 samples at tt, 0.412 ns against 0.35 ns (``signoff run``).
 - The spread record's two checks: the model's untrimmed sigma is 20 % above the transistors'
   (at most 15 %), and its trimmed code comes within 0.1 code of the end of the range at four
   sigma (at least 2).
+- One photon before the last sample of the last step at ss_hot moves the trim by one code (to
+  168.8 mV), because that trial code sits 3 mV from the reference (see the calibration engine
+  above).
+- A photon in the first few nanoseconds after the calibration-end ``rst`` falls is detected in
+  more than 1.2 ns at ss_hot, tt and fs_hot, because ``pre`` has not settled from its calibration
+  level to its armed one. No bench sends such a photon yet.
 
 The fresh reading of the new pair and DAC (design review B1 and B2) found the range top only 243
 to 253 mV at one whole unit of excess current at the cold corners, where no row draws mismatch

@@ -321,11 +321,11 @@ was redrawn afterwards.
        233.5 mV at ff 1.98 V -40 C.
      - major
      - ``make crossings`` runs the trim, hold-off and pair start-up benches at all twenty corners of
-       the range, each with the passives high, and the whole pixel at eight crossings. Two rows
-       miss there: the range top (233.5 mV at ff 1.98 V -40 C) and the pair start-up (314.2 ns at
-       sf 1.98 V -40 C). Both stand in ``signoff/pending`` with three recorded attempts each.
-     - ``doc/crossings.rst``; ``crossing_dac_range_high`` and ``crossing_pair_startup`` in
-       ``signoff/pending``.
+       the range, each with the passives high, and the whole pixel and ``calphoton`` at eight
+       crossings. On the four-unit follower with R_F and the start-up kick no row misses there:
+       the range top is at least 261.2 mV (ff 1.98 V -40 C) and the pair start-up at most
+       224.3 ns (sf 1.62 V -40 C).
+     - ``doc/crossings.rst``.
    * - R34
      - ``pre`` peaked 0.11 to 0.18 V above the supply at every quench, and the sense node 0.03 V
        lower.
