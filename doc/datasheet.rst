@@ -95,16 +95,16 @@ the second and third of three samples of ``det``, taken 200 and 300 ns after the
 ``det`` has settled from the previous code by the first of them. A bit is cleared only when both
 are high. It drops ``cal`` after the last decision and raises ``ready`` one cycle later.
 
-A single avalanche during calibration holds ``det`` high for at most about 90 ns, less than the
-100 ns between the two samples, so it cannot clear a bit whose trial code keeps the pixel from
+A single avalanche during calibration holds ``det`` high for at most about 90 ns, less than the 100
+ns between the two samples, so it cannot clear a bit whose trial code keeps the pixel from
 tripping. The exception is a trial code whose static threshold lies within a few mV of the
 reference: there ``det`` settles more slowly than 200 ns and one avalanche holds it longer, so it
-can still move the trim by one code. In the ``calphoton`` bench (drawn blocks extracted, 0.6 V
-excess) this happens at ss_hot, where the last trial code sits 3 mV from the reference and the
-trim ends one code lower, at 168.8 mV. Two avalanches within one step can still clear any bit, so
-the trim assumes a SPAD close to dark. With each avalanche holding ``det`` for up to 90 ns,
-avalanches at a rate r clear a kept bit with a probability of about (r x 90 ns) squared a step,
-8e-5 at 100 kcps and 0.8 % at 1 Mcps.
+can still move the trim by one code. In the ``calphoton`` bench (``signoff run`` of commit b381fc0,
+drawn blocks extracted, 0.6 V excess) this happens at ss_hot, where the last trial code sits 3 mV
+from the reference and the trim ends one code lower, at 168.8 mV. Two avalanches within one step
+can still clear any bit, so the trim assumes a SPAD close to dark. With each avalanche holding
+``det`` for up to 90 ns, avalanches at a rate r clear a kept bit with a probability of about (r x
+90 ns) squared a step, 8e-5 at 100 kcps and 0.8 % at 1 Mcps.
 
 Operating conditions
 --------------------

@@ -519,7 +519,7 @@ A trial code 3 mV from the reference at ss_hot
 
 Eight engines in one d_cosim instance stalled ngspice
    A wrapper with a 56-bit output vector held the transient at time zero for over 30 minutes,
-   while four engines (28 bits) ran normally; d_cosim with Icarus does not take vectors wider
-   than 32 bits. The bench has five engines and brings out only their codes (25 bits). Icarus also
+   while four engines (28 bits) ran normally. Widths between were not tried. The bench has five
+   engines and brings out only their codes (25 bits). Icarus also
    runs one simulation in a process, so the engines cannot be split over several instances.
 

@@ -2,8 +2,8 @@
 `timescale 1ns/1ps
 
 // The netlist connects to both vectors by position, MSB first, so this bit
-// order must not change. d_cosim with Icarus stalls the simulation when a
-// vector is wider than 32 bits, so only the codes are brought out.
+// order must not change. A 56-bit output vector stalled d_cosim with Icarus
+// at time zero, while 28 bits ran, so only the codes are brought out.
 //   din  = {det[4:0], enable, clk}
 //   dout = {code[4:0]} of engine 4 down to engine 0
 module cal_engine_array_cosim (

@@ -54,64 +54,60 @@ stays closed.
 ## Results
 
 Every figure below is from `signoff run signoff/thoquen.toml` in a clean-clone `.ci/run` of the
-commit that added the range-end mismatch rows (the design of the coupling switch), worst over the five locked corners (tt 1.8 V 27 C,
-ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C and fs_hot, fs 1.62 V 125 C with
-resistors and capacitors low) and both excess biases where the row has them. The five drawn blocks
-(`bias_dac`, `bias_pair`, `comparator`, `quench_switch`, `reset_switch`) are simulated from their
-extracted layouts, and `holdoff_delay`, `cal_switch` and `coupling_switch` from the schematic. The
-wires between blocks are allowances in `circuits/pixel.sp` (10 fF on `anode`, 6 fF on `pre`,
-3 fF on `sense`, from the floorplan and growth budget in `doc/mismatch.rst`) and estimates
-elsewhere, so `signoff run` reports the rows "met on the schematic". The pixel bench runs the whole
-pixel with the engine in d_cosim, with photons 1, 3, 10 and 30 ns after `rst` falls and one inside
-`rst` as well as the regular train.
-
-The four-unit follower with R_F, the start-up kick on `iref` and the gate-selected hold-off came
-after that run, and the table is not yet redone for them. In the clean-clone `.ci/run` of commit
-41d9cd8, which brought them in, the six block configurations passed and `signoff run
-signoff/thoquen.toml` judged 47 of 48 spec items met, the open one being the pending
-`holdoff_sigma` (0.412 ns against 0.35 ns), and 3 of 3 planted faults were caught; the run
-exited 0 and ended SIGNOFF OPEN. It took 54 min wall and 201 min CPU with other simulations
-sharing the machine, so its time does not replace the figure below. The changed rows' figures from separate runs are in the datasheet's open items and in
-`doc/design_review.rst` (R23, R25, B and H rows).
+commit that moved the engine's deciding samples (b381fc0), worst over the five locked corners
+(tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C and fs_hot, fs
+1.62 V 125 C with resistors and capacitors low) and both excess biases where the row has them.
+The five drawn blocks (`bias_dac`, `bias_pair`, `comparator`, `quench_switch`, `reset_switch`)
+are simulated from their extracted layouts, and `holdoff_delay`, `cal_switch` and
+`coupling_switch` from the schematic. The wires between blocks are allowances in
+`circuits/pixel.sp` (10 fF on `anode`, 6 fF on `pre`, 3 fF on `sense`, from the floorplan and
+growth budget in `doc/mismatch.rst`) and estimates elsewhere, so `signoff run` reports the rows
+"met on the schematic". The pixel bench runs the whole pixel with the engine in d_cosim, with
+photons 1, 3, 10 and 30 ns after `rst` falls and one inside `rst` as well as the regular train.
+The run exited 0 with SIGNOFF OPEN: 50 of 52 spec items met, the two open ones on the pending
+list, and 4 of 4 planted faults caught. The six block configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Detection delay, 0.6 V excess, armed photons after `ready` and after hold-off resets | at most 1.2 ns | 1.182 ns (photon 1 ns after re-arm) | fs_hot |
-| Detection delay one code higher in threshold, model bench's SPAD run (project row) | at most 1.2 ns | 1.167 ns | fs_hot |
-| Detection delay of the photons 1 to 30 ns after `rst` falls (project rows) | at most 1.2 ns | 1.182 ns | fs_hot |
-| Detection delay at tt, stretch | at most 0.6 ns | 0.920 ns, missed | tt |
-| Quench rise, 1.2 V excess | at most 2.5 ns | 1.140 ns | ss_hot |
-| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 397 mV above | ss_cold |
-| Reset, within 50 mV of rest | at most 3 ns | 0.405 ns | ss_hot |
-| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.75 to 10.28 ns | fs_hot |
-| Hold-off at 01, whole pixel, shortest and longest (project rows) | 6 to 11 ns | 7.75 to 10.48 ns | fs_hot |
-| Width of `rst` after the hold-off, pixel / hold-off bench (project rows) | at most 3 ns | 1.40 to 2.58 / 1.41 to 2.59 ns | ss_hot |
+| Detection delay, 0.6 V excess, armed photons after `ready` and after hold-off resets | at most 1.2 ns | 1.177 ns (photon 1 ns after re-arm) | fs_hot |
+| Detection delay one code higher in threshold, model bench's SPAD run (project row) | at most 1.2 ns | 1.136 ns | fs_hot |
+| Detection delay of the photons 1 to 30 ns after `rst` falls (project rows) | at most 1.2 ns | 1.177 ns | fs_hot |
+| Detection delay at tt, stretch | at most 0.6 ns | 0.886 ns, missed | tt |
+| Quench rise, 1.2 V excess | at most 2.5 ns | 1.145 ns | ss_hot |
+| Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 398 mV above | ss_cold |
+| Reset, within 50 mV of rest | at most 3 ns | 0.409 ns | ss_hot |
+| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.44 to 9.63 ns | ss_cold |
+| Hold-off at 01, whole pixel, shortest and longest (project rows) | 6 to 11 ns | 7.42 to 9.70 ns | ss_cold |
+| Hold-off at 01, 20 mismatch samples at tt, each / sigma (project rows) | 6.5 to 10.5 / at most 0.35 ns | 7.38 to 9.14 / 0.412 ns, sigma pending | tt |
+| Width of `rst` after the hold-off, pixel / hold-off bench (project rows) | at most 3 ns | 1.40 to 2.57 / 1.41 to 2.59 ns | ss_hot |
 | Width of the calibration-end `rst` (project row) | at most 3 ns | 1.07 to 2.13 ns | ss_hot |
-| Dead time, `det` rising to `rst` falling, every event (project row) | at most 14 ns | 9.16 to 12.42 ns | fs_hot |
-| SPAD charge of a photon 0.6 ns after `rst` rises, 0.6 / 1.2 V excess (project rows) | at most 1 / 2 pC | 0.64 / 1.23 pC | ss_hot |
+| Dead time, `det` rising to `rst` falling, every event (project row) | at most 14 ns | 8.82 to 12.05 ns | ss_hot |
+| SPAD charge of a photon 0.6 ns after `rst` rises, 0.6 / 1.2 V excess (project rows) | at most 1 / 2 pC | 0.64 / 1.24 pC | ss_hot |
 | SPAD charge from `cal` falling, with a photon 2 ns after it, 0.6 / 1.2 V excess (project rows) | at most 1 / 2 pC | 0.28 / 0.77 pC | ss_hot / ff_hot |
-| `pre` and the sense node above the supply, every event after the trim (project rows) | at most 0.1 V | -0.084 / -0.180 V | ss_cold |
-| Threshold after trim, trim bench | 115 to 185 mV | 159.4 to 164.9 mV | ss_cold |
-| Threshold after trim, 20 mismatch samples at tt | 115 to 185 mV | 151.0 to 171.0 mV | tt |
-| Trimmed code from the nearer end, corners / 20 samples (project rows) | at least 3 / 2 | 9 / 5 | ff_hot / tt |
-| Threshold with the engine's code, whole pixel | 115 to 185 mV | 159.0 to 164.2 mV | ss_cold |
-| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 152.9 to 169.3 mV | tt |
-| Threshold at code 31 | at most 60 mV | -19.7 to 43.8 mV | fs_hot |
-| Highest threshold over the codes | at least 240 mV | 276 to 422 mV | tt |
-| Same, 20 mismatch samples at tt (project row, pending) | at least 240 mV | 221.0 mV, 3 of 20 missed | tt |
-| Threshold at code 31, 20 mismatch samples at fs_hot (project row) | at most 60 mV | 52.0 mV | fs_hot |
+| `pre` and the sense node above the supply, every event after the trim (project rows) | at most 0.1 V | -0.080 / -0.173 V | ss_cold |
+| Threshold after trim, trim bench | 115 to 185 mV | 150.5 to 159.0 mV | ss_cold |
+| Threshold after trim, 20 mismatch samples at tt | 115 to 185 mV | 150.9 to 175.1 mV | tt |
+| Trimmed code from the nearer end, corners / 20 samples (project rows) | at least 3 / 2 | 11 / 5 | ss_cold / tt |
+| Threshold with the engine's code, whole pixel | 115 to 185 mV | 150.6 to 167.7 mV | ff_hot |
+| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 155.3 to 166.8 mV | tt |
+| Threshold after a trim with one photon 8 ns before a sample of `det`, `calphoton` (project row) | 115 to 185 mV | 149.3 to 168.8 mV | ss_hot |
+| Codes that one such photon moves the trim, four corners / ss_hot (project rows) | 0 | 0 / 1, ss_hot pending | ss_hot |
+| Threshold at code 31 | at most 60 mV | -104.9 to -8.9 mV | fs_hot |
+| Highest threshold over the codes | at least 240 mV | 309 to 460 mV | tt |
+| Same, 20 mismatch samples at tt (project row) | at least 240 mV | 276.4 mV | tt |
+| Threshold at code 31, 20 mismatch samples at fs_hot (project row) | at most 60 mV | 46.8 mV | fs_hot |
 | Detector headroom at the trip (project row) | at least 150 mV | 181 mV | fs_hot |
-| Pair start-up | at most 300 ns | 239 ns | ss_hot |
+| Pair start-up | at most 300 ns | 219.7 ns | ss_cold |
 | Start-up, enable to first detection | at most 4 us | 2.721 us | fs_hot |
 | Photons missed or counted twice, corners and 5 mismatch samples | 0 | 0 | all |
-| Re-arm margin of the sense node (project row) | at least 50 mV | 117.9 mV | ff_hot |
-| Energy of one detection (project row) | at most 3 pJ | 1.73 pJ | ff_hot |
-| Static power at tt | at most 15 uW | 12.85 uW | tt |
-| Jitter, estimated from .noise, stretch | at most 15 ps | 2.46 ps | tt |
-| Model detection delay against the transistors, 0.6 V excess | at most 15 % | 6.2 % | ff_hot |
-| Engine's self-checking bench against the model, failures | 0 | 0 (73 cases) | Icarus |
+| Re-arm margin of the sense node (project row) | at least 50 mV | 96.7 mV | ff_hot |
+| Energy of one detection (project row) | at most 3 pJ | 2.41 pJ | ff_hot |
+| Static power at tt | at most 15 uW | 13.55 uW | tt |
+| Jitter, estimated from .noise, stretch | at most 15 ps | 2.34 ps | tt |
+| Model detection delay against the transistors, 0.6 V excess | at most 15 % | 7.3 % | tt |
+| Engine's self-checking bench against the model, failures | 0 | 0 (83 cases) | Icarus |
 | Unknown outputs after reset | 0 | 0 | Icarus |
-| Worst setup or hold slack of the routed engine, 5 % derate | at least 0 ns | 0.157 ns (hold) | ff -40 C 1.95 V |
+| Worst setup or hold slack of the routed engine, 5 % derate | at least 0 ns | 0.159 ns (hold) | ff -40 C 1.95 V |
 | Routing, antenna and GDS DRC violations of the routed engine | 0 | 0 | OpenROAD, KLayout |
 
 A photon in the first few nanoseconds after the calibration-end `rst` falls fails the 1.2 ns
@@ -121,8 +117,8 @@ its armed one, and no row judges those photons yet.
 The re-arm takes its time as follows after the hold-off ends (pixel bench, five corners):
 0.2 to 0.4 ns from `ho` to `rst`, 0.2 to 0.4 ns for the anode to fall, then `pre` relaxes with the
 coupling switch open and the switch closes 0.5 to 0.9 ns into `rst`, and `rst` falls 1.4 to 2.6 ns
-after it rose. `pre` then stands 8 to 44 mV above its rest, and the sense node at most a few mV
-above its own. The coupling switch adds about 0.06 ns to the detection delay at fs_hot (its
+after it rose. `pre` then stands 0 to 71 mV above its rest (`rearm_pre_mv` in the run above),
+and the sense node at most a few mV above its own. The coupling switch adds about 0.06 ns to the detection delay at fs_hot (its
 channel and junctions on the anode); C_c at 14 x 14 um (was 13 x 13) gives back about 0.02 ns.
 
 Each drawn block has a configuration of its own (`signoff/BLOCK.toml`, tt, ss_cold and ff_hot),
@@ -211,10 +207,11 @@ make test     # installs numpy and pytest if missing, then runs the measurement 
 `make layout` draws the five blocks into `build/layout/` from their Magic scripts, `make signoff`
 runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the whole of CI:
 tools, build, `make test`, `signoff run`, and the pending list. On the 8-core machine the whole
-of `.ci/run` took 23 min 6 s of wall time and 124 min of CPU time (user plus system,
-`/usr/bin/time`) on a clean clone with an empty HOME, on the commit that dropped `armed_at` (27 min
-20 s and 128 min on the one before it). By its CPU time a 2-core machine would take
-roughly 65 to 70 minutes; that was not measured.
+of `.ci/run` took 81 min 26 s of wall time and 459 min of CPU time (user plus system,
+`/usr/bin/time`) on a clean clone of b381fc0 with an empty HOME and nothing else running. Most
+of it is the pixel bench (20 runs of about 11 min each) and the trim bench (45 runs). By its CPU
+time a 2-core machine would take about 230 minutes, over the 100 minutes that CI may take there
+and far over the specification's 30-minute aim; this stands in `signoff/pending` (`ci_time`).
 `make -j4 crossings`, `make mismatch` and the model's records above run outside CI.
 
 ## Pixel ports
