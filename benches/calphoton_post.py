@@ -1,11 +1,12 @@
 import os
 import sys
+from functools import cached_property
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from thoquen.measure import MeasureError, crossings, report, threshold_from_sweeps, time_to_next
+from thoquen.measure import MeasureError, crossings, report, threshold_from_ramps, time_to_next
 from thoquen.raw import read_raw
 
 PIXELS = 5                      # pixel 0 has no photon
@@ -15,11 +16,6 @@ FIRED = 0.2                     # V the anode must climb within FIRE_SPAN of the
 FIRE_SPAN = 2e-9
 SEARCH = (0.6e-6, 2.55e-6)      # from before the first decision to the last one
 SAME_CHANGE = 1e-9              # bits that move this close together make one code change
-
-
-def window(t, v, span):
-    inside = (t >= span[0]) & (t <= span[1])
-    return v[inside]
 
 
 class Run:
@@ -47,10 +43,13 @@ class Run:
             raise MeasureError(f"the photon of pixel {pixel} did not fire its SPAD")
         return onset
 
+    @cached_property
+    def clock_edges(self):
+        return crossings(self.t, self.waves["v(clock)"], self.half, "rise")
+
     def lead(self, pixel):
         """Time from the photon to the next sampling edge of the clock."""
-        edges = crossings(self.t, self.waves["v(clock)"], self.half, "rise")
-        return float(time_to_next([self.onset(pixel)], edges)[0])
+        return float(time_to_next([self.onset(pixel)], self.clock_edges)[0])
 
     def shift(self, pixel):
         """Codes between the photon's pixel and the pixel without one."""
@@ -77,12 +76,9 @@ class Run:
         return settles
 
     def threshold(self, pixel):
-        t, waves = self.t, self.waves
-        anode, det = waves[f"v(x{pixel}.anode)"], waves[f"v(x{pixel}.det)"]
-        found = threshold_from_sweeps(window(t, anode, UP_SWEEP), window(t, det, UP_SWEEP),
-                                      window(t, anode, DOWN_SWEEP), window(t, det, DOWN_SWEEP),
-                                      self.half)
-        return found.mean
+        waves = self.waves
+        return threshold_from_ramps(self.t, waves[f"v(x{pixel}.anode)"], waves[f"v(x{pixel}.det)"],
+                                    UP_SWEEP, DOWN_SWEEP, self.half).mean
 
 
 def figures(run):

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from thoquen.measure import (MeasureError, avalanche_charge, average, count_errors,
                              crossings, detection_due, event_energy, highest, isolated,
                              quench_margin, report, reset_time, since_last_edge,
-                             threshold_from_sweeps, time_to_next, worst)
+                             threshold_from_ramps, time_to_next, worst)
 from thoquen.raw import read_raw
 
 REFERENCE_CURRENT = 1e-6
@@ -30,11 +30,6 @@ def first_after(times, start):
     if later.size == 0:
         raise MeasureError(f"no edge after {start:.4g} s")
     return later[0]
-
-
-def window(t, v, span):
-    inside = (t >= span[0]) & (t <= span[1])
-    return v[inside]
 
 
 class Pixel:
@@ -222,10 +217,8 @@ def figures(pixel):
         return sum(int(high) << bit for bit, high in enumerate(bits))
 
     def trim_threshold():
-        threshold = threshold_from_sweeps(window(t, waves["v(anode2)"], UP_SWEEP),
-                                          window(t, waves["v(det2)"], UP_SWEEP),
-                                          window(t, waves["v(anode2)"], DOWN_SWEEP),
-                                          window(t, waves["v(det2)"], DOWN_SWEEP), pixel.half)
+        threshold = threshold_from_ramps(t, waves["v(anode2)"], waves["v(det2)"], UP_SWEEP,
+                                         DOWN_SWEEP, pixel.half)
         return threshold.mean * 1e3
 
     return {

@@ -8,7 +8,8 @@ import pytest
 from thoquen.measure import (MeasureError, avalanche_charge, average, band_entry,
                              count_errors, crossings, detection_due, edge_delay, event_energy,
                              highest, isolated, lowest, quench_margin, report, reset_time,
-                             settle_time, since_last_edge, threshold_from_sweeps, time_to_next,
+                             settle_time, since_last_edge, threshold_from_ramps,
+                             threshold_from_sweeps, time_to_next,
                              worst)
 from thoquen.raw import WaveformError, read_raw, read_wrdata
 
@@ -69,6 +70,21 @@ def test_threshold_either_order():
         assert result.up == pytest.approx(0.160, abs=1e-9)
         assert result.down == pytest.approx(0.140, abs=1e-9)
         assert result.mean == pytest.approx(0.150, abs=1e-9)
+
+
+def test_threshold_from_ramps_in_time_windows():
+    # anode down 0.3 to 0 V over 0 to 1 us, then up over 1 to 2 us; det flips at 140 and 160 mV
+    t = np.linspace(0, 2e-6, 20001)
+    anode = np.where(t < 1e-6, 0.3 * (1 - t / 1e-6), 0.3 * (t - 1e-6) / 1e-6)
+    det = np.where(t < 1e-6, anode > 0.140, anode > 0.160) * 1.8
+    for first, second in (((0, 1e-6), (1e-6, 2e-6)), ((1e-6, 2e-6), (0, 1e-6))):
+        found = threshold_from_ramps(t, anode, det, first, second, 0.9)
+        assert found.up == pytest.approx(0.160, abs=1e-4)
+        assert found.down == pytest.approx(0.140, abs=1e-4)
+    with pytest.raises(MeasureError):
+        threshold_from_ramps(t, anode, det, (0, 1e-6), (0, 0.5e-6), 0.9)
+    with pytest.raises(ValueError):
+        threshold_from_ramps(t, anode, det[:-1], (0, 1e-6), (1e-6, 2e-6), 0.9)
 
 
 def test_threshold_bad_sweeps_fail():

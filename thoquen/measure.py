@@ -238,6 +238,15 @@ def threshold_from_sweeps(v_first, det_first, v_second, det_second, level, edge=
     return Threshold((up + down) / 2, up, down)
 
 
+def threshold_from_ramps(t, anode, det, first, second, level):
+    """threshold_from_sweeps on two time windows of one run, each a (start, stop) pair."""
+    t, anode = _waveform(t, anode)
+    t, det = _waveform(t, det)
+    spans = [(t >= start) & (t <= stop) for start, stop in (first, second)]
+    return threshold_from_sweeps(anode[spans[0]], det[spans[0]], anode[spans[1]], det[spans[1]],
+                                 level)
+
+
 def _sweep(v, det):
     v = np.asarray(v, dtype=float)
     det = np.asarray(det, dtype=float)
