@@ -46,7 +46,8 @@ xq vdd 0 q_on anode quench_switch
 canode anode 0 130f
 xr vdd 0 rst cal q_on anode reset_switch
 crst rst 0 10f        $ comparator gates on rst
-xc vdd 0 anode ccb det rst cal coupling_switch
+xc vdd 0 anode ccb det rst cal vref coupling_switch
+vvref vref 0 0.15
 cccb ccb 0 340f       $ C_c with pre held
 
 .tran 10p {70n+2*span} 0 10p

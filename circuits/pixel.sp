@@ -7,7 +7,7 @@ xhold vdd vss vbho det cal sel1 sel0 q_on rst holdoff_delay
 xquench vdd vss q_on anode quench_switch
 xreset vdd vss rst cal q_on anode reset_switch
 xcal vdd vss cal vref anode cal_switch
-xcouple vdd vss anode ccb det rst cal coupling_switch
+xcouple vdd vss anode ccb det rst cal vref coupling_switch
 
 * WIRE LOADS BETWEEN BLOCKS
 * Estimates of the wires that join the blocks. The wiring inside the drawn blocks comes from

@@ -66,7 +66,8 @@ Pins
    * - ``vref``
      - in
      - 150 mV
-     - calibration reference, through its own source impedance
+     - calibration reference, through its own source impedance; loaded by about 0.3 uA while
+       ``cal`` is high
    * - ``iref``
      - out
      - about vdd - 0.85 V
@@ -458,6 +459,38 @@ The table gives the worst over the five corners and both excess biases, from the
      - ss_cold
      - at most 0.1 V (project)
 
+Arming after calibration
+------------------------
+
+In calibration the coupling switch is open and C_c's lower plate sits at a fifth of ``vref``. The
+pair stands at its trip there, and ``pre`` rests 28 to 59 mV under the trip once armed, so when
+the calibration-end ``rst`` closes the switch onto the grounded anode ``pre`` lands 12 to 36 mV
+under its trip, near its armed level, and the first photons see the armed threshold. The
+``calend`` bench runs the pixel out of a settled calibration with the code held, with the last bit
+cleared on the edge that lowers ``cal``, and with a photon 20 ns before that edge
+(``signoff sim signoff/thoquen.toml calend`` at five corners, drawn blocks extracted, not yet a CI
+run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range over corners
+     - Worst at
+     - Limit
+   * - Detection delay of a photon 1, 3 or 10 ns after the calibration-end ``rst`` falls, 0.6 V
+     - 0.863 to 1.193 ns
+     - fs_hot
+     - at most 1.2 ns (project)
+   * - Sense node under its trip, within 30 ns after that ``rst`` falls, 0.6 / 1.2 V excess
+     - at least 85.8 / 82.2 mV (1.2 V run at ff_hot and fs_hot only)
+     - ff_hot
+     - at least 50 mV (project)
+   * - ``det`` rising without a photon after that ``rst``
+     - none
+     -
+     - none (project)
+
 Detection delay
 ---------------
 
@@ -612,9 +645,6 @@ These stand in ``signoff/pending``:
 - One photon before the last sample of the last step at ss_hot moves the trim by one code (to
   168.8 mV), because that trial code sits 3 mV from the reference (see the calibration engine
   above).
-- A photon in the first few nanoseconds after the calibration-end ``rst`` falls is detected in
-  more than 1.2 ns at ss_hot, tt and fs_hot, because ``pre`` has not settled from its calibration
-  level to its armed one. No bench sends such a photon yet.
 
 The fresh reading of the new pair and DAC (design review B1 and B2) found the range top only 243
 to 253 mV at one whole unit of excess current at the cold corners, where no row draws mismatch

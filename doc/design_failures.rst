@@ -523,3 +523,33 @@ Eight engines in one d_cosim instance stalled ngspice
    engines and brings out only their codes (25 bits). Icarus also
    runs one simulation in a process, so the engines cannot be split over several instances.
 
+
+First photons after calibration
+-------------------------------
+
+``pre`` landed 60 to 86 mV low after the calibration-end ``rst``
+   In calibration S was closed, so C_c held ``pre``'s calibration level against an anode at
+   150 mV. Once armed it is held against 0 V, while ``pre`` itself only moves 28 to 59 mV
+   between the two states (the pair stands at its trip in calibration and below it once armed).
+   The calibration-end ``rst`` closed S onto the grounded anode, and ``pre`` stood 60 to 86 mV
+   under its armed level when ``rst`` fell, relaxing through the pair with a time constant near
+   8 ns. The new ``calend`` bench (trimmed code, photons 1, 3 and 10 ns after that ``rst`` falls,
+   drawn blocks extracted) read 1.531, 1.405 and 1.261 ns at fs_hot and 1.454, 1.350 and
+   1.205 ns at ss_hot against 1.2 ns, and 1.234 ns at tt for the photon 1 ns after. The pixel
+   bench had not seen it because it judges the delay only from ``ready``, 100 ns later.
+   Attempts:
+
+   - S open and ``ccb`` held at vss while ``cal`` is high, so C_c holds ``pre`` against 0 V. The
+     first photons took 0.83 to 1.135 ns, but ``pre`` now landed at its trip (6 to 11 mV above its
+     calibration level at tt and ss_cold), and a fresh review showed that a last bit cleared on
+     the edge of ``cal`` or a photon late in calibration leaves it there with no margin (design
+     review P1 and P2). Dropped.
+   - The design as it lands: ``ccb`` at a fifth of ``vref`` while ``cal`` is high, from a divider
+     switched off once armed, so ``pre`` lands about 27 mV lower, 12 to 36 mV under its trip, and
+     a delayed copy of ``cal`` keeps S open until ``rst`` has taken over (review P3). ``calend``
+     reads 0.863 to 1.193 ns over the five corners (fs_hot worst, photon 1 ns after ``rst``) and
+     the sense node stays at least 85.8 mV under its trip (ff_hot).
+
+   Divider units of xhigh_po resistor made the pixel's operating point in calibration come out
+   with the anode at -0.70 V and ``vref`` at -0.99 V, while the same divider alone and units of
+   high_po both give 30 mV at the tap. The divider uses high_po units.

@@ -6,6 +6,12 @@ plan, and again later from the plan alone. Each row below is a fault they showed
 case. The last column names the run that now covers it. Figures quoted here come from the
 schematic runs named in the README.
 
+In calibration the coupling switch is now open, and C_c's lower plate is held at a fifth of
+``vref``, so ``pre`` lands near its armed level when the calibration-end ``rst`` ends. That
+changed plan went to one fresh reviewer with only the specification and the plan, after a first
+version (the plate at vss) had run at five corners. Its findings are the P rows, and L1 is the
+fault that led to the change.
+
 The engine now decides each bit on the second and third samples of ``det`` in a step, not the
 first two. That changed plan went to one fresh reviewer with only the specification and the plan,
 after the engine had been changed and before it landed. Its findings are the E rows, and K1 is the
@@ -608,3 +614,32 @@ was redrawn afterwards.
      - Kept: each ``calphoton`` run is about six minutes for five pixels. The photons before the
        three samples follow the first cleared bit wherever the search puts it.
      - ``calphoton``.
+   * - L1
+     - fs_hot: ``pre`` 60 mV under its armed level when the calibration-end ``rst`` falls, so a
+       photon 1 ns later is detected in 1.531 ns.
+     - blocker
+     - ``ccb`` at a fifth of ``vref`` in calibration, S open then.
+     - cal_end_detect_delay, ``calend`` bench.
+   * - P1
+     - With ``ccb`` at vss in calibration ``pre`` lands at its trip. Where the last bit is cleared
+       on the edge that lowers ``cal``, ``pre`` stands above the trip when ``rst`` falls, and
+       ``det`` may rise with no photon.
+     - blocker
+     - ``ccb`` at a fifth of ``vref`` instead, so ``pre`` lands 12 to 36 mV under its trip.
+     - ``calend`` runs the cleared last bit wherever the trimmed code is even; cal_end_margin and
+       cal_end_false_rises.
+   * - P2
+     - A photon in the last tens of ns of calibration leaves ``pre`` raised when the pixel arms,
+       which with ``pre`` at its trip would fire it.
+     - major
+     - As P1.
+     - ``calend`` runs a photon 20 ns before ``cal`` falls; cal_end_margin and
+       cal_end_false_rises.
+   * - P3
+     - Between ``cal`` falling and ``rst`` rising both are low, so S could close with the anode
+       still at 150 mV while the clamp has let ``ccb`` go, and charge sharing lifts ``pre`` about
+       86 mV.
+     - major
+     - S is held open by a copy of ``cal`` delayed about 1 ns, until ``rst`` and its own delay
+       hold it. The clamp opens on ``cal`` itself.
+     - cal_end_margin, cal_end_false_rises at five corners and twenty crossings.

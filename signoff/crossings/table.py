@@ -15,6 +15,7 @@ FIGURES = {
              "headroom_mv"],
     "holdoff": ["holdoff_ns", "rst_width_ns", "cal_rst_width_ns"],
     "pairstart": ["settle_ns"],
+    "calend": ["code", "delay_ns", "sense_margin_mv", "pre_under_trip_mv", "false_rises"],
     "pixel": ["count_errors", "delay_ns", "rearm1_delay_ns", "quench_rise_ns", "quench_hold_mv",
               "reset_ns", "holdoff_ns", "rst_width_ns", "dead_time_ns", "rearm_margin_mv",
               "pre_over_supply_v", "event_energy_pj", "code", "trim_threshold_mv"],
@@ -26,12 +27,13 @@ TYPICAL_ONLY = ["detect_delay_fast", "static_power", "function_typical", "jitter
 HEAD = """Crossing runs
 =============
 
-The short benches (trim, hold-off, pair start-up) were run once at all twenty combinations of the
+The short benches (trim, hold-off, pair start-up, first photons after calibration) were run once at all twenty combinations of the
 five processes, both supply ends (1.62 and 1.98 V) and both temperature ends (-40 and 125 C),
 and the whole pixel and the calibration with one photon (``calphoton``) at eight of them, outside
 CI, with ``make -j8 -k crossings`` (corners in ``signoff/crossings/thoquen_crossings.toml``). The
 twenty corners are named r_PROCESS_SUPPLY_TEMP and have resistors and capacitors high, the side
-that slows the pair start-up; the trim and the hold-off do not depend on the passives. Drawn blocks
+that slows the pair start-up; the trim and the hold-off do not depend on the passives. The
+``calend`` bench runs at 0.6 and 1.2 V excess. Drawn blocks
 are simulated from their extracted layouts, the rest from the schematic. This file is written from
 the run logs by ``python3 signoff/crossings/table.py``; a cell reads "none" where the bench printed
 no value.

@@ -48,8 +48,13 @@ to vdd and `rst` pulls it back to ground, and `pre` sees neither swing. In `rst`
 `pre` with only about 60 fF on it, within about 0.5 ns, and S closes while `rst` still holds the
 anode. A small capacitor on `ccb`, precharged after S closes and pulled to ground when S opens,
 makes up for the charge that C_c misses during detection. `rst` therefore lasts 1.4 to 2.6 ns,
-and the pixel is armed again within about 2.6 ns of the hold-off's end. While `cal` is high S
-stays closed.
+and the pixel is armed again within about 2.6 ns of the hold-off's end.
+
+While `cal` is high S is open and `ccb` is held at a fifth of `vref` by a divider that draws
+about 0.3 uA from `vref` in calibration only. In calibration the pair stands at its trip, and once
+armed `pre` rests 28 to 59 mV under it, so with that charge on C_c `pre` lands about 12 to 36 mV
+under its trip, near its armed level, when the calibration-end `rst` closes S onto the grounded
+anode. A copy of `cal` delayed by about 1 ns keeps S open until that `rst` holds it.
 
 ## Results
 
@@ -110,9 +115,11 @@ list, and 4 of 4 planted faults caught. The six block configurations ended SIGNO
 | Worst setup or hold slack of the routed engine, 5 % derate | at least 0 ns | 0.159 ns (hold) | ff -40 C 1.95 V |
 | Routing, antenna and GDS DRC violations of the routed engine | 0 | 0 | OpenROAD, KLayout |
 
-A photon in the first few nanoseconds after the calibration-end `rst` falls fails the 1.2 ns
-detection-delay row at ss_hot and tt: `pre` has not yet settled from its calibration level to
-its armed one, and no row judges those photons yet.
+The first photons after calibration are judged by the `calend` rows: photons 1, 3 and 10 ns after
+the calibration-end `rst` falls took 0.863 to 1.193 ns (worst fs_hot, the photon 1 ns after), the
+sense node stayed at least 85.8 mV under its trip, and `det` never rose without a photon
+(`signoff sim signoff/thoquen.toml calend` at the five corners on the design that holds `ccb` at
+a fifth of `vref` in calibration, drawn blocks extracted; not yet a CI run).
 
 The re-arm takes its time as follows after the hold-off ends (pixel bench, five corners):
 0.2 to 0.4 ns from `ho` to `rst`, 0.2 to 0.4 ns for the anode to fall, then `pre` relaxes with the
@@ -219,7 +226,7 @@ and far over the specification's 30-minute aim; this stands in `signoff/pending`
 | Port | Dir | Level | Function |
 |---|---|---|---|
 | `anode` | inout | 0 to vdd | SPAD anode |
-| `vref` | in | 150 mV | calibration reference, through its own source impedance |
+| `vref` | in | 150 mV | calibration reference, through its own source impedance; loaded by about 0.3 uA while `cal` is high |
 | `iref` | out | about vdd - 0.85 V | 1 uA reference sunk by the bench |
 | `det` | out | CMOS | high from detection to the start of reset; drives one sky130_fd_sc_hd__buf_2 input placed at the pixel; buffer it there before any longer wire. The detection-delay figures hold for that load. |
 | `code4` to `code0` | in | CMOS | DAC code, a larger code gives a lower threshold |
@@ -245,6 +252,7 @@ one cycle later, 2.65 us after `enable` at 10 MHz (pixel bench at tt).
 | `opspread` | bias currents and the pair's trip on ideal currents, for `make mismatch` | `i_l_ua`, `i_0_ua`, `i_u_na`, `i_0_minus_i_l_ua`, `pair_trip_mv` |
 | `model` | the model's fits from block runs, and the whole pixel with the SPAD at 0.6 and 1.2 V excess | `delay_ns`, `transistor_delay_ns`, `delay_error_pct`, the fitted parameters, `jitter_ps` |
 | `calphoton` | five pixels trimmed by five engines from a 20 ns supply ramp, held in calibration, then swept by a `vref` ramp; pixel 0 sees no photon, pixels 1 to 3 one photon 8 ns before the first, second or third sample of the step after the first cleared bit (placed by bench logic from the code), pixel 4 one photon 8 ns before the last sample of the last step | `threshold_mv` (each pixel), `code` (pixel 0), `code_shift` (each pixel with a photon, codes from pixel 0's), `photon_lead_ns` (photon to its sample's clock edge), `det_settle_ns` (pixel 0, trial code to the last edge of `det`, each step) |
+| `calend` | the whole pixel leaving a settled calibration at its last trial code, `cal` and the code through kit buffers, `det` into a flip-flop input and 5 fF; with the code held, with the last bit cleared on the edge that lowers `cal` (where the search clears it), and with a photon 20 ns before `cal` falls; one run without a photon after the calibration-end `rst` for each, and one for each photon 1, 3 and 10 ns after it | `delay_ns` (each photon), `delay1_ns`, `delay3_ns`, `delay10_ns`, `sense_margin_mv` (the sense node's static trip less its highest value within 30 ns after `rst` falls), `false_rises`, `pre_below_mv` (armed level of `pre` less its level as `rst` falls, and 3 and 10 ns later), `pre_under_trip_mv`, `pre_calibrating_mv`, `cal_rst_width_ns`, `code` |
 | `logic` | the engine in Icarus on behavioural pixels whose `det` follows the model's threshold curves 150 ns after each code change, with photons that hold `det` for 90 ns at each of a step's three samples and in seeded trains, and its reset test | `failures`, `reset_unknowns`, `cases` |
 | `flow` | the stock sky130_fd_sc_hd OpenROAD flow on the engine (`flow/`), then OpenSTA at ss and ff, -40 and 100 C, with a 5 % derate, antennas, unrouted nets and KLayout DRC of the GDS | `worst_slack_ns`, `violations`, slack at each corner |
 | `countloss` | the whole pixel on a seeded photon train, for `make countloss` | `counted`, `model_counted`, `dead_time_ns`, `window_ns` |
@@ -281,6 +289,7 @@ waveforms, `tests/test_logic_bench.py` the engine's bench on the engine and on a
 | Hold-off group switch on `sel0` in place of `sel1` | `tests/faults/holdoff_setting_swap.patch` | row holdoff in `signoff/thoquen.toml` (18.19 ns at fs_hot) |
 | A detector unit of the pair drawn in the follower's role | `tests/faults/pair_unit_role.patch` | LVS in `signoff/bias_pair.toml` |
 | C_c drawn at half its area (9.9 x 9.9 um in place of 14 x 14) | `tests/faults/coupling_half_area.patch` | row detect_delay in `signoff/thoquen.toml` (1.303 ns at fs_hot) |
+| The coupling switch ignores `cal`, so S stays closed in calibration and `ccb` is never clamped | `tests/faults/coupling_cal_closed.patch` | row cal_end_detect_delay in `signoff/thoquen.toml` (1.528 ns at fs_hot, `signoff sim` on the patched copy) |
 | The engine clears a bit on one sample of `det` | `tests/faults/engine_one_sample.patch` | row logic_bench (10 failures) |
 | The engine decides on the first two samples of a step, before `det` has settled | `tests/faults/engine_early_samples.patch` | row logic_bench (48 failures) |
 
