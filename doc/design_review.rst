@@ -625,9 +625,11 @@ was redrawn afterwards.
        on the edge that lowers ``cal``, ``pre`` stands above the trip when ``rst`` falls, and
        ``det`` may rise with no photon.
      - blocker
-     - ``ccb`` at a fifth of ``vref`` instead, so ``pre`` lands 12 to 36 mV under its trip.
+     - ``ccb`` at a fifth of ``vref`` instead, so ``pre`` lands 12 to 36 mV under its trip at
+       the five corners. At the 1.98 V crossings its worst case lands within about 5 mV of the trip,
+       on either side, which the sense node's margin judges, as after a hold-off reset.
      - ``calend`` runs the cleared last bit wherever the trimmed code is even; cal_end_margin and
-       cal_end_false_rises.
+       cal_end_false_rises, at five corners and the twenty crossings.
    * - P2
      - A photon in the last tens of ns of calibration leaves ``pre`` raised when the pixel arms,
        which with ``pre`` at its trip would fire it.
