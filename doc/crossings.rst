@@ -1,15 +1,16 @@
 Crossing runs
 =============
 
-The short benches (trim, hold-off, pair start-up) were run once at all twenty combinations of the
-five processes, both supply ends (1.62 and 1.98 V) and both temperature ends (-40 and 125 C),
-and the whole pixel and the calibration with one photon (``calphoton``) at eight of them, outside
-CI, with ``make -j8 -k crossings`` (corners in ``signoff/crossings/thoquen_crossings.toml``). The
-twenty corners are named r_PROCESS_SUPPLY_TEMP and have resistors and capacitors high, the side
-that slows the pair start-up; the trim and the hold-off do not depend on the passives. Drawn blocks
-are simulated from their extracted layouts, the rest from the schematic. This file is written from
-the run logs by ``python3 signoff/crossings/table.py``; a cell reads "none" where the bench printed
-no value.
+The short benches (trim, hold-off, pair start-up and ``calend``, the first photons after
+calibration) were run once at all twenty combinations of the five processes, both supply ends
+(1.62 and 1.98 V) and both temperature ends (-40 and 125 C), and the whole pixel and the
+calibration with one photon (``calphoton``) at eight of them, outside CI, with ``make -j8 -k
+crossings`` (corners in ``signoff/crossings/thoquen_crossings.toml``). The twenty corners are
+named r_PROCESS_SUPPLY_TEMP and have resistors and capacitors high, the side that slows the pair
+start-up; the trim and the hold-off do not depend on the passives. ``calend`` runs at 0.6 and
+1.2 V excess. Drawn blocks are simulated from their extracted layouts, the rest from the
+schematic. This file is written from the run logs by ``python3 signoff/crossings/table.py``; a
+cell reads "none" where the bench printed no value.
 
 Corners of the whole-pixel benches: ff_cold_hv (ff, 1.98 V, -40 C), ff_hot_lv (ff, 1.62 V, 125 C),
 ss_hot_hv (ss, 1.98 V, 125 C), sf_cold_lv (sf, 1.62 V, -40 C), fs_hot_hv (fs, 1.98 V, 125 C),
@@ -183,85 +184,85 @@ holdoff
      - rst_width_ns
      - cal_rst_width_ns
    * - r_tt_lv_cold
-     - 8.7638
+     - 8.7622
      - 1.5192
-     - 1.3806
+     - 1.3826
    * - r_tt_lv_hot
-     - 8.5067
+     - 8.5057
      - 2.0823
-     - 1.7309
+     - 1.7332
    * - r_tt_hv_cold
-     - 7.8211
-     - 1.0375
-     - 0.9592
+     - 7.816
+     - 1.0374
+     - 0.96128
    * - r_tt_hv_hot
-     - 7.7654
+     - 7.7649
      - 1.6631
-     - 1.2924
+     - 1.2945
    * - r_ss_lv_cold
-     - 9.6264
+     - 9.624
      - 1.8678
-     - 1.7075
+     - 1.71
    * - r_ss_lv_hot
-     - 9.3148
+     - 9.3135
      - 2.5892
-     - 2.1345
+     - 2.1369
    * - r_ss_hv_cold
-     - 8.4371
+     - 8.4379
      - 1.2824
-     - 1.1664
+     - 1.1683
    * - r_ss_hv_hot
-     - 8.3723
-     - 2.032
-     - 1.5744
+     - 8.3717
+     - 2.0319
+     - 1.5765
    * - r_ff_lv_cold
-     - 8.0648
-     - 1.2271
-     - 1.1166
+     - 8.065
+     - 1.2272
+     - 1.1188
    * - r_ff_lv_hot
-     - 8.0411
+     - 8.0404
      - 1.7314
-     - 1.4125
+     - 1.4146
    * - r_ff_hv_cold
-     - 7.2664
-     - 0.85857
-     - 0.78637
+     - 7.2643
+     - 0.85863
+     - 0.78817
    * - r_ff_hv_hot
-     - 7.4359
+     - 7.4345
      - 1.4067
-     - 1.0684
+     - 1.0701
    * - r_sf_lv_cold
-     - 8.5316
-     - 1.6058
-     - 1.5661
+     - 8.5291
+     - 1.606
+     - 1.5685
    * - r_sf_lv_hot
-     - 8.0777
+     - 8.0768
      - 2.225
-     - 1.8527
+     - 1.8551
    * - r_sf_hv_cold
-     - 7.6169
-     - 1.1069
-     - 1.0477
+     - 7.6172
+     - 1.1068
+     - 1.0497
    * - r_sf_hv_hot
-     - 7.3707
+     - 7.37
      - 1.7644
-     - 1.3675
+     - 1.3697
    * - r_fs_lv_cold
-     - 9.0916
+     - 9.0896
      - 1.4546
-     - 1.2931
+     - 1.295
    * - r_fs_lv_hot
-     - 9.4093
+     - 9.4082
      - 1.9517
-     - 1.6565
+     - 1.6585
    * - r_fs_hv_cold
-     - 8.0945
-     - 0.98531
-     - 0.90854
+     - 8.0929
+     - 0.98542
+     - 0.91012
    * - r_fs_hv_hot
-     - 8.5922
+     - 8.592
      - 1.5762
-     - 1.2439
+     - 1.2458
 
 No row of this bench is missed at these crossings.
 
@@ -274,45 +275,300 @@ pairstart
    * - Corner
      - settle_ns
    * - r_tt_lv_cold
-     - 206.79
+     - 164.15
    * - r_tt_lv_hot
-     - 199.19
+     - 171.71
    * - r_tt_hv_cold
-     - 204.4
+     - 215.76
    * - r_tt_hv_hot
-     - 201.83
+     - 239.78
    * - r_ss_lv_cold
-     - 219.69
+     - 196.68
    * - r_ss_lv_hot
-     - 214.25
+     - 204.19
    * - r_ss_hv_cold
-     - 215.05
+     - 201.33
    * - r_ss_hv_hot
-     - 216.08
+     - 215.16
    * - r_ff_lv_cold
-     - 195.1
+     - 195.82
    * - r_ff_lv_hot
-     - 183.14
+     - 215.63
    * - r_ff_hv_cold
-     - 193.4
+     - 227.47
    * - r_ff_hv_hot
-     - 195.19
+     - 250.73
    * - r_sf_lv_cold
-     - 224.33
+     - 204.84
    * - r_sf_lv_hot
-     - 214.54
+     - 207.13
    * - r_sf_hv_cold
-     - 221.49
+     - 208.17
    * - r_sf_hv_hot
-     - 215.29
+     - 231.94
    * - r_fs_lv_cold
-     - 187.03
+     - 190.58
    * - r_fs_lv_hot
-     - 170.66
+     - 193.5
    * - r_fs_hv_cold
-     - 186.16
+     - 224.82
    * - r_fs_hv_hot
-     - 182.46
+     - 245.72
+
+No row of this bench is missed at these crossings.
+
+calend
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code
+     - delay_ns
+     - sense_margin_mv
+     - pre_under_trip_mv
+     - false_rises
+   * - r_tt_lv_cold vex=0.6
+     - 11
+     - 0.85902..0.9272
+     - 394.53
+     - 10.808..13.934
+     - 0
+   * - r_tt_lv_cold vex=1.2
+     - 11
+     - 0.57897..0.61377
+     - 390.39
+     - 8.3625..13.934
+     - 0
+   * - r_tt_lv_hot vex=0.6
+     - 12
+     - 0.95269..1.0845
+     - 163.87
+     - 15.715..21.748
+     - 0
+   * - r_tt_lv_hot vex=1.2
+     - 12
+     - 0.6266..0.69139
+     - 160.52
+     - 12.041..21.748
+     - 0
+   * - r_tt_hv_cold vex=0.6
+     - 10
+     - 0.8033..0.87532
+     - 393.01
+     - 4.3405..9.9873
+     - 0
+   * - r_tt_hv_cold vex=1.2
+     - 10
+     - 0.52224..0.55834
+     - 391.36
+     - 4.3405..9.9873
+     - 0
+   * - r_tt_hv_hot vex=0.6
+     - 12
+     - 0.88915..1.023
+     - 149.97
+     - 5.2817..10.444
+     - 0
+   * - r_tt_hv_hot vex=1.2
+     - 12
+     - 0.5786..0.64271
+     - 146.08
+     - 1.7397..10.444
+     - 0
+   * - r_ss_lv_cold vex=0.6
+     - 11
+     - 0.94413..1.018
+     - 451.9
+     - 12.704..15.791
+     - 0
+   * - r_ss_lv_cold vex=1.2
+     - 11
+     - 0.64597..0.68444
+     - 448.89
+     - 10.797..15.791
+     - 0
+   * - r_ss_lv_hot vex=0.6
+     - 13
+     - 1.0166..1.1556
+     - 213.27
+     - 14.045..21.475
+     - 0
+   * - r_ss_lv_hot vex=1.2
+     - 13
+     - 0.67614..0.74652
+     - 209.79
+     - 10.432..21.475
+     - 0
+   * - r_ss_hv_cold vex=0.6
+     - 11
+     - 0.85555..0.93281
+     - 437.72
+     - 4.0693..6.4341
+     - 0
+   * - r_ss_hv_cold vex=1.2
+     - 11
+     - 0.56464..0.60366
+     - 434.74
+     - 2.5735..6.4341
+     - 0
+   * - r_ss_hv_hot vex=0.6
+     - 12
+     - 0.97347..1.1151
+     - 213.72
+     - 12.092..16.989
+     - 0
+   * - r_ss_hv_hot vex=1.2
+     - 12
+     - 0.63171..0.70076
+     - 210.94
+     - 9.1151..16.989
+     - 0
+   * - r_ff_lv_cold vex=0.6
+     - 11
+     - 0.78738..0.85112
+     - 325.69
+     - 8.4114..11.59
+     - 0
+   * - r_ff_lv_cold vex=1.2
+     - 11
+     - 0.52644..0.55824
+     - 320.57
+     - 5.5254..11.59
+     - 0
+   * - r_ff_lv_hot vex=0.6
+     - 11
+     - 0.89243..1.0135
+     - 94.507
+     - 9.2813..14.344
+     - 0
+   * - r_ff_lv_hot vex=1.2
+     - 11
+     - 0.58472..0.64502
+     - 90.942
+     - 5.5917..14.344
+     - 0
+   * - r_ff_hv_cold vex=0.6
+     - 10
+     - 0.7387..0.80859
+     - 319.66
+     - 1.0287..7.7786
+     - 0
+   * - r_ff_hv_cold vex=1.2
+     - 10
+     - 0.48067..0.51478
+     - 317.68
+     - 1.0287..7.7786
+     - 0
+   * - r_ff_hv_hot vex=0.6
+     - 10
+     - 0.84574..0.967
+     - 84.912
+     - -0.61909..2.7121
+     - 0
+   * - r_ff_hv_hot vex=1.2
+     - 10
+     - 0.54656..0.60547
+     - 81.95
+     - -3.1643..2.7121
+     - 0
+   * - r_sf_lv_cold vex=0.6
+     - 11
+     - 0.84804..0.91685
+     - 347.55
+     - 14.657..16.793
+     - 0
+   * - r_sf_lv_cold vex=1.2
+     - 11
+     - 0.59747..0.63302
+     - 344.82
+     - 13.25..16.793
+     - 0
+   * - r_sf_lv_hot vex=0.6
+     - 11
+     - 0.90643..1.0323
+     - 120.94
+     - 17.591..21.31
+     - 0
+   * - r_sf_lv_hot vex=1.2
+     - 11
+     - 0.61609..0.67912
+     - 118.86
+     - 15.559..21.31
+     - 0
+   * - r_sf_hv_cold vex=0.6
+     - 10
+     - 0.7839..0.8576
+     - 341.73
+     - 7.6949..12.313
+     - 0
+   * - r_sf_hv_cold vex=1.2
+     - 10
+     - 0.52829..0.5668
+     - 340.45
+     - 7.6949..12.313
+     - 0
+   * - r_sf_hv_hot vex=0.6
+     - 11
+     - 0.85515..0.985
+     - 106.81
+     - 8.6207..11.836
+     - 0
+   * - r_sf_hv_hot vex=1.2
+     - 11
+     - 0.57356..0.63801
+     - 104.32
+     - 6.4861..11.836
+     - 0
+   * - r_fs_lv_cold vex=0.6
+     - 13
+     - 0.8988..0.96616
+     - 401.4
+     - 10.918..18.408
+     - 0
+   * - r_fs_lv_cold vex=1.2
+     - 13
+     - 0.57695..0.61269
+     - 384.39
+     - 4.504..18.408
+     - 0
+   * - r_fs_lv_hot vex=0.6
+     - 15
+     - 1.05..1.1703
+     - 179.6
+     - 18.188..30.463
+     - 0
+   * - r_fs_lv_hot vex=1.2
+     - 15
+     - 0.65226..0.71481
+     - 169.44
+     - 10.037..30.463
+     - 0
+   * - r_fs_hv_cold vex=0.6
+     - 12
+     - 0.83528..0.91386
+     - 410.07
+     - -4.2982..5.1895
+     - 0
+   * - r_fs_hv_cold vex=1.2
+     - 12
+     - 0.52434..0.56213
+     - 402.17
+     - -4.2982..5.1895
+     - 0
+   * - r_fs_hv_hot vex=0.6
+     - 14
+     - 0.9751..1.1101
+     - 178.32
+     - 2.1797..11.813
+     - 0
+   * - r_fs_hv_hot vex=1.2
+     - 14
+     - 0.60386..0.66755
+     - 169.32
+     - -5.0897..11.813
+     - 0
 
 No row of this bench is missed at these crossings.
 
@@ -339,242 +595,242 @@ pixel
      - trim_threshold_mv
    * - ff_cold_hv vex=0.6
      - 0
-     - 0.78376
-     - 0.74991
-     - 1.0002
-     - 1362.6
-     - 0.19435
-     - 7.3254
-     - 0.8444..0.86072
-     - 8.061..8.2097
-     - 321.32
-     - -0.862 and 5 more
-     - 2.0907
+     - 0.78213
+     - 0.74704
+     - 0.99889
+     - 1362.4
+     - 0.19472
+     - 7.2857
+     - 0.84922..0.85872
+     - 8.0597..8.1864
+     - 320.93
+     - -0.86275 and 5 more
+     - 2.0817
      - none
      - none
    * - ff_cold_hv vex=1.2
      - 0
-     - 0.48855
-     - 0.48855
-     - 0.74927
-     - 762.56
-     - 0.19486
-     - 7.3121
-     - 0.8433..0.86044
-     - 8.0627..8.204
-     - 345.77
-     - -0.61938 and 5 more
-     - 1.9467
+     - 0.50125
+     - 0.50125
+     - 0.76257
+     - 762.63
+     - 0.19453
+     - 7.3139
+     - 0.8427..0.8594
+     - 8.0579..8.186
+     - 352.5
+     - -0.62098 and 5 more
+     - 1.9439
      - none
      - none
    * - ff_hot_lv vex=0.6
      - 0
-     - 0.97177
-     - 0.97177
-     - 1.2658
-     - 1013.2
-     - 0.30778
-     - 8.1055
-     - 1.7171..1.7272
-     - 9.7472..9.8245
-     - 113.78
-     - -0.67842 and 5 more
-     - 1.511
+     - 0.9696
+     - 0.9696
+     - 1.2649
+     - 1013.4
+     - 0.30665
+     - 8.0946
+     - 1.7177..1.7287
+     - 9.7499..9.8174
+     - 113.88
+     - -0.67881 and 5 more
+     - 1.5083
      - none
      - none
    * - ff_hot_lv vex=1.2
      - 0
-     - 0.6567
-     - 0.6567
-     - 0.99968
-     - 419.81
-     - 0.30804
-     - 8.0903
-     - 1.7189..1.7246
-     - 9.7251..9.8139
-     - 134.26
-     - -0.4375 and 5 more
-     - 1.3828
+     - 0.64412
+     - 0.64412
+     - 0.98634
+     - 419.77
+     - 0.3067
+     - 8.0897
+     - 1.7141..1.7275
+     - 9.7395..9.8125
+     - 124.85
+     - -0.43553 and 5 more
+     - 1.381
      - none
      - none
    * - ss_hot_hv vex=0.6
      - 0
-     - 1.0208
-     - 1.0208
-     - 1.3074
-     - 1370
+     - 1.0168
+     - 1.0168
+     - 1.3052
+     - 1369.8
      - 0.32204
-     - 8.5464
-     - 2.0145..2.0221
-     - 10.393..10.61
-     - 240.41
-     - -0.76554 and 5 more
-     - 2.4657
+     - 8.574
+     - 2.0156..2.0223
+     - 10.402..10.606
+     - 239.11
+     - -0.76589 and 5 more
+     - 2.4621
      - none
      - none
    * - ss_hot_hv vex=1.2
      - 0
-     - 0.65811
-     - 0.65811
-     - 0.97507
-     - 778.61
-     - 0.32227
-     - 8.5632
-     - 2.0164..2.0235
-     - 10.397..10.643
-     - 242.93
-     - -0.47279 and 5 more
-     - 2.2812
+     - 0.65821
+     - 0.65821
+     - 0.97583
+     - 778.7
+     - 0.32186
+     - 8.5358
+     - 2.0181..2.0222
+     - 10.398..10.646
+     - 249.14
+     - -0.47176 and 5 more
+     - 2.2767
      - none
      - none
    * - sf_cold_lv vex=0.6
      - 0
-     - 0.86852
-     - 0.86852
-     - 1.2386
-     - 1000.6
-     - 0.28958
-     - 8.5569
-     - 1.593..1.608
-     - 10.074..10.164
-     - 383.33
-     - -0.2954 and 5 more
-     - 1.3252
+     - 0.87009
+     - 0.87009
+     - 1.235
+     - 1001.1
+     - 0.28926
+     - 8.5566
+     - 1.5925..1.609
+     - 10.09..10.165
+     - 385.2
+     - -0.29766 and 5 more
+     - 1.3215
      - none
      - none
    * - sf_cold_lv vex=1.2
      - 0
-     - 0.61252
-     - 0.61252
-     - 1.039
-     - 402.79
-     - 0.28918
-     - 8.5407
-     - 1.5918..1.605
-     - 10.041..10.139
-     - 397.4
-     - -0.041354 and 5 more
-     - 1.2111
+     - 0.61699
+     - 0.61699
+     - 1.0434
+     - 402.84
+     - 0.28971
+     - 8.5595
+     - 1.5935..1.6052
+     - 10.065..10.165
+     - 396.34
+     - -0.039922 and 5 more
+     - 1.2069
      - none
      - none
    * - fs_hot_hv vex=0.6
      - 0
-     - 1.084
-     - 1.084
-     - 1.3427
+     - 1.0794
+     - 1.0794
+     - 1.3393
      - 1375.4
-     - 0.77137
-     - 8.6573
-     - 1.5634..1.5692
-     - 10.152..10.254
-     - 217.97
-     - -1.0055 and 5 more
-     - 2.4041
+     - 0.79724
+     - 8.6722
+     - 1.5631..1.5685
+     - 10.152..10.251
+     - 217.26
+     - -1.005 and 5 more
+     - 2.3998
      - none
      - none
    * - fs_hot_hv vex=1.2
      - 0
-     - 0.65965
-     - 0.65965
-     - 0.94356
-     - 779.7
-     - 0.79007
-     - 8.6691
-     - 1.5629..1.5677
-     - 10.168..10.292
-     - 225.6
-     - -0.71822 and 5 more
-     - 2.2263
+     - 0.6633
+     - 0.6633
+     - 0.94732
+     - 779.85
+     - 0.81915
+     - 8.6652
+     - 1.5637..1.5664
+     - 10.172..10.298
+     - 225.87
+     - -0.71579 and 5 more
+     - 2.2236
      - none
      - none
    * - fs_hot_lv vex=0.6
      - 0
-     - 1.1223
-     - 1.1223
-     - 1.4939
-     - 1007.7
-     - 0.37411
-     - 9.5097
-     - 1.9314..1.9425
-     - 11.35..11.446
-     - 213.97
-     - -0.67266 and 5 more
-     - 1.527
+     - 1.127
+     - 1.127
+     - 1.4974
+     - 1007.5
+     - 0.37557
+     - 9.5111
+     - 1.9326..1.9402
+     - 11.339..11.447
+     - 213.53
+     - -0.67168 and 5 more
+     - 1.5239
      - none
      - none
    * - fs_hot_lv vex=1.2
      - 0
-     - 0.72222
-     - 0.72222
-     - 1.1013
-     - 417.17
-     - 0.37706
-     - 9.4967
-     - 1.9319..1.9392
-     - 11.299..11.432
-     - 227.68
-     - -0.44576 and 5 more
-     - 1.3761
+     - 0.7256
+     - 0.7256
+     - 1.1056
+     - 417.18
+     - 0.37661
+     - 9.4707
+     - 1.9323..1.9401
+     - 11.3..11.407
+     - 234.88
+     - -0.44409 and 5 more
+     - 1.3733
      - none
      - none
    * - ss_rc_low vex=0.6
      - 0
-     - 1.1234
-     - 1.1234
-     - 1.5492
-     - 983.46
-     - 0.41038
-     - 9.4422
-     - 2.5661..2.5738
-     - 11.923..12.016
-     - 270.31
-     - -0.47328 and 5 more
-     - 1.5364
+     - 1.128
+     - 1.128
+     - 1.5544
+     - 982.46
+     - 0.4094
+     - 9.4462
+     - 2.5648..2.5778
+     - 11.915..12.027
+     - 269.32
+     - -0.47315 and 5 more
+     - 1.5349
      - none
      - none
    * - ss_rc_low vex=1.2
      - 0
-     - 0.76115
-     - 0.76115
-     - 1.1889
-     - 414.98
-     - 0.40961
-     - 9.4356
-     - 2.5638..2.574
-     - 11.928..12.005
-     - 281.57
-     - -0.24336 and 5 more
-     - 1.3931
+     - 0.76221
+     - 0.76221
+     - 1.1909
+     - 414.94
+     - 0.40876
+     - 9.4397
+     - 2.5674..2.5768
+     - 11.92..12.011
+     - 280.6
+     - -0.23676 and 5 more
+     - 1.3911
      - none
      - none
    * - ff_rc_high vex=0.6
      - 0
-     - 0.9024
-     - 0.9024
-     - 1.1316
+     - 0.90457
+     - 0.90457
+     - 1.1328
      - 1376.1
-     - 0.2483
-     - 7.4682
-     - 1.3965..1.4013
-     - 8.8249..8.8688
-     - 88.105
-     - -0.9881 and 5 more
-     - 2.4951
+     - 0.24855
+     - 7.4705
+     - 1.3964..1.404
+     - 8.8253..8.8701
+     - 87.82
+     - -0.98794 and 5 more
+     - 2.4889
      - none
      - none
    * - ff_rc_high vex=1.2
      - 0
-     - 0.57409
-     - 0.57409
-     - 0.84259
-     - 778.78
-     - 0.24876
-     - 7.4529
-     - 1.3981..1.4029
-     - 8.8188..8.8788
-     - 89.466
-     - -0.70883 and 5 more
-     - 2.3182
+     - 0.57108
+     - 0.57108
+     - 0.84018
+     - 778.81
+     - 0.24861
+     - 7.4818
+     - 1.3987..1.4022
+     - 8.8251..8.8846
+     - 89.133
+     - -0.70844 and 5 more
+     - 2.3135
      - none
      - none
 
@@ -594,42 +850,42 @@ calphoton
    * - ff_cold_hv vex=0.6
      - 11
      - 0
-     - 151.36..151.36
-     - 7.6987..8
+     - 150.42..150.42
+     - 7.7125..8
    * - ff_hot_lv vex=0.6
-     - 11
+     - 12
      - 0
-     - 165.17
-     - 7.6559..8
+     - 145.94..145.95
+     - 7.9586..8
    * - ss_hot_hv vex=0.6
      - 12
      - 0
-     - 161.02..161.03
-     - 7.9137..8
+     - 159.19..159.2
+     - 7.7957..8
    * - sf_cold_lv vex=0.6
      - 11
      - 0
-     - 154.8..154.8
-     - 7.9731..8
+     - 153.21..153.22
+     - 7.9077..8
    * - fs_hot_hv vex=0.6
      - 14
      - 0
-     - 160.92
-     - 7.9501..8
+     - 159.66..159.67
+     - 7.5958..8
    * - fs_hot_lv vex=0.6
      - 16
      - 0
-     - 157.22..157.22
-     - 7.8984..8
+     - 156.13..156.17
+     - 7.7813..8
    * - ss_rc_low vex=0.6
      - 14
      - 0
-     - 147.65..147.65
-     - 7.702..8
+     - 146.04..146.05
+     - 7.9538..8
    * - ff_rc_high vex=0.6
      - 10
      - 0
-     - 154.25..154.25
-     - 7.9027..8
+     - 151.6..151.61
+     - 7.8037..8
 
 No row of this bench is missed at these crossings.

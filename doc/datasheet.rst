@@ -467,9 +467,9 @@ pair stands at its trip there, and ``pre`` rests 28 to 59 mV under the trip once
 the calibration-end ``rst`` closes the switch onto the grounded anode ``pre`` lands 12 to 36 mV
 under its trip, near its armed level, and the first photons see the armed threshold. The
 ``calend`` bench runs the pixel out of a settled calibration with the code held, with the last bit
-cleared on the edge that lowers ``cal``, and with a photon 20 ns before that edge
-(``signoff sim signoff/thoquen.toml calend`` at five corners, drawn blocks extracted, not yet a CI
-run):
+cleared on the edge that lowers ``cal``, and with a photon 20 ns before that edge. The figures are
+from the clean-clone ``signoff run signoff/thoquen.toml`` of 91634d4 at five corners (drawn blocks
+extracted, ``coupling_switch``, ``holdoff_delay`` and ``cal_switch`` from the schematic):
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +483,7 @@ run):
      - fs_hot
      - at most 1.2 ns (project)
    * - Sense node under its trip, within 30 ns after that ``rst`` falls, 0.6 / 1.2 V excess
-     - at least 85.8 / 82.2 mV (1.2 V run at ff_hot and fs_hot only)
+     - at least 85.8 / 82.2 mV
      - ff_hot
      - at least 50 mV (project)
    * - ``det`` rising without a photon after that ``rst``
@@ -603,10 +603,10 @@ and the pair's units are interleaved in one well with dummies.
 Open items
 ----------
 
-``make -j8 -k crossings`` ran on this design, with the drawn blocks extracted: the trim, hold-off
-and pair start-up benches at the twenty corners of the range and the whole pixel and the
-calibration with one photon (``calphoton``) at eight crossings (``doc/crossings.rst``). No row of
-these benches is missed there. Worst over the twenty corners:
+``make -j8 -k crossings`` ran on this design, with the drawn blocks extracted: the trim, hold-off,
+pair start-up and ``calend`` benches at the twenty corners of the range and the whole pixel and
+the calibration with one photon (``calphoton``) at eight crossings (``doc/crossings.rst``). No row
+of these benches is missed there. Worst over the twenty corners:
 
 .. list-table::
    :header-rows: 1
@@ -616,7 +616,7 @@ these benches is missed there. Worst over the twenty corners:
      - Where
      - Limit
    * - Hold-off at 01 (schematic of ``holdoff_delay``)
-     - 7.27 to 9.63 ns
+     - 7.26 to 9.62 ns
      - ff 1.98 V -40 C, ss 1.62 V -40 C
      - 6 to 11 ns
    * - Threshold at code 31
@@ -632,9 +632,17 @@ these benches is missed there. Worst over the twenty corners:
      - fs 1.62 V -40 C
      - at least 150 mV
    * - Pair start-up
-     - 224.3 ns
-     - sf 1.62 V -40 C
+     - 250.7 ns
+     - ff 1.98 V 125 C
      - at most 300 ns
+   * - Detection delay of the first photons after calibration, 0.6 V
+     - 1.170 ns
+     - fs 1.62 V 125 C
+     - at most 1.2 ns (project)
+   * - Sense node under its trip after the calibration-end ``rst``, 0.6 and 1.2 V
+     - 81.9 mV
+     - ff 1.98 V 125 C
+     - at least 50 mV (project)
 
 These stand in ``signoff/pending``:
 

@@ -326,11 +326,11 @@ was redrawn afterwards.
      - The crossings sample 8 of the 20 corners of the range; the top of the DAC range is
        233.5 mV at ff 1.98 V -40 C.
      - major
-     - ``make crossings`` runs the trim, hold-off and pair start-up benches at all twenty corners of
-       the range, each with the passives high, and the whole pixel and ``calphoton`` at eight
-       crossings. On the four-unit follower with R_F and the start-up kick no row misses there:
-       the range top is at least 261.2 mV (ff 1.98 V -40 C) and the pair start-up at most
-       224.3 ns (sf 1.62 V -40 C).
+     - ``make crossings`` runs the trim, hold-off, pair start-up and ``calend`` benches at all
+       twenty corners of the range, each with the passives high, and the whole pixel and
+       ``calphoton`` at eight crossings. No row misses there: the range top is at least
+       261.2 mV (ff 1.98 V -40 C) and the pair start-up, with C_c's lower plate at vss as in calibration, at
+       most 250.7 ns (ff 1.98 V 125 C).
      - ``doc/crossings.rst``.
    * - R34
      - ``pre`` peaked 0.11 to 0.18 V above the supply at every quench, and the sense node 0.03 V

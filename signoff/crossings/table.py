@@ -27,16 +27,16 @@ TYPICAL_ONLY = ["detect_delay_fast", "static_power", "function_typical", "jitter
 HEAD = """Crossing runs
 =============
 
-The short benches (trim, hold-off, pair start-up, first photons after calibration) were run once at all twenty combinations of the
-five processes, both supply ends (1.62 and 1.98 V) and both temperature ends (-40 and 125 C),
-and the whole pixel and the calibration with one photon (``calphoton``) at eight of them, outside
-CI, with ``make -j8 -k crossings`` (corners in ``signoff/crossings/thoquen_crossings.toml``). The
-twenty corners are named r_PROCESS_SUPPLY_TEMP and have resistors and capacitors high, the side
-that slows the pair start-up; the trim and the hold-off do not depend on the passives. The
-``calend`` bench runs at 0.6 and 1.2 V excess. Drawn blocks
-are simulated from their extracted layouts, the rest from the schematic. This file is written from
-the run logs by ``python3 signoff/crossings/table.py``; a cell reads "none" where the bench printed
-no value.
+The short benches (trim, hold-off, pair start-up and ``calend``, the first photons after
+calibration) were run once at all twenty combinations of the five processes, both supply ends
+(1.62 and 1.98 V) and both temperature ends (-40 and 125 C), and the whole pixel and the
+calibration with one photon (``calphoton``) at eight of them, outside CI, with ``make -j8 -k
+crossings`` (corners in ``signoff/crossings/thoquen_crossings.toml``). The twenty corners are
+named r_PROCESS_SUPPLY_TEMP and have resistors and capacitors high, the side that slows the pair
+start-up; the trim and the hold-off do not depend on the passives. ``calend`` runs at 0.6 and
+1.2 V excess. Drawn blocks are simulated from their extracted layouts, the rest from the
+schematic. This file is written from the run logs by ``python3 signoff/crossings/table.py``; a
+cell reads "none" where the bench printed no value.
 
 Corners of the whole-pixel benches: ff_cold_hv (ff, 1.98 V, -40 C), ff_hot_lv (ff, 1.62 V, 125 C),
 ss_hot_hv (ss, 1.98 V, 125 C), sf_cold_lv (sf, 1.62 V, -40 C), fs_hot_hv (fs, 1.98 V, 125 C),

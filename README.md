@@ -59,7 +59,7 @@ anode. A copy of `cal` delayed by about 1 ns keeps S open until that `rst` holds
 ## Results
 
 Every figure below is from `signoff run signoff/thoquen.toml` in a clean-clone `.ci/run` of the
-commit that moved the engine's deciding samples (b381fc0), worst over the five locked corners
+commit that opens the coupling switch in calibration (91634d4), worst over the five locked corners
 (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C and fs_hot, fs
 1.62 V 125 C with resistors and capacitors low) and both excess biases where the row has them.
 The five drawn blocks (`bias_dac`, `bias_pair`, `comparator`, `quench_switch`, `reset_switch`)
@@ -68,58 +68,62 @@ are simulated from their extracted layouts, and `holdoff_delay`, `cal_switch` an
 `circuits/pixel.sp` (10 fF on `anode`, 6 fF on `pre`, 3 fF on `sense`, from the floorplan and
 growth budget in `doc/mismatch.rst`) and estimates elsewhere, so `signoff run` reports the rows
 "met on the schematic". The pixel bench runs the whole pixel with the engine in d_cosim, with
-photons 1, 3, 10 and 30 ns after `rst` falls and one inside `rst` as well as the regular train.
-The run exited 0 with SIGNOFF OPEN: 50 of 52 spec items met, the two open ones on the pending
-list, and 4 of 4 planted faults caught. The six block configurations ended SIGNOFF PASS.
+photons 1, 3, 10 and 30 ns after `rst` falls and one inside `rst` as well as the regular train,
+and `calend` runs the pixel out of a settled calibration with photons 1, 3 and 10 ns after the
+calibration-end `rst`.
+The run exited 0 with SIGNOFF OPEN: 53 of 55 spec items met, the two open ones on the pending
+list, and 5 of 5 planted faults caught. The five block configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Detection delay, 0.6 V excess, armed photons after `ready` and after hold-off resets | at most 1.2 ns | 1.177 ns (photon 1 ns after re-arm) | fs_hot |
-| Detection delay one code higher in threshold, model bench's SPAD run (project row) | at most 1.2 ns | 1.136 ns | fs_hot |
-| Detection delay of the photons 1 to 30 ns after `rst` falls (project rows) | at most 1.2 ns | 1.177 ns | fs_hot |
-| Detection delay at tt, stretch | at most 0.6 ns | 0.886 ns, missed | tt |
-| Quench rise, 1.2 V excess | at most 2.5 ns | 1.145 ns | ss_hot |
+| Detection delay, 0.6 V excess, armed photons after `ready` and after hold-off resets | at most 1.2 ns | 1.176 ns (photon 1 ns after re-arm) | fs_hot |
+| Detection delay one code higher in threshold, model bench's SPAD run (project row) | at most 1.2 ns | 1.133 ns | fs_hot |
+| Detection delay of the photons 1 to 30 ns after `rst` falls (project rows) | at most 1.2 ns | 1.176 ns | fs_hot |
+| Detection delay of the photons 1, 3 and 10 ns after the calibration-end `rst` falls, `calend` (project row) | at most 1.2 ns | 1.193 ns (photon 1 ns after) | fs_hot |
+| Sense node under its trip within 30 ns after the calibration-end `rst`, 0.6 and 1.2 V excess (project row) | at least 50 mV | 82.2 mV | ff_hot, 1.2 V |
+| `det` rising after the calibration-end `rst` without a photon (project row) | 0 | 0 | all |
+| Detection delay at tt, stretch | at most 0.6 ns | 0.884 ns, missed | tt |
+| Quench rise, 1.2 V excess | at most 2.5 ns | 1.148 ns | ss_hot |
 | Anode above the excess bias from 2.5 ns after onset to the end of hold-off | at least 0 mV | 398 mV above | ss_cold |
 | Reset, within 50 mV of rest | at most 3 ns | 0.409 ns | ss_hot |
-| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.44 to 9.63 ns | ss_cold |
-| Hold-off at 01, whole pixel, shortest and longest (project rows) | 6 to 11 ns | 7.42 to 9.70 ns | ss_cold |
-| Hold-off at 01, 20 mismatch samples at tt, each / sigma (project rows) | 6.5 to 10.5 / at most 0.35 ns | 7.38 to 9.14 / 0.412 ns, sigma pending | tt |
-| Width of `rst` after the hold-off, pixel / hold-off bench (project rows) | at most 3 ns | 1.40 to 2.57 / 1.41 to 2.59 ns | ss_hot |
-| Width of the calibration-end `rst` (project row) | at most 3 ns | 1.07 to 2.13 ns | ss_hot |
-| Dead time, `det` rising to `rst` falling, every event (project row) | at most 14 ns | 8.82 to 12.05 ns | ss_hot |
+| Hold-off at 01, hold-off bench | 6 to 11 ns | 7.43 to 9.62 ns | ss_cold |
+| Hold-off at 01, whole pixel, shortest and longest (project rows) | 6 to 11 ns | 7.44 to 9.72 ns | ss_cold |
+| Hold-off at 01, 20 mismatch samples at tt, each / sigma (project rows) | 6.5 to 10.5 / at most 0.35 ns | 7.37 to 9.14 / 0.412 ns, sigma pending | tt |
+| Width of `rst` after the hold-off, pixel / hold-off bench (project rows) | at most 3 ns | 1.39 to 2.58 / 1.41 to 2.59 ns | ss_hot |
+| Width of the calibration-end `rst` (project row) | at most 3 ns | 1.07 to 2.14 ns | ss_hot |
+| Dead time, `det` rising to `rst` falling, every event (project row) | at most 14 ns | 8.83 to 12.06 ns | ss_hot |
 | SPAD charge of a photon 0.6 ns after `rst` rises, 0.6 / 1.2 V excess (project rows) | at most 1 / 2 pC | 0.64 / 1.24 pC | ss_hot |
-| SPAD charge from `cal` falling, with a photon 2 ns after it, 0.6 / 1.2 V excess (project rows) | at most 1 / 2 pC | 0.28 / 0.77 pC | ss_hot / ff_hot |
-| `pre` and the sense node above the supply, every event after the trim (project rows) | at most 0.1 V | -0.080 / -0.173 V | ss_cold |
+| SPAD charge from `cal` falling, with a photon 2 ns after it, 0.6 / 1.2 V excess (project rows) | at most 1 / 2 pC | 0.30 / 0.56 pC | ss_hot |
+| `pre` and the sense node above the supply, every event after the trim (project rows) | at most 0.1 V | -0.070 / -0.156 V | ss_cold |
 | Threshold after trim, trim bench | 115 to 185 mV | 150.5 to 159.0 mV | ss_cold |
 | Threshold after trim, 20 mismatch samples at tt | 115 to 185 mV | 150.9 to 175.1 mV | tt |
 | Trimmed code from the nearer end, corners / 20 samples (project rows) | at least 3 / 2 | 11 / 5 | ss_cold / tt |
-| Threshold with the engine's code, whole pixel | 115 to 185 mV | 150.6 to 167.7 mV | ff_hot |
-| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 155.3 to 166.8 mV | tt |
-| Threshold after a trim with one photon 8 ns before a sample of `det`, `calphoton` (project row) | 115 to 185 mV | 149.3 to 168.8 mV | ss_hot |
+| Threshold with the engine's code, whole pixel | 115 to 185 mV | 148.4 to 156.9 mV | ss_cold |
+| Same, copy pixel trimmed by its own engine, 5 mismatch samples (project row) | 115 to 185 mV | 152.5 to 174.5 mV | tt |
+| Threshold after a trim with one photon 8 ns before a sample of `det`, `calphoton` (project row) | 115 to 185 mV | 146.3 to 167.0 mV | ss_hot |
 | Codes that one such photon moves the trim, four corners / ss_hot (project rows) | 0 | 0 / 1, ss_hot pending | ss_hot |
 | Threshold at code 31 | at most 60 mV | -104.9 to -8.9 mV | fs_hot |
 | Highest threshold over the codes | at least 240 mV | 309 to 460 mV | tt |
 | Same, 20 mismatch samples at tt (project row) | at least 240 mV | 276.4 mV | tt |
 | Threshold at code 31, 20 mismatch samples at fs_hot (project row) | at most 60 mV | 46.8 mV | fs_hot |
 | Detector headroom at the trip (project row) | at least 150 mV | 181 mV | fs_hot |
-| Pair start-up | at most 300 ns | 219.7 ns | ss_cold |
+| Pair start-up | at most 300 ns | 204.2 ns | ss_hot |
 | Start-up, enable to first detection | at most 4 us | 2.721 us | fs_hot |
 | Photons missed or counted twice, corners and 5 mismatch samples | 0 | 0 | all |
-| Re-arm margin of the sense node (project row) | at least 50 mV | 96.7 mV | ff_hot |
+| Re-arm margin of the sense node (project row) | at least 50 mV | 96.8 mV | ff_hot |
 | Energy of one detection (project row) | at most 3 pJ | 2.41 pJ | ff_hot |
 | Static power at tt | at most 15 uW | 13.55 uW | tt |
 | Jitter, estimated from .noise, stretch | at most 15 ps | 2.34 ps | tt |
-| Model detection delay against the transistors, 0.6 V excess | at most 15 % | 7.3 % | tt |
+| Model detection delay against the transistors, 0.6 V excess | at most 15 % | 7.4 % | tt |
 | Engine's self-checking bench against the model, failures | 0 | 0 (83 cases) | Icarus |
 | Unknown outputs after reset | 0 | 0 | Icarus |
 | Worst setup or hold slack of the routed engine, 5 % derate | at least 0 ns | 0.159 ns (hold) | ff -40 C 1.95 V |
 | Routing, antenna and GDS DRC violations of the routed engine | 0 | 0 | OpenROAD, KLayout |
 
-The first photons after calibration are judged by the `calend` rows: photons 1, 3 and 10 ns after
-the calibration-end `rst` falls took 0.863 to 1.193 ns (worst fs_hot, the photon 1 ns after), the
-sense node stayed at least 85.8 mV under its trip, and `det` never rose without a photon
-(`signoff sim signoff/thoquen.toml calend` at the five corners on the design that holds `ccb` at
-a fifth of `vref` in calibration, drawn blocks extracted; not yet a CI run).
+The first photons after calibration are judged by the `calend` rows above: photons 1, 3 and 10 ns
+after the calibration-end `rst` falls take 0.863 to 1.193 ns at 0.6 V excess, with the code held
+and with the last bit cleared on the edge that lowers `cal` (tt, the one corner of the five where
+the trimmed code is even). `pre` lands 12 to 36 mV under its trip when that `rst` falls.
 
 The re-arm takes its time as follows after the hold-off ends (pixel bench, five corners):
 0.2 to 0.4 ns from `ho` to `rst`, 0.2 to 0.4 ns for the anode to fall, then `pre` relaxes with the
@@ -143,20 +147,25 @@ Layout pictures are in `doc/layout/` (rendered by `python3 layout/render.py` aft
 layout`). The datasheet is `doc/datasheet.rst`. Open items are listed in `signoff/pending`,
 which CI prints.
 
-`make -j8 -k crossings` ran on this design (the commit that moved the engine's deciding samples):
-the trim, hold-off and pair start-up benches at all twenty combinations of the five processes,
-1.62 and 1.98 V, and -40 and 125 C (passives high), and the whole pixel and `calphoton` at the
-eight crossings of earlier runs (`doc/crossings.rst`, regenerated by `signoff/crossings/table.py`,
-drawn blocks extracted). No row of any of these benches is missed there. Over the twenty corners
-the hold-off reads 7.27 to 9.63 ns, the trimmed threshold 151.1 to 168.8 mV, the threshold at
-code 31 at most -57.9 mV, the highest threshold over the codes at least 261.2 mV (ff 1.98 V
--40 C), the detector headroom at least 155 mV, the pair start-up at most 224.3 ns (sf 1.62 V
--40 C) and both `rst` widths at most 2.59 ns. At the eight pixel crossings the detection delay is
-0.78 to 1.12 ns at 0.6 V excess (worst ss 1.62 V 125 C with the passives low), the re-arm margin
-at least 88 mV, the dead time at most 12.02 ns, the event energy at most 2.50 pJ, and no photon is
-missed or counted twice. In `calphoton` no photon moves the trim at any of the eight, and the
-trimmed thresholds read 147.7 to 165.2 mV. The trim at ff 1.98 V -40 C timed out at 30 minutes
-while the other runs loaded the machine and was rerun alone.
+`make -j8 -k crossings` ran on this design (the commit that opens the coupling switch in
+calibration): the trim, hold-off, pair start-up and `calend` benches at all twenty combinations of
+the five processes, 1.62 and 1.98 V, and -40 and 125 C (passives high), and the whole pixel and
+`calphoton` at the eight crossings of earlier runs (`doc/crossings.rst`, regenerated by
+`signoff/crossings/table.py`, drawn blocks extracted). No row of any of these benches is missed
+there. Over the twenty corners the hold-off reads 7.26 to 9.62 ns, the trimmed threshold 151.1 to
+168.8 mV, the threshold at code 31 at most -57.9 mV, the highest threshold over the codes at least
+261.2 mV (ff 1.98 V -40 C), the detector headroom at least 155 mV, the pair start-up at most 250.7 ns (ff 1.98 V
+125 C) and both `rst` widths at most 2.59 ns. In `calend` the first photons after calibration take
+0.74 to 1.17 ns at 0.6 V excess (worst fs 1.62 V 125 C), the sense node stays at least 81.9 mV
+under its trip and `det` never rises without a photon. At the 1.98 V corners `pre` lands within
+about 5 mV of its trip in the worst case (4.3 mV over it at fs 1.98 V -40 C, 5.1 mV over with a
+photon 20 ns before `cal` falls at fs 1.98 V 125 C and 1.2 V excess), against 12 to 36 mV under it
+at the five locked corners. At the eight pixel crossings the detection delay is 0.78 to 1.13 ns
+at 0.6 V excess (worst ss 1.62 V 125 C with the passives low), the re-arm margin at least 87.8
+mV, the dead time at most 12.03 ns, the event energy at most 2.49 pJ, and no photon is missed or
+counted twice. In `calphoton` no photon moves the trim at any of the eight, and the trimmed
+thresholds read 145.9 to 159.7 mV. The trim at ff 1.98 V -40 C did not finish within 30 minutes while the other runs loaded the
+machine, twice, and was rerun with the crossing configuration's time-outs doubled (`patience`).
 
 ## Mismatch budget
 
@@ -214,11 +223,13 @@ make test     # installs numpy and pytest if missing, then runs the measurement 
 `make layout` draws the five blocks into `build/layout/` from their Magic scripts, `make signoff`
 runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does the whole of CI:
 tools, build, `make test`, `signoff run`, and the pending list. On the 8-core machine the whole
-of `.ci/run` took 81 min 26 s of wall time and 459 min of CPU time (user plus system,
-`/usr/bin/time`) on a clean clone of b381fc0 with an empty HOME and nothing else running. Most
-of it is the pixel bench (20 runs of about 11 min each) and the trim bench (45 runs). By its CPU
-time a 2-core machine would take about 230 minutes, over the 100 minutes that CI may take there
-and far over the specification's 30-minute aim; this stands in `signoff/pending` (`ci_time`).
+of `.ci/run` took 106 min 18 s of wall time and 513 min of CPU time (user plus system,
+`/usr/bin/time`) on a clean clone of 91634d4 with an empty HOME; one or two crossing runs shared the
+machine for about 60 minutes of it. The planted faults take 43 minutes of it, run one after
+another, and most of the rest is the pixel bench (20 runs of about 11 min each) and the trim bench
+(45 runs). By its CPU time a 2-core machine would take about 260 minutes, over the 100 minutes
+that CI may take there and far over the specification's 30-minute aim; this stands in
+`signoff/pending` (`ci_time`).
 `make -j4 crossings`, `make mismatch` and the model's records above run outside CI.
 
 ## Pixel ports
