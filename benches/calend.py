@@ -180,7 +180,11 @@ class Case:
         control = quiet_control(self.folder, self.name, self.photon, self.cal_fall)
         output = self._run(f"quiet_{self.name}", control)
         wave = read_wrdata(os.path.join(self.folder, f"quiet_{self.name}.txt"))
-        return wave, value(output, "armed pre"), rst_fall(wave, self.vdd)
+        try:
+            armed = value(output, "armed pre")
+        except SimulationError as error:
+            raise MeasureError(str(error)) from None
+        return wave, armed, rst_fall(wave, self.vdd)
 
     @cached_property
     def times(self):
@@ -238,8 +242,11 @@ def main():
 
     @cache
     def trips():
-        output = run(folder, "trips", pixel_deck(vdd, excess, code, code, trip_control(vdd)))
-        return value(output, "trip pre"), value(output, "trip sense")
+        try:
+            output = run(folder, "trips", pixel_deck(vdd, excess, code, code, trip_control(vdd)))
+            return value(output, "trip pre"), value(output, "trip sense")
+        except SimulationError as error:
+            raise MeasureError(str(error)) from None
 
     def each(measure, cases=quiet):
         return lambda: [measure(case) for case in cases]
