@@ -84,7 +84,7 @@ crossings: $(foreach corner,$(RANGE),$(foreach bench,$(SHORT_BENCHES),build/cros
 build/crossings/%.log: rtl layout
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings/thoquen_crossings.toml $(subst .,,$(suffix $*)) --corner $(basename $*) \
-		--samples 0 $(if $(filter %.pixel,$*),--at vex=0.6$(comma)1.2) $(if $(filter %.calend,$*),--at vex=0.6$(comma)1.2) --out build/crossings/$* > $@.part 2>&1; \
+		--samples 0 $(if $(filter %.pixel %.calend,$*),--at vex=0.6$(comma)1.2) --out build/crossings/$* > $@.part 2>&1; \
 		status=$$?; mv $@.part $@; exit $$status
 
 signoff: rtl layout

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from thoquen.measure import MeasureError, crossings, highest, report
 from thoquen.raw import read_wrdata
-from thoquen.trim import ROOT, TARGET, SimulationError, deck, run, sar, value
+from thoquen.trim import ROOT, TARGET, SimulationError, control_block, deck, run, sar, value
 
 CAL_FALL = 10e-9
 QUIET = 40e-9             # simulated after cal falls without a photon
@@ -74,15 +74,7 @@ vcathode cathode 0 {excess}
 vtrigger trigger 0 pulse(0 1 {{photon - 10p}} 20p 20p 300p 1 1)
 xspad cathode anode trigger spad
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{control}
-quit 0
-.endc
-.end
-"""
+{control_block(control)}"""
 
 
 def quiet_control(folder, case, photon, cal_fall):

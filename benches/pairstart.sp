@@ -22,7 +22,7 @@ ranode vref anode 50k
 canode anode 0 100f
 
 xdac vdd 0 iref code4 code3 code2 code1 code0 pre sense vbho bias_dac
-* The coupling switch holds C_c's lower plate at vss while cal is high.
+* The coupling switch holds C_c's lower plate at a fifth of vref, near vss, while cal is high.
 xpair vdd 0 pre anode sense 0 bias_pair
 xhigh pre pup_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcomp vdd 0 sense iref rst det comparator

@@ -29,6 +29,19 @@ reset
 """
 
 
+def control_block(control):
+    """The deck's control section around `control`, ending the deck."""
+    return f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+quit 0
+.endc
+.end
+"""
+
+
 def code_sources(vdd):
     """Sources for code4..code0, each set by a parameter b4..b0 that alterparam can change."""
     return "\n".join(f".param b{bit}=0\nvcode{bit} code{bit} 0 {{b{bit}*{vdd}}}" for bit in range(5))
@@ -100,15 +113,7 @@ xquench vdd 0 q_on anode quench_switch
 xreset vdd 0 rst cal q_on anode reset_switch
 xcal vdd 0 cal vref anode cal_switch
 {extra}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{control}
-quit 0
-.endc
-.end
-"""
+{control_block(control)}"""
 
 
 def pixel_deck(vdd, control, extra):
@@ -127,15 +132,7 @@ vsel0 sel0 0 {vdd}
 {code_sources(vdd)}
 xpix vdd 0 anode vref iref det code4 code3 code2 code1 code0 cal sel1 sel0 pixel
 {extra}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{control}
-quit 0
-.endc
-.end
-"""
+{control_block(control)}"""
 
 
 def run(folder, name, text):
