@@ -73,18 +73,19 @@ timing: rtl layout
 
 # Crossings of the supply and temperature ranges, once each, outside CI: make -j8 -k crossings
 # The short benches run at all twenty corners of the range, the whole pixel and the calibration
-# with one photon at eight of them.
+# with one photon (calphoton, calkept) at eight of them.
 CROSSINGS := ff_cold_hv ff_hot_lv ss_hot_hv sf_cold_lv fs_hot_hv fs_hot_lv ss_rc_low ff_rc_high
 RANGE := $(foreach process,tt ss ff sf fs,$(foreach supply,lv hv,$(foreach temp,cold hot,r_$(process)_$(supply)_$(temp))))
 SHORT_BENCHES := trim holdoff pairstart calend
 crossings: $(foreach corner,$(RANGE),$(foreach bench,$(SHORT_BENCHES),build/crossings/$(corner).$(bench).log)) \
-	$(foreach corner,$(CROSSINGS),build/crossings/$(corner).pixel.log build/crossings/$(corner).calphoton.log)
+	$(foreach corner,$(CROSSINGS),build/crossings/$(corner).pixel.log build/crossings/$(corner).calphoton.log \
+		build/crossings/$(corner).calkept.log)
 	$(PYTHON) signoff/crossings/table.py
 
 build/crossings/%.log: rtl layout
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings/thoquen_crossings.toml $(subst .,,$(suffix $*)) --corner $(basename $*) \
-		--samples 0 $(if $(filter %.pixel %.calend,$*),--at vex=0.6$(comma)1.2) --out build/crossings/$* > $@.part 2>&1; \
+		--samples 0 $(if $(filter %.pixel %.calend %.calkept,$*),--at vex=0.6$(comma)1.2) --out build/crossings/$* > $@.part 2>&1; \
 		status=$$?; mv $@.part $@; exit $$status
 
 signoff: rtl layout

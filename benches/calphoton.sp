@@ -15,13 +15,13 @@ vhold hold 0 pwl(0 0 20n {vdd})
 xtie 0 0 vlogic vlogic sel0_hi sel1_lo sky130_fd_sc_hd__conb_1
 
 * REFERENCE
-* 150 mV through the search, which ends at 2.55 us, then down, up and down past every threshold.
-vvref vref_source 0 pwl(0 0.15 2.6u 0.15 2.65u 0.05 3.25u 0.3 3.85u 0.05)
+* 150 mV through the search, which ends at 3.05 us, then down, up and down past every threshold.
+vvref vref_source 0 pwl(0 0.15 3.1u 0.15 3.15u 0.05 3.75u 0.3 4.35u 0.05)
 
 * CLOCK AND ENABLE
 * Rising edge n crosses vdd/2 at 50.5 + 100 n ns. Step s of the search sets its trial code at
-* edge 5 + 4 s and the engine's first flop samples det at edges 6 + 4 s, 7 + 4 s and 8 + 4 s,
-* so a photon at 42.5 + 100 n ns comes 8 ns before the sample at edge n.
+* edge 5 + 5 s and the engine's first flop samples det at edges 6 + 5 s to 9 + 5 s, of which the
+* last three decide, so a photon at 42.5 + 100 n ns comes 8 ns before the sample at edge n.
 vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clock 1k
 cclock clock 0 10f
@@ -47,20 +47,22 @@ xdetbuf det 0 0 vlogic vlogic det_logic sky130_fd_sc_hd__buf_2
 
 * PIXELS
 * Pixel 0 has no photon. Pixels 1 to 3 take theirs from the bench logic below, and pixel 4 comes
-* 8 ns before the third sample of the last step, whose trial code lies next to the trimmed one.
+* 8 ns before the last deciding sample of the last step, whose trial code lies next to the
+* trimmed one.
 x0 vdd vlogic vref_source cathode hold sel1_lo sel0_hi det0 e0_4 e0_3 e0_2 e0_1 e0_0 trigger0 trial
 x1 vdd vlogic vref_source cathode hold sel1_lo sel0_hi det1 e1_4 e1_3 e1_2 e1_1 e1_0 trigger1 trial
 x2 vdd vlogic vref_source cathode hold sel1_lo sel0_hi det2 e2_4 e2_3 e2_2 e2_1 e2_0 trigger2 trial
 x3 vdd vlogic vref_source cathode hold sel1_lo sel0_hi det3 e3_4 e3_3 e3_2 e3_1 e3_0 trigger3 trial
 x4 vdd vlogic vref_source cathode hold sel1_lo sel0_hi det4 e4_4 e4_3 e4_2 e4_1 e4_0 trigger4 trial
 vtrigger0 trigger0 0 0
-vtrigger4 trigger4 0 pwl(0 0 2442.5n 0 2442.52n 1 2442.82n 1 2442.84n 0)
+vtrigger4 trigger4 0 pwl(0 0 2942.5n 0 2942.52n 1 2942.82n 1 2942.84n 0)
 
 * PHOTONS AFTER THE FIRST CLEARED BIT
 * The decision edge that clears a bit also sets the next trial code, so the first fall of a code
-* bit once the search runs starts the step after a cleared bit. Pixel k fires 8 ns before sample k
-* of that step. Each delay is 350 ps short of 100 k - 8 ns: 310 ps from the clock edge to the code
-* bit, 10 ps each in the flip-flop and two gates, and 10 ps to the middle of the photon's rise.
+* bit once the search runs starts the step after a cleared bit. Pixel k fires 8 ns before the
+* k-th deciding sample of that step, k + 1 edges after its trial code. Each delay is 350 ps short
+* of 100 (k + 1) - 8 ns: 310 ps from the clock edge to the code bit, 10 ps each in the flip-flop
+* and two gates, and 10 ps to the middle of the photon's rise.
 * Only the first fall counts, so each pixel gets one photon.
 vsearch search 0 pwl(0 0 600n 0 601n {vdd})
 abridge_search [search] [search_d] to_digital
@@ -86,12 +88,12 @@ apulse2 [start2_d ~stop2_d] pulse2_d gate_and
 apulse3 [start3_d ~stop3_d] pulse3_d gate_and
 abridge_photon [pulse1_d pulse2_d pulse3_d] [trigger1 trigger2 trigger3] to_photon
 .model flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-.model sample1 d_buffer(rise_delay=91.65n fall_delay=91.65n)
-.model sample1_late d_buffer(rise_delay=91.95n fall_delay=91.95n)
-.model sample2 d_buffer(rise_delay=191.65n fall_delay=191.65n)
-.model sample2_late d_buffer(rise_delay=191.95n fall_delay=191.95n)
-.model sample3 d_buffer(rise_delay=291.65n fall_delay=291.65n)
-.model sample3_late d_buffer(rise_delay=291.95n fall_delay=291.95n)
+.model sample1 d_buffer(rise_delay=191.65n fall_delay=191.65n)
+.model sample1_late d_buffer(rise_delay=191.95n fall_delay=191.95n)
+.model sample2 d_buffer(rise_delay=291.65n fall_delay=291.65n)
+.model sample2_late d_buffer(rise_delay=291.95n fall_delay=291.95n)
+.model sample3 d_buffer(rise_delay=391.65n fall_delay=391.65n)
+.model sample3_late d_buffer(rise_delay=391.95n fall_delay=391.95n)
 .model gate_and d_and(rise_delay=10p fall_delay=10p)
 .model gate_or d_or(rise_delay=10p fall_delay=10p)
 .model to_photon dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
@@ -118,7 +120,7 @@ set num_threads=1
 save time vdd clock x0.anode x0.det trigger0 e0_4 e0_3 e0_2 e0_1 e0_0 x1.anode x1.det trigger1
 + e1_4 e1_3 e1_2 e1_1 e1_0 x2.anode x2.det trigger2 e2_4 e2_3 e2_2 e2_1 e2_0 x3.anode x3.det
 + trigger3 e3_4 e3_3 e3_2 e3_1 e3_0 x4.anode x4.det trigger4 e4_4 e4_3 e4_2 e4_1 e4_0
-tran 100p 3.85u 0 2n
+tran 100p 4.35u 0 2n
 write calphoton.raw
 .endc
 

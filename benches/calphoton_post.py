@@ -10,11 +10,11 @@ from thoquen.measure import MeasureError, crossings, report, threshold_from_ramp
 from thoquen.raw import read_raw
 
 PIXELS = 5                      # pixel 0 has no photon
-UP_SWEEP = (2.65e-6, 3.25e-6)
-DOWN_SWEEP = (3.25e-6, 3.85e-6)
+UP_SWEEP = (3.15e-6, 3.75e-6)
+DOWN_SWEEP = (3.75e-6, 4.35e-6)
 FIRED = 0.2                     # V the anode must climb within FIRE_SPAN of the photon
 FIRE_SPAN = 2e-9
-SEARCH = (0.6e-6, 2.55e-6)      # from before the first decision to the last one
+SEARCH = (0.6e-6, 3.05e-6)      # from before the first decision to the last one
 SAME_CHANGE = 1e-9              # bits that move this close together make one code change
 
 

@@ -35,7 +35,7 @@ cdet det 0 2p
 .control
 set num_threads=1
 save clock enable det cal ready code4 code3 code2 code1 code0 threshold
-tran 1n 3.5u 0 1n
+tran 1n 4u 0 1n
 
 * RESULTS
 * A failed meas keeps its old value, so every timing starts from a value that fails the check.
@@ -46,12 +46,12 @@ let cal_fall_time = 0
 meas tran enable_time when v(enable)=$&half rise=1
 meas tran ready_time when v(ready)=$&half rise=1
 meas tran cal_fall_time when v(cal)=$&half fall=1
-meas tran bit4 find v(code4) at=3.4u
-meas tran bit3 find v(code3) at=3.4u
-meas tran bit2 find v(code2) at=3.4u
-meas tran bit1 find v(code1) at=3.4u
-meas tran bit0 find v(code0) at=3.4u
-meas tran threshold_final find v(threshold) at=3.4u
+meas tran bit4 find v(code4) at=3.9u
+meas tran bit3 find v(code3) at=3.9u
+meas tran bit2 find v(code2) at=3.9u
+meas tran bit1 find v(code1) at=3.9u
+meas tran bit0 find v(code0) at=3.9u
+meas tran threshold_final find v(threshold) at=3.9u
 let code = floor((16*bit4 + 8*bit3 + 4*bit2 + 2*bit1 + bit0)/supply + 0.5)
 let ready_us = ready_time*1e6
 let enable_to_ready_us = (ready_time - enable_time)*1e6
@@ -63,13 +63,13 @@ echo "enable_to_ready_us = $&enable_to_ready_us"
 echo "cal_to_ready_ns = $&cal_to_ready_ns"
 echo "threshold_mv = $&threshold_mv"
 
-* Ready must rise 27 clock edges after enable, one cycle after cal falls.
+* Ready must rise 32 clock edges after enable, one cycle after cal falls.
 * Comparisons are written gt and lt because > is output redirection in a control script.
-let timing_good = (enable_to_ready_us gt 2.6) and (enable_to_ready_us lt 2.7) and (cal_to_ready_ns gt 99) and (cal_to_ready_ns lt 101)
+let timing_good = (enable_to_ready_us gt 3.1) and (enable_to_ready_us lt 3.2) and (cal_to_ready_ns gt 99) and (cal_to_ready_ns lt 101)
 if (code eq 21) and (timing_good eq 1)
   echo "engine_cosim: pass"
 else
-  echo "engine_cosim: fail, expected code = 21 with ready 27 edges after enable"
+  echo "engine_cosim: fail, expected code = 21 with ready 32 edges after enable"
   quit 1
 end
 quit 0

@@ -23,17 +23,17 @@ NEVER = 10_000_000              # uV, a code that never trips
 PERIOD = 100_000
 ENABLE_DELAY = 30_000           # enable rises this long after a rising edge
 # The transistors away from a tie: det settles within 137 ns of a code and one avalanche holds
-# it for up to 89 ns (calphoton at five corners).
+# it for up to about 135 ns from the photon at 1.2 V excess (calkept at tt 1.62 V 125 C).
 LAG_NS = 150
-PHOTON_NS = 90
-WATCH_EDGES = 40
+PHOTON_NS = 140
+WATCH_EDGES = 40                # ready rises at edge 32, then eight edges to see the outputs stay
 GUARD = 2_000                   # photon edges kept this far from rising clock edges
 
 # Engine timing, counted in rising edges after enable rises: two for the reset synchroniser,
-# four of settling, then four per bit. The engine samples det at the first three edges of a step
-# and decides on the last two of them.
-FIRST_DECISION = 10
-STEP = 4
+# four of settling, then five per bit. The engine samples det at the first four edges of a step
+# and decides on the last three of them, which must all be high to clear the bit.
+FIRST_DECISION = 11
+STEP = 5
 BITS = 5
 
 
@@ -98,12 +98,12 @@ def decision_edge(step):
 
 def sample_edges(step):
     """The edges whose samples of det decide the step."""
-    return decision_edge(step) - 2, decision_edge(step) - 1
+    return decision_edge(step) - 3, decision_edge(step) - 2, decision_edge(step) - 1
 
 
 def unused_edge(step):
     """The step's first sample, which det may take before it has settled."""
-    return decision_edge(step) - 3
+    return decision_edge(step) - 4
 
 
 def expected_changes(code):
@@ -122,7 +122,7 @@ def covers(photon, time):
 
 
 def window_cases(case):
-    """One photon at one of the three samples of each step where the curve keeps det low."""
+    """One photon at one of the four samples of each step where the curve keeps det low."""
     anode = round(TARGET * 1e6)
     cases = []
     for step, trial in enumerate(trials(case.expected)):
@@ -130,7 +130,7 @@ def window_cases(case):
             continue
         bit = BITS - 1 - step
         edges = (unused_edge(step),) + sample_edges(step)
-        for which, edge in zip(("unused", "first", "second"), edges):
+        for which, edge in zip(("unused", "first", "second", "third"), edges):
             photon = edge_time(edge) - PHOTON_NS * 500
             cases.append(Case(f"{case.name}_bit{bit}_{which}", case.thresholds, case.expected,
                               [photon]))
@@ -139,17 +139,18 @@ def window_cases(case):
 
 def train(rate, duration, seed):
     """A Poisson train that the engine must ride through: no photon edge near a rising clock edge,
-    and never det held high by photons at both samples of one step, which the engine is meant to
-    take for a trip."""
+    and never det held high by photons at all three deciding samples of one step, which the engine
+    is meant to take for a trip."""
     photons = [round(time * 1e12) for time in poisson_train(rate, duration, seed)]
     clocks = [edge_time(edge) for edge in range(1, WATCH_EDGES + 1)]
     photons = [photon for photon in photons
                if all(abs(photon - clock) > GUARD and abs(photon + PHOTON_NS * 1000 - clock) > GUARD
                       for clock in clocks)]
     for step in range(BITS):
-        first, second = (edge_time(edge) for edge in sample_edges(step))
-        if any(covers(photon, first) for photon in photons):
-            photons = [photon for photon in photons if not covers(photon, second)]
+        first, second, third = (edge_time(edge) for edge in sample_edges(step))
+        if any(covers(photon, first) for photon in photons) \
+                and any(covers(photon, second) for photon in photons):
+            photons = [photon for photon in photons if not covers(photon, third)]
     return photons
 
 

@@ -19,26 +19,26 @@ vvref vref_source 0 0.15
 rvref vref_source vref 1k
 
 * SPAD AND PHOTONS
-* Photons every 170 ns from 0.1 us to 4.18 us. Extra ones 2 ns after cal falls, 4 ns into
-* the hold-off of the photon at 3.5 us, and the photons placed from rst below.
+* Photons every 170 ns from 0.1 us to 4.69 us. Extra ones 2 ns after cal falls, 4 ns into
+* the hold-off of the photon at 4.01 us, and the photons placed from rst below.
 vcathode cathode 0 {vex}
-vtrain train 0 pulse(0 1 100n 20p 20p 300p 170n 25)
-vextra extra 0 pwl(0 0 2.6530u 0 2.65302u 1 2.65332u 1 2.65334u 0 3.5040u 0 3.50402u 1 3.50432u 1 3.50434u 0)
+vtrain train 0 pulse(0 1 100n 20p 20p 300p 170n 28)
+vextra extra 0 pwl(0 0 3.1630u 0 3.16302u 1 3.16332u 1 3.16334u 0 4.0140u 0 4.01402u 1 4.01432u 1 4.01434u 0)
 btrigger trigger 0 v = v(train) + v(extra) + v(rearm) + v(inside)
 xspad cathode anode trigger spad
 
 * PHOTONS AROUND RESET
-* One photon 3, 10, 30 and 1 ns after the first fall of rst in the slots at 2.82, 2.99, 3.16 and
-* 3.67 us, and one 0.6 ns after the first rise of rst in the slot at 3.33 us, inside rst, whatever
+* One photon 3, 10, 30 and 1 ns after the first fall of rst in the slots at 3.33, 3.50, 3.67 and
+* 4.18 us, and one 0.6 ns after the first rise of rst in the slot at 3.84 us, inside rst, whatever
 * the hold-off and rst width. Each flip-flop samples its slot's window, 4 to 60 ns after the
 * slot's photon, on its edge of rst. Only its rising edge starts a photon, so a second edge
 * inside the window makes none.
 brst rst_copy 0 v = v(xpix.rst)
-vwindow1 window1 0 pwl(0 0 2.824u 0 2.8241u {vdd} 2.880u {vdd} 2.8801u 0)
-vwindow2 window2 0 pwl(0 0 2.994u 0 2.9941u {vdd} 3.050u {vdd} 3.0501u 0)
-vwindow3 window3 0 pwl(0 0 3.164u 0 3.1641u {vdd} 3.220u {vdd} 3.2201u 0)
-vwindow4 window4 0 pwl(0 0 3.674u 0 3.6741u {vdd} 3.730u {vdd} 3.7301u 0)
-vwindow5 window5 0 pwl(0 0 3.334u 0 3.3341u {vdd} 3.390u {vdd} 3.3901u 0)
+vwindow1 window1 0 pwl(0 0 3.334u 0 3.3341u {vdd} 3.390u {vdd} 3.3901u 0)
+vwindow2 window2 0 pwl(0 0 3.504u 0 3.5041u {vdd} 3.560u {vdd} 3.5601u 0)
+vwindow3 window3 0 pwl(0 0 3.674u 0 3.6741u {vdd} 3.730u {vdd} 3.7301u 0)
+vwindow4 window4 0 pwl(0 0 4.184u 0 4.1841u {vdd} 4.240u {vdd} 4.2401u 0)
+vwindow5 window5 0 pwl(0 0 3.844u 0 3.8441u {vdd} 3.900u {vdd} 3.9001u 0)
 abridge_rearm [rst_copy window1 window2 window3 window4 window5]
 + [rst_d window1_d window2_d window3_d window4_d window5_d] to_digital
 aseen1 window1_d ~rst_d null null seen1_d null flop
@@ -83,10 +83,12 @@ abridge_photon [rearm_d inside_d] [rearm inside] to_photon
 .model to_photon dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
 
 * CLOCK AND ENABLE
-vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* The clock starts at 60 ns, so that cal falls at 3.1605 us, 0.5 ns after the train's photon at
+* 3.16 us; the photons after calibration are placed from there.
+vclock clock_source 0 pulse(0 {vdd} 60n 1n 1n 49n 100n)
 rclock clock_source clock 1k
 cclock clock 0 10f
-venable enable_source 0 pwl(0 0 100n 0 101n {vdd})
+venable enable_source 0 pwl(0 0 110n 0 111n {vdd})
 renable enable_source enable 1k
 cenable enable 0 10f
 
@@ -119,7 +121,7 @@ xpix vdd 0 anode vref iref det_pixel code4 code3 code2 code1 code0 cal sel1_lo s
 * PIXEL COPY HELD IN CALIBRATION
 * Its own engine trims it against 150 mV, and then its reference ramps up and down with the code
 * that engine found. cal stays high throughout, so the copy never quenches.
-vvref2 vref2_source 0 pwl(0 0.15 2.95u 0.15 3.0u 0.05 3.9u 0.3 4.8u 0.05)
+vvref2 vref2_source 0 pwl(0 0.15 3.46u 0.15 3.51u 0.05 4.41u 0.3 5.31u 0.05)
 rvref2 vref2_source vref2 1k
 canode2 anode2 0 100f
 xc4 f4 0 0 vlogic vlogic copy4 sky130_fd_sc_hd__buf_2
@@ -138,22 +140,22 @@ vsteps steps 0 pulse(0 1 {start} 0.18n 0.18n 0.18n 0.72n {ceil(span/0.72n)})
 rsteps steps 0 1k
 .ends fine_steps
 * 80 ns where a photon placed from rst or cal, and its own hold-off, follow
-xsteps1 fine_steps start=2.65u span=80n
-xsteps2 fine_steps start=2.82u span=80n
-xsteps3 fine_steps start=2.99u span=80n
-xsteps4 fine_steps start=3.16u span=80n
-xsteps5 fine_steps start=3.33u span=80n
-xsteps6 fine_steps start=3.50u span=20n
-xsteps7 fine_steps start=3.67u span=80n
-xsteps8 fine_steps start=3.84u span=20n
-xsteps9 fine_steps start=4.01u span=20n
-xsteps10 fine_steps start=4.18u span=20n
+xsteps1 fine_steps start=3.16u span=80n
+xsteps2 fine_steps start=3.33u span=80n
+xsteps3 fine_steps start=3.50u span=80n
+xsteps4 fine_steps start=3.67u span=80n
+xsteps5 fine_steps start=3.84u span=80n
+xsteps6 fine_steps start=4.01u span=20n
+xsteps7 fine_steps start=4.18u span=80n
+xsteps8 fine_steps start=4.35u span=20n
+xsteps9 fine_steps start=4.52u span=20n
+xsteps10 fine_steps start=4.69u span=20n
 
 .control
 set num_threads=1
 save time anode cathode trigger i(vcathode) det_pixel xpix.q_on xpix.rst xpix.pre xpix.sense xpix.vbho xpix.iref cal ready enable
 + code4 code3 code2 code1 code0 i(vdd) vdd anode2 det2 xcopy.sense copy4 copy3 copy2 copy1 copy0 ready2
-tran 50p 5u 0 1n
+tran 50p 5.51u 0 1n
 write pixel.raw
 .endc
 

@@ -13,9 +13,9 @@ from thoquen.measure import (MeasureError, avalanche_charge, average, count_erro
 from thoquen.raw import read_raw
 
 REFERENCE_CURRENT = 1e-6
-POWER_WINDOW = (4.4e-6, 4.9e-6)
-UP_SWEEP = (3.0e-6, 3.9e-6)
-DOWN_SWEEP = (3.9e-6, 4.8e-6)
+POWER_WINDOW = (4.91e-6, 5.41e-6)
+UP_SWEEP = (3.51e-6, 4.41e-6)
+DOWN_SWEEP = (4.41e-6, 5.31e-6)
 ENERGY_SPAN = 60e-9        # hold-off, reset and the recovery of the bias lines
 ENERGY_BASELINE = 20e-9
 REARM_SPAN = 30e-9         # after rst falls, where pre and sense return to rest

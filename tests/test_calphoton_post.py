@@ -16,8 +16,8 @@ post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(post)
 
 VDD = 1.8
-T = np.arange(0, 3850.0001, 0.1) * NS
-PHOTONS = {1: 1042.5, 2: 1142.5, 3: 1242.5, 4: 2442.5}
+T = np.arange(0, 4350.0001, 0.1) * NS
+PHOTONS = {1: 1142.5, 2: 1242.5, 3: 1342.5, 4: 2942.5}
 THRESHOLDS = [0.160, 0.158, 0.175, 0.160, 0.142]   # V
 CODES = [12, 12, 10, 12, 13]
 
@@ -35,16 +35,16 @@ def code_waves(waves, pixel, trajectory):
         waves[f"v(e{pixel}_{bit})"] = VDD * ((code >> bit) & 1).astype(float)
 
 
-def synthetic(photons=PHOTONS, fired=True, det_edges=(1061.0, 1390.0, 1800.0, 1830.0)):
+def synthetic(photons=PHOTONS, fired=True, det_edges=(1161.0, 1590.0, 2100.0, 2130.0)):
     """Five pixels with known thresholds, codes and photons; pixel 0's det has known edges."""
     waves = {"time": T, "v(vdd)": VDD + 0 * T}
     ns = T / NS
     waves["v(clock)"] = VDD * np.clip(np.minimum((ns - 50) % 100, 50 - (ns - 50) % 100), 0, 1)
-    vref = np.interp(ns, [0, 2600, 2650, 3250, 3850], [0.15, 0.15, 0.05, 0.3, 0.05])
+    vref = np.interp(ns, [0, 3100, 3150, 3750, 4350], [0.15, 0.15, 0.05, 0.3, 0.05])
     for pixel in range(post.PIXELS):
-        trajectory = [(951, 8), (2550.8, CODES[pixel])]
+        trajectory = [(1051, 8), (3050.8, CODES[pixel])]
         if pixel == 0:
-            trajectory = [(951, 8), (1351, 12), (1751, 14), (2151, 13), (2550.8, CODES[0])]
+            trajectory = [(1051, 8), (1551, 12), (2051, 14), (2551, 13), (3050.8, CODES[0])]
         code_waves(waves, pixel, trajectory)
         anode = vref.copy()
         trigger = 0 * T
@@ -61,7 +61,7 @@ def synthetic(photons=PHOTONS, fired=True, det_edges=(1061.0, 1390.0, 1800.0, 18
     det = 0 * T
     for number, edge in enumerate(det_edges):
         det = det + (ramp(edge, 0, VDD) if number % 2 == 0 else -ramp(edge, 0, VDD))
-    waves["v(x0.det)"] = np.where(ns > 2600, waves["v(x0.det)"], VDD - det)
+    waves["v(x0.det)"] = np.where(ns > 3100, waves["v(x0.det)"], VDD - det)
     return waves
 
 

@@ -49,7 +49,7 @@ def test_engine_passes(tmp_path):
     assert values["cases"] > 60
 
 
-@pytest.mark.parametrize("fault, case", [("engine_one_sample", "second"),
+@pytest.mark.parametrize("fault, case", [("engine_one_sample", "third"),
                                          ("engine_early_samples", "first")])
 def test_planted_fault_fails(tmp_path, fault, case):
     root = copy_project(tmp_path / "project")
@@ -95,34 +95,43 @@ def test_typical_curve_never_trips_below_four():
 
 def test_trials_and_changes():
     assert logic.trials(10) == [16, 8, 12, 10, 11]
-    assert logic.expected_changes(10) == [(10, 8), (14, 12), (18, 10), (22, 11), (26, 10)]
-    assert logic.expected_changes(31) == [(10, 24), (14, 28), (18, 30), (22, 31)]
+    assert logic.expected_changes(10) == [(11, 8), (16, 12), (21, 10), (26, 11), (31, 10)]
+    assert logic.expected_changes(31) == [(11, 24), (16, 28), (21, 30), (26, 31)]
 
 
 def test_sample_edges_lead_the_decision():
-    assert [logic.unused_edge(0), *logic.sample_edges(0), logic.decision_edge(0)] == [7, 8, 9, 10]
-    assert logic.sample_edges(4) == (24, 25)
+    edges = [logic.unused_edge(0), *logic.sample_edges(0), logic.decision_edge(0)]
+    assert edges == [7, 8, 9, 10, 11]
+    assert logic.sample_edges(4) == (28, 29, 30)
 
 
 def test_window_photon_covers_one_sample():
     case = logic.curve_case("code_31", logic.curve_for(31))
     windows = logic.window_cases(case)
-    assert len(windows) == 15
+    assert len(windows) == 20
     for step in range(logic.BITS):
         edges = [logic.edge_time(edge)
                  for edge in (logic.unused_edge(step),) + logic.sample_edges(step)]
-        for which, window in enumerate(windows[3 * step:3 * step + 3]):
+        for which, window in enumerate(windows[4 * step:4 * step + 4]):
             covered = [logic.covers(window.photons[0], time) for time in edges]
-            assert covered == [which == index for index in range(3)]
+            assert covered == [which == index for index in range(4)]
 
 
-def test_train_never_covers_both_samples():
+def covered_samples(photons, step):
+    return [any(logic.covers(photon, logic.edge_time(edge)) for photon in photons)
+            for edge in logic.sample_edges(step)]
+
+
+def test_train_never_covers_all_three_samples():
     for seed in range(1, 7):
         photons = logic.train(3e6, 3.2e-6, seed)
         for step in range(logic.BITS):
-            first, second = (logic.edge_time(edge) for edge in logic.sample_edges(step))
-            assert not (any(logic.covers(photon, first) for photon in photons)
-                        and any(logic.covers(photon, second) for photon in photons))
+            assert not all(covered_samples(photons, step))
+
+
+def test_trains_cover_two_samples_of_some_step():
+    assert any(sum(covered_samples(logic.train(3e6, 3.2e-6, seed), step)) == 2
+               for seed in range(1, 7) for step in range(logic.BITS))
 
 
 # OUTPUT PARSING

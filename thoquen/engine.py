@@ -10,8 +10,8 @@ SAMPLES edges after the trial code.
 PERIOD = 100e-9
 FIRST_EDGE = 50.5e-9
 SEARCH_EDGE = 5
-STEP = 4
-SAMPLES = (2, 3)
+STEP = 5
+SAMPLES = (2, 3, 4)
 BITS = 5
 
 

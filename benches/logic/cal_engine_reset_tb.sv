@@ -123,23 +123,26 @@ module cal_engine_reset_tb;
         #(5 * PERIOD);
         finish_scenario("start");
 
-        // Drops through the sequence
+        // Drops through the sequence. Counted after enable rises, edges 1 and 2 release the
+        // reset, 3 to 6 settle, step s samples det at 7 + 5s to 10 + 5s and decides at 11 + 5s,
+        // and ready rises at edge 32.
         drop_at("first_stage",     30, 1,  1.0,  3 * PERIOD);
         drop_at("second_stage",    30, 2,  20.0, 3 * PERIOD);
         drop_at("settle",          30, 4,  40.0, 2.5 * PERIOD);
         drop_at("first_sample",    30, 7,  0.0,  2.5 * PERIOD);
-        drop_at("first_decision",  45, 10, 0.0,  2.5 * PERIOD);
-        drop_at("second_sample",   70, 12, 0.0,  2.5 * PERIOD);
-        drop_at("mid_search",      30, 16, 65.0, 2.5 * PERIOD);
-        drop_at("third_decision",  30, 18, 0.0,  0.5 * PERIOD);
-        drop_at("glitch",          30, 21, 20.0, 20.0);
-        drop_at("last_decision",   30, 26, 0.0,  2.5 * PERIOD);
-        drop_at("after_ready",     30, 30, 50.0, 2.5 * PERIOD);
+        drop_at("first_decision",  45, 11, 0.0,  2.5 * PERIOD);
+        drop_at("second_sample",   70, 13, 0.0,  2.5 * PERIOD);
+        drop_at("mid_search",      30, 18, 65.0, 2.5 * PERIOD);
+        drop_at("held_samples",    30, 20, 0.0,  2.5 * PERIOD);
+        drop_at("third_decision",  30, 21, 0.0,  0.5 * PERIOD);
+        drop_at("glitch",          30, 24, 20.0, 20.0);
+        drop_at("last_decision",   30, 31, 0.0,  2.5 * PERIOD);
+        drop_at("after_ready",     30, 35, 50.0, 2.5 * PERIOD);
 
         // Raise exactly at a rising edge, drop exactly at a later one
         @(posedge clk);
         enable = 1'b1;
-        repeat (14) @(posedge clk);
+        repeat (16) @(posedge clk);
         enable = 1'b0;
         #(2.5 * PERIOD);
         finish_scenario("edge_raise");

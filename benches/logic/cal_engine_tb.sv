@@ -5,7 +5,8 @@ module cal_engine_tb;
 
     localparam real PERIOD       = 100.0;   // 10 MHz bench clock
     localparam real ENABLE_DELAY = 30.0;    // enable rises this long after a rising edge
-    localparam int  WATCH_EDGES  = 40;      // rising edges watched after enable rises
+    localparam int  WATCH_EDGES  = 40;      // rising edges watched after enable rises; ready
+                                            // rises at edge 32
     localparam int  MAX_PHOTONS  = 256;
     localparam int  MAX_CHANGES  = 8;
 
@@ -17,7 +18,8 @@ module cal_engine_tb;
     logic       ready;
 
     real    lag = 150.0;                    // ns from a code change to det
-    real    photon_width = 90.0;            // ns
+    real    photon_width = 140.0;           // ns, one avalanche holds det up to about 135 ns
+                                            // at 1.2 V excess (calkept, tt 1.62 V 125 C)
     int     threshold [0:31];               // uV
     int     anode;                          // uV
     logic   curve_det;

@@ -20,8 +20,9 @@ FIGURES = {
               "reset_ns", "holdoff_ns", "rst_width_ns", "dead_time_ns", "rearm_margin_mv",
               "pre_over_supply_v", "event_energy_pj", "code", "trim_threshold_mv"],
     "calphoton": ["code", "code_shift", "threshold_mv", "photon_lead_ns"],
+    "calkept": ["static_code", "code", "codes", "threshold_mv", "photon_lead_ns", "det_high_ns"],
 }
-WHOLE_PIXEL = ["pixel", "calphoton"]
+WHOLE_PIXEL = ["pixel", "calphoton", "calkept"]
 # Rows that the specification sets at typical only, which a run at another corner still prints
 TYPICAL_ONLY = ["detect_delay_fast", "static_power", "function_typical", "jitter"]
 HEAD = """Crossing runs
@@ -30,8 +31,11 @@ HEAD = """Crossing runs
 The short benches (trim, hold-off, pair start-up and ``calend``, the first photons after
 calibration) were run once at all twenty combinations of the five processes, both supply ends
 (1.62 and 1.98 V) and both temperature ends (-40 and 125 C), and the whole pixel and the
-calibration with one photon (``calphoton``) at eight of them, outside CI, with ``make -j8 -k
-crossings`` (corners in ``signoff/crossings/thoquen_crossings.toml``). The twenty corners are
+calibration with one photon (``calphoton``, and ``calkept`` at 0.6 and 1.2 V excess) at eight of
+them, outside CI, with ``make -j8 -k crossings`` (corners in
+``signoff/crossings/thoquen_crossings.toml``). ``calkept`` also runs each of these corners at
+1.62 V and 125 C and at 1.98 V, the supply and temperature of its rows at tt and ss_hot; those
+runs are not in its table, and a row they miss is listed under it. The twenty corners are
 named r_PROCESS_SUPPLY_TEMP and have resistors and capacitors high, the side that slows the pair
 start-up; the trim and the hold-off do not depend on the passives. ``calend`` runs at 0.6 and
 1.2 V excess. Drawn blocks are simulated from their extracted layouts, the rest from the

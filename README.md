@@ -246,10 +246,12 @@ that CI may take there and far over the specification's 30-minute aim; this stan
 | `vdd`, `vss` | supply | 1.62 to 1.98 V | one supply |
 
 The engine (`rtl/cal_engine.sv`) holds `cal` high with code 10000, waits 4 cycles and runs 5 SAR
-steps of 4 cycles. It samples `det` 100, 200 and 300 ns after each trial code and clears the bit
-only when the last two samples are high, since `det` can take up to about 140 ns to fall after a
-trial code that stops the pixel tripping. `cal` falls after the last decision and `ready` rises
-one cycle later, 2.65 us after `enable` at 10 MHz (pixel bench at tt).
+steps of 5 cycles. It samples `det` 100, 200, 300 and 400 ns after each trial code and clears the
+bit only when the last three samples are high: `det` can take up to about 140 ns to fall after a
+trial code that stops the pixel tripping, and one avalanche at 1.2 V excess can hold it high for
+about 135 ns, but not over samples 200 ns apart unless the trial code lies within a few mV of
+the reference. `cal` falls after the last decision and `ready` rises one cycle later, 3.15 us
+after `enable` at 10 MHz (`make engine`).
 
 ## Benches
 
@@ -262,9 +264,10 @@ one cycle later, 2.65 us after `enable` at 10 MHz (pixel bench at tt).
 | `jitter` | trim, then `.noise` at the trip point, input noise over the anode slope of a 0.6 V avalanche | `jitter_ps` (an estimate from `.noise`) |
 | `opspread` | bias currents and the pair's trip on ideal currents, for `make mismatch` | `i_l_ua`, `i_0_ua`, `i_u_na`, `i_0_minus_i_l_ua`, `pair_trip_mv` |
 | `model` | the model's fits from block runs, and the whole pixel with the SPAD at 0.6 and 1.2 V excess | `delay_ns`, `transistor_delay_ns`, `delay_error_pct`, the fitted parameters, `jitter_ps` |
-| `calphoton` | five pixels trimmed by five engines from a 20 ns supply ramp, held in calibration, then swept by a `vref` ramp; pixel 0 sees no photon, pixels 1 to 3 one photon 8 ns before the first, second or third sample of the step after the first cleared bit (placed by bench logic from the code), pixel 4 one photon 8 ns before the last sample of the last step | `threshold_mv` (each pixel), `code` (pixel 0), `code_shift` (each pixel with a photon, codes from pixel 0's), `photon_lead_ns` (photon to its sample's clock edge), `det_settle_ns` (pixel 0, trial code to the last edge of `det`, each step) |
+| `calphoton` | five pixels trimmed by five engines from a 20 ns supply ramp, held in calibration, then swept by a `vref` ramp; pixel 0 sees no photon, pixels 1 to 3 one photon 8 ns before the first, second or third deciding sample of the step after the first cleared bit (placed by bench logic from the code), pixel 4 one photon 8 ns before the last sample of the last step | `threshold_mv` (each pixel), `code` (pixel 0), `code_shift` (each pixel with a photon, codes from pixel 0's), `photon_lead_ns` (photon to its sample's clock edge), `det_settle_ns` (pixel 0, trial code to the last edge of `det`, each step) |
 | `calend` | the whole pixel leaving a settled calibration at its last trial code, `cal` and the code through kit buffers, `det` into a flip-flop input and 5 fF; with the code held, with the last bit cleared on the edge that lowers `cal` (where the search clears it), and with a photon 20 ns before `cal` falls; one run without a photon after the calibration-end `rst` for each, and one for each photon 1, 3 and 10 ns after it | `delay_ns` (each photon), `delay1_ns`, `delay3_ns`, `delay10_ns`, `sense_margin_mv` (the sense node's static trip less its highest value within 30 ns after `rst` falls), `false_rises`, `pre_below_mv` (armed level of `pre` less its level as `rst` falls, and 3 and 10 ns later), `pre_under_trip_mv`, `pre_calibrating_mv`, `cal_rst_width_ns`, `code` |
-| `logic` | the engine in Icarus on behavioural pixels whose `det` follows the model's threshold curves 150 ns after each code change, with photons that hold `det` for 90 ns at each of a step's three samples and in seeded trains, and its reset test | `failures`, `reset_unknowns`, `cases` |
+| `calkept` | five pixels trimmed by five engines from a 20 ns supply ramp and held in calibration; the static search gives the code that the engines should find, and pixels 1 to 4 get one photon 15, 20, 25 or 30 ns before the first deciding sample of the step that tries that code; the static threshold of each pixel's code from up and down `vref` sweeps | `threshold_mv` (each pixel), `code` (pixel 0), `codes` and `code_shift` (pixels 1 to 4), `static_code`, `photon_lead_ns` (photon to the first deciding sample of the step that tries pixel 0's code), `det_high_ns` (photon to the fall of `det` after it) |
+| `logic` | the engine in Icarus on behavioural pixels whose `det` follows the model's threshold curves 150 ns after each code change, with photons that hold `det` for 140 ns at each of a step's four samples and in seeded trains, and its reset test | `failures`, `reset_unknowns`, `cases` |
 | `flow` | the stock sky130_fd_sc_hd OpenROAD flow on the engine (`flow/`), then OpenSTA at ss and ff, -40 and 100 C, with a 5 % derate, antennas, unrouted nets and KLayout DRC of the GDS | `worst_slack_ns`, `violations`, slack at each corner |
 | `countloss` | the whole pixel on a seeded photon train, for `make countloss` | `counted`, `model_counted`, `dead_time_ns`, `window_ns` |
 
