@@ -22,8 +22,8 @@ through a coupling switch from detection to late in ``rst``, the pull-up of ``pr
 ``rst`` lasts 1.4 to 2.6 ns. The section "Re-arm" below and the README's results table hold the
 figures of ``signoff run signoff/thoquen.toml`` on this design at five corners. The
 Characteristics table and the threshold, delay and hold-off plots were not regenerated: they are
-from the run of earlier sizes (commit 2c9769e) at four corners, and their reset, energy and delay
-figures no longer hold. The count-loss figures and plot data come from ``make countloss`` on this
+from the run of earlier sizes (commit 2c9769e) at four corners, and their reset, energy, delay
+and start-up figures no longer hold (the engine's steps are now five cycles). The count-loss figures and plot data come from ``make countloss`` on this
 design.
 
 Each figure below names where it came from:
@@ -91,21 +91,32 @@ Pins
 
 The engine (``rtl/cal_engine.sv``) has ``clk`` (10 MHz), ``enable`` (asynchronous, active high),
 ``det`` in, and ``code[4:0]``, ``cal`` and ``ready`` out. With ``enable`` low it holds code 10000
-and ``cal`` high. After ``enable`` rises it waits four cycles and decides each of the five bits on
-the second and third of three samples of ``det``, taken 200 and 300 ns after the trial code, so
-``det`` has settled from the previous code by the first of them. A bit is cleared only when both
-are high. It drops ``cal`` after the last decision and raises ``ready`` one cycle later.
+and ``cal`` high. After ``enable`` rises it waits four cycles and runs five steps of five cycles.
+It decides each bit on the last three of four samples of ``det``, taken 200, 300 and 400 ns after
+the trial code, so ``det`` has settled from the previous code by the first of them. A bit is
+cleared only when all three are high. It drops ``cal`` after the last decision and raises
+``ready`` one cycle later, 3.15 us after ``enable`` (``make engine``).
 
-A single avalanche during calibration holds ``det`` high for at most about 90 ns, less than the 100
-ns between the two samples, so it cannot clear a bit whose trial code keeps the pixel from
-tripping. The exception is a trial code whose static threshold lies within a few mV of the
-reference: there ``det`` settles more slowly than 200 ns and one avalanche holds it longer, so it
-can still move the trim by one code. In the ``calphoton`` bench (``signoff run`` of commit b381fc0,
-drawn blocks extracted, 0.6 V excess) this happens at ss_hot, where the last trial code sits 3 mV
-from the reference and the trim ends one code lower, at 168.8 mV. Two avalanches within one step
-can still clear any bit, so the trim assumes a SPAD close to dark. With each avalanche holding
-``det`` for up to 90 ns, avalanches at a rate r clear a kept bit with a probability of about (r x
-90 ns) squared a step, 8e-5 at 100 kcps and 0.8 % at 1 Mcps.
+A single avalanche during calibration holds ``det`` high for 69 to 101 ns from the photon at 0.6 V
+excess and 119 to 135 ns at 1.2 V, where the trial code's threshold lies 7 mV or more above the
+reference. That is less than the 200 ns between the first and last deciding samples, so there it
+cannot clear a bit whose trial code keeps the pixel from tripping. Nearer the reference ``det``
+settles more slowly and one avalanche holds it longer, up to 336 ns at 0.2 mV from the reference,
+so it can move the trim by one code to the next threshold up. In the ``calkept`` bench (photons 15
+to 30 ns before the first deciding sample of the step that tries the final code, ``signoff sim``
+of commit 2d965b7 at the five corners, each also at 1.62 V 125 C and at 1.98 V, 0.6 and 1.2 V
+excess, drawn blocks extracted) this happens where the clean trim lies within 4.4 mV of the
+reference, and the trim then ends at 167.8 to 173.0 mV; every threshold after trim there lies
+between 150.2 and 173.0 mV. The ``calphoton`` bench, with a photon 8 ns before a sample, moves no
+trim at the five corners.
+
+Two avalanches within one step can still clear a kept bit, so the trim assumes a SPAD close to
+dark. This is an estimate from the hold figures above, not a simulation: at 1.2 V excess ``det``
+is high from about 13 ns to 120 to 135 ns after each photon, so a photon in a window of about 22
+ns that covers two samples, with a second that covers the third, clears a kept bit with a
+probability of about r squared x 5,400 ns squared a step for a photon rate r, 5e-5 at 100 kcps
+and 0.5 % at 1 Mcps. At 0.6 V excess one avalanche covers at most one sample away from a tie, so
+it takes three, about (r x 90 ns) cubed, 7e-4 at 1 Mcps.
 
 Operating conditions
 --------------------
@@ -650,9 +661,6 @@ These stand in ``signoff/pending``:
 - The spread record's two checks: the model's untrimmed sigma is 20 % above the transistors'
   (at most 15 %), and its trimmed code comes within 0.1 code of the end of the range at four
   sigma (at least 2).
-- One photon before the last sample of the last step at ss_hot moves the trim by one code (to
-  168.8 mV), because that trial code sits 3 mV from the reference (see the calibration engine
-  above).
 
 The fresh reading of the new pair and DAC (design review B1 and B2) found the range top only 243
 to 253 mV at one whole unit of excess current at the cold corners, where no row draws mismatch

@@ -504,7 +504,7 @@ A trial code 3 mV from the reference at ss_hot
    static threshold is 153 mV: ``det`` takes 242 ns to fall after the code, and the photon holds
    it high for about 145 ns, both beyond the samples' 200 ns and 100 ns. Attempts:
 
-   - The samples at 200 and 300 ns, the design as it lands: one code at ss_hot only.
+   - The samples at 200 and 300 ns: one code at ss_hot only.
    - Half the calibration switch's resistance (L 2): ``det`` after the step from 14 to 13 at
      ss_hot settled in 242.4 ns against 245.3 ns (fixed codes, no engine, in a scratch deck). The
      slow part is the pair and the sense node near their trip, not the anode. Dropped.
@@ -514,8 +514,26 @@ A trial code 3 mV from the reference at ss_hot
 
    Both the settling and the hold grow without bound as a trial code's threshold nears the
    reference, so some trial close enough to it stays open to one avalanche at any sample times.
-   The shift is one code and the trim stays inside 115 to 185 mV. The row stands in
-   ``signoff/pending``.
+   The shift is one code and the trim stays inside 115 to 185 mV. With the three samples at 200,
+   300 and 400 ns (below) this photon no longer moves the trim at ss_hot, and the row is met;
+   ``calkept``'s photons 15 to 30 ns before the first sample still move it by one code there, to
+   173.0 mV.
+
+One avalanche at 1.2 V excess held det over both samples
+   At 1.2 V excess an avalanche in calibration lifts the anode to about 1.0 V, and the sense node,
+   pushed from 0.31 to 0.53 V (ss 1.98 V 125 C), relaxes slowly where the trial code's threshold
+   lies 16 to 19 mV above the reference: ``det`` stayed high 129 to 135 ns from the photon. A
+   photon 15 to 30 ns before the sample at 200 ns therefore kept ``det`` high at 300 ns as well and
+   cleared the bit of the clean trim's own code, whose next code down lies over 185 mV. The
+   ``calkept`` bench (commit a2c6f8f, ``signoff sim``, drawn blocks extracted) ended the trim at
+   188.8 mV at tt 1.62 V 125 C and 187.2 mV at ss 1.98 V 125 C, against 115 to 185 mV. The
+   ``calphoton`` bench had missed it: its photons come 8 ns before a sample, at 0.6 V excess, on
+   steps whose trial codes lie far from the reference or on the last step.
+   Fix: steps of five cycles, and a bit is cleared only when ``det`` reads high 200, 300 and 400
+   ns after the trial code (commit 2d965b7). Start-up grows by 0.5 us, to 3.22 us at tt. With it
+   ``calkept`` ends every trim between 150.2 and 173.0 mV at the five corners, each also at 1.62 V
+   125 C and at 1.98 V, at both biases; the code moves only where the clean trim lies within
+   4.4 mV of the reference. One attempt, which landed.
 
 Eight engines in one d_cosim instance stalled ngspice
    A wrapper with a 56-bit output vector held the transient at time zero for over 30 minutes,

@@ -17,6 +17,11 @@ first two. That changed plan went to one fresh reviewer with only the specificat
 after the engine had been changed and before it landed. Its findings are the E rows, and K1 is the
 fault that led to the change.
 
+The engine now runs steps of five cycles and clears a bit only when ``det`` reads high 200, 300
+and 400 ns after the trial code. That changed plan went to one fresh reviewer with only the
+specification and the plan, after the engine had been changed and run at the two crossings that
+showed the fault. Its findings are the M rows, and K2 is the fault that led to the change.
+
 The trim yield work changed the threshold pair (four follower units behind a poly resistor R_F)
 and added a start-up kick on ``iref``, and it changed the hold-off's trip to a comparator. Each
 changed plan went to one fresh reviewer with only the specification, that plan and the
@@ -567,21 +572,21 @@ was redrawn afterwards.
      - ss_cold: ``det`` still high 100 ns after a trial code, plus one avalanche, cleared a kept
        bit (code 7, 265 mV).
      - blocker
-     - Decide on the samples at 200 and 300 ns.
+     - Decide on samples from 200 ns after the trial code on (now 200, 300 and 400 ns).
      - cal_photon rows, ``calphoton`` bench.
    * - E1
      - ss_hot, last step: the trial code's threshold is 153 mV, ``det`` settles in 242 ns and one
        avalanche holds it about 145 ns, so one photon between about 155 and 300 ns after the code
        clears bit 0 and the trim ends one code lower (168.8 mV).
      - major
-     - Open, in ``signoff/pending`` with three attempts (design failures). Five-cycle steps
-       deciding at 300 and 400 ns were tried and still end one code lower, because the hold of
-       one avalanche also grows without bound as the trial nears the reference.
-     - cal_photon_code_shift_ss_hot (pending), cal_photon_threshold at five corners.
+     - Closed for this photon by the samples at 200, 300 and 400 ns (K2): ``calphoton`` at ss_hot
+       ends on code 13. The hold still grows without bound as a trial nears the reference, so a
+       photon before the first sample moves such a trim by one code (``calkept``, 173.0 mV).
+     - cal_photon_code_shift at five corners; cal_kept_threshold rows.
    * - E2
      - Two avalanches in one step, before each deciding sample, clear a kept bit (step 1 at tt:
-       code 7, about 280 mV). With 90 ns of ``det`` each, a rate r does so with a probability of
-       about (r x 90 ns) squared a kept step, 0.8 % at 1 Mcps.
+       code 7, about 280 mV). With three samples (K2) it takes two avalanches at 1.2 V excess
+       and three at 0.6 V; the datasheet estimates 0.5 % a kept step at 1 Mcps (M2).
      - major
      - Not mended: repeating a step on an avalanche would be a new engine feature. The datasheet
        states that the trim assumes a SPAD close to dark, with these figures.
@@ -594,10 +599,10 @@ was redrawn afterwards.
        (``calphoton``, whose ramps read code 13 at 149.3 mV). The docs name the step by its bit.
      - ``calphoton`` prints ``det_settle_ns`` for every step of pixel 0.
    * - E4
-     - The Icarus bench lets ``det`` settle 150 ns after a code change and holds it 90 ns a photon,
-       so it never shows the ties of E1.
+     - The Icarus bench lets ``det`` settle 150 ns after a code change and holds it a fixed time
+       a photon (now 140 ns), so it never shows the ties of E1.
      - major
-     - Kept as it is: the behavioural pixel models ``det`` away from a tie (137 ns and 89 ns are
+     - Kept as it is: the behavioural pixel models ``det`` away from a tie (137 ns and 135 ns are
        the longest the transistors showed there), where the engine's answer is defined. A tie has
        two right answers, and the transistor bench judges it.
      - logic_bench; ``calphoton`` on transistors at five corners and eight crossings.
@@ -645,3 +650,35 @@ was redrawn afterwards.
      - S is held open by a copy of ``cal`` delayed about 1 ns, until ``rst`` and its own delay
        hold it. The clamp opens on ``cal`` itself.
      - cal_end_margin, cal_end_false_rises at five corners and twenty crossings.
+   * - K2
+     - tt 1.62 V 125 C and ss 1.98 V 125 C, 1.2 V excess: one avalanche 15 to 30 ns before the
+       sample at 200 ns held ``det`` past 300 ns and ended the trim at 188.8 and 187.2 mV.
+     - blocker
+     - Five-cycle steps; a bit is cleared only when ``det`` reads high at 200, 300 and 400 ns.
+     - cal_kept_threshold rows (five corners and both crossings), ``calkept`` at the eight
+       whole-pixel crossings.
+   * - M1
+     - The changed plan said a larger code gives a higher threshold; with that, "clear on a high
+       ``det``" would end every search at code 31.
+     - minor
+     - No fault in the design: a larger code gives a lower threshold, as the pin table, the engine
+       and the logic bench's curves have it. The sentence was wrong only in the text handed to the
+       reviewer.
+     - logic_bench (every final code 0 to 31); trim rows at five corners.
+   * - M2
+     - Two avalanches still clear a kept bit at 1.2 V excess: at tt 1.62 V 125 C photons about 180
+       and 290 ns after the trial code keep ``det`` high at all three samples, about 0.25 to
+       0.56 % a kept step at 1 Mcps.
+     - major
+     - Not mended: repeating a flagged step would be a new engine feature. The datasheet states
+       the estimate (0.5 % at 1 Mcps at 1.2 V excess, three avalanches at 0.6 V) and that the
+       trim assumes a SPAD close to dark.
+     - Datasheet; no bench sends two photons in one step.
+   * - M3
+     - Where the last bit is cleared, ``det`` is still high when ``cal`` falls, which a
+       level-enabled output could count as a photon.
+     - minor
+     - No fault: the fall of ``cal`` fires the pixel's own ``rst``, which empties the sense node,
+       and ``det`` is low through it; the first photons after calibration are judged from there.
+     - ``calend``'s cleared case: cal_end_false_rises and cal_end_margin at five corners and
+       twenty crossings.
