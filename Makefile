@@ -72,6 +72,8 @@ timing: rtl layout
 		"make timing: signoff sim pixel at tt, drawn blocks extracted"
 
 # Crossings of the supply and temperature ranges, once each, outside CI: make -j8 -k crossings
+# Each bench runs at most two of its runs at once: a calkept or calphoton run holds about 1.7 GB,
+# and calkept has six runs a corner.
 # The short benches run at all twenty corners of the range, the whole pixel and the calibration
 # with one photon (calphoton, calkept) at eight of them.
 CROSSINGS := ff_cold_hv ff_hot_lv ss_hot_hv sf_cold_lv fs_hot_hv fs_hot_lv ss_rc_low ff_rc_high
@@ -85,7 +87,7 @@ crossings: $(foreach corner,$(RANGE),$(foreach bench,$(SHORT_BENCHES),build/cros
 build/crossings/%.log: rtl layout
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings/thoquen_crossings.toml $(subst .,,$(suffix $*)) --corner $(basename $*) \
-		--samples 0 $(if $(filter %.pixel %.calend %.calkept,$*),--at vex=0.6$(comma)1.2) --out build/crossings/$* > $@.part 2>&1; \
+		-j 2 --samples 0 $(if $(filter %.pixel %.calend %.calkept,$*),--at vex=0.6$(comma)1.2) --out build/crossings/$* > $@.part 2>&1; \
 		status=$$?; mv $@.part $@; exit $$status
 
 signoff: rtl layout
