@@ -4,8 +4,11 @@ Crossing runs
 The short benches (trim, hold-off, pair start-up and ``calend``, the first photons after
 calibration) were run once at all twenty combinations of the five processes, both supply ends
 (1.62 and 1.98 V) and both temperature ends (-40 and 125 C), and the whole pixel and the
-calibration with one photon (``calphoton``) at eight of them, outside CI, with ``make -j8 -k
-crossings`` (corners in ``signoff/crossings/thoquen_crossings.toml``). The twenty corners are
+calibration with one photon (``calphoton``, and ``calkept`` at 0.6 and 1.2 V excess) at eight of
+them, outside CI, with ``make -j8 -k crossings`` (corners in
+``signoff/crossings/thoquen_crossings.toml``). ``calkept`` also runs each of these corners at
+1.62 V and 125 C and at 1.98 V, the supply and temperature of its rows at tt and ss_hot; those
+runs are not in its table, and a row they miss is listed under it. The twenty corners are
 named r_PROCESS_SUPPLY_TEMP and have resistors and capacitors high, the side that slows the pair
 start-up; the trim and the hold-off do not depend on the passives. ``calend`` runs at 0.6 and
 1.2 V excess. Drawn blocks are simulated from their extracted layouts, the rest from the
@@ -596,241 +599,241 @@ pixel
    * - ff_cold_hv vex=0.6
      - 0
      - 0.78213
-     - 0.74704
-     - 0.99889
-     - 1362.4
-     - 0.19472
-     - 7.2857
-     - 0.84922..0.85872
-     - 8.0597..8.1864
-     - 320.93
-     - -0.86275 and 5 more
-     - 2.0817
+     - 0.74758
+     - 0.99891
+     - 1362.5
+     - 0.19395
+     - 7.2873
+     - 0.84839..0.85706
+     - 8.0547..8.1813
+     - 320.9
+     - -0.86268 and 5 more
+     - 2.0816
      - none
      - none
    * - ff_cold_hv vex=1.2
      - 0
-     - 0.50125
-     - 0.50125
-     - 0.76257
-     - 762.63
-     - 0.19453
-     - 7.3139
-     - 0.8427..0.8594
-     - 8.0579..8.186
-     - 352.5
-     - -0.62098 and 5 more
-     - 1.9439
+     - 0.49667
+     - 0.49667
+     - 0.75835
+     - 762.52
+     - 0.1952
+     - 7.318
+     - 0.84522..0.85988
+     - 8.0774..8.1702
+     - 352.52
+     - -0.61999 and 5 more
+     - 1.9444
      - none
      - none
    * - ff_hot_lv vex=0.6
      - 0
-     - 0.9696
-     - 0.9696
-     - 1.2649
+     - 0.96969
+     - 0.96969
+     - 1.2626
      - 1013.4
-     - 0.30665
-     - 8.0946
-     - 1.7177..1.7287
-     - 9.7499..9.8174
-     - 113.88
-     - -0.67881 and 5 more
+     - 0.30642
+     - 8.0878
+     - 1.7182..1.7293
+     - 9.7421..9.8123
+     - 113.86
+     - -0.67886 and 5 more
      - 1.5083
      - none
      - none
    * - ff_hot_lv vex=1.2
      - 0
-     - 0.64412
-     - 0.64412
-     - 0.98634
-     - 419.77
-     - 0.3067
-     - 8.0897
-     - 1.7141..1.7275
-     - 9.7395..9.8125
+     - 0.64111
+     - 0.64111
+     - 0.98555
+     - 419.73
+     - 0.30587
+     - 8.0864
+     - 1.7166..1.7293
+     - 9.7168..9.8091
      - 124.85
-     - -0.43553 and 5 more
-     - 1.381
+     - -0.43384 and 5 more
+     - 1.3817
      - none
      - none
    * - ss_hot_hv vex=0.6
      - 0
-     - 1.0168
-     - 1.0168
-     - 1.3052
-     - 1369.8
-     - 0.32204
-     - 8.574
-     - 2.0156..2.0223
-     - 10.402..10.606
+     - 1.0175
+     - 1.0175
+     - 1.3062
+     - 1369.9
+     - 0.32193
+     - 8.558
+     - 2.0159..2.0236
+     - 10.397..10.604
      - 239.11
-     - -0.76589 and 5 more
-     - 2.4621
+     - -0.766 and 5 more
+     - 2.4618
      - none
      - none
    * - ss_hot_hv vex=1.2
      - 0
-     - 0.65821
-     - 0.65821
-     - 0.97583
-     - 778.7
-     - 0.32186
-     - 8.5358
-     - 2.0181..2.0222
-     - 10.398..10.646
-     - 249.14
-     - -0.47176 and 5 more
-     - 2.2767
+     - 0.65422
+     - 0.65422
+     - 0.97298
+     - 778.18
+     - 0.32194
+     - 8.5627
+     - 2.0194..2.0238
+     - 10.398..10.644
+     - 241.93
+     - -0.46998 and 5 more
+     - 2.2771
      - none
      - none
    * - sf_cold_lv vex=0.6
      - 0
-     - 0.87009
-     - 0.87009
-     - 1.235
-     - 1001.1
-     - 0.28926
-     - 8.5566
-     - 1.5925..1.609
-     - 10.09..10.165
-     - 385.2
-     - -0.29766 and 5 more
+     - 0.86627
+     - 0.86627
+     - 1.233
+     - 1001.3
+     - 0.28943
+     - 8.556
+     - 1.5936..1.6091
+     - 10.095..10.15
+     - 385.05
+     - -0.29748 and 5 more
      - 1.3215
      - none
      - none
    * - sf_cold_lv vex=1.2
      - 0
-     - 0.61699
-     - 0.61699
-     - 1.0434
-     - 402.84
-     - 0.28971
-     - 8.5595
-     - 1.5935..1.6052
-     - 10.065..10.165
-     - 396.34
-     - -0.039922 and 5 more
-     - 1.2069
+     - 0.61408
+     - 0.61408
+     - 1.0395
+     - 402.8
+     - 0.29139
+     - 8.5772
+     - 1.5952..1.6026
+     - 10.051..10.173
+     - 400.79
+     - -0.040431 and 5 more
+     - 1.2068
      - none
      - none
    * - fs_hot_hv vex=0.6
      - 0
-     - 1.0794
-     - 1.0794
-     - 1.3393
-     - 1375.4
-     - 0.79724
-     - 8.6722
-     - 1.5631..1.5685
-     - 10.152..10.251
-     - 217.26
-     - -1.005 and 5 more
-     - 2.3998
+     - 1.0706
+     - 1.0706
+     - 1.3287
+     - 1375.6
+     - 0.29727
+     - 8.7071
+     - 1.5624..1.5684
+     - 10.15..10.271
+     - 210.35
+     - -1.0028 and 5 more
+     - 2.399
      - none
      - none
    * - fs_hot_hv vex=1.2
      - 0
-     - 0.6633
-     - 0.6633
-     - 0.94732
-     - 779.85
-     - 0.81915
-     - 8.6652
-     - 1.5637..1.5664
-     - 10.172..10.298
-     - 225.87
-     - -0.71579 and 5 more
-     - 2.2236
+     - 0.6549
+     - 0.6549
+     - 0.93929
+     - 779.76
+     - 0.81539
+     - 8.7083
+     - 1.5611..1.5672
+     - 10.16..10.3
+     - 219.17
+     - -0.71404 and 5 more
+     - 2.2229
      - none
      - none
    * - fs_hot_lv vex=0.6
      - 0
-     - 1.127
-     - 1.127
-     - 1.4974
-     - 1007.5
-     - 0.37557
-     - 9.5111
-     - 1.9326..1.9402
-     - 11.339..11.447
-     - 213.53
-     - -0.67168 and 5 more
-     - 1.5239
+     - 1.1365
+     - 1.1365
+     - 1.5134
+     - 1006.3
+     - 0.37588
+     - 9.4872
+     - 1.9321..1.9372
+     - 11.353..11.424
+     - 220.47
+     - -0.67483 and 5 more
+     - 1.5244
      - none
      - none
    * - fs_hot_lv vex=1.2
      - 0
-     - 0.7256
-     - 0.7256
-     - 1.1056
-     - 417.18
+     - 0.7257
+     - 0.7257
+     - 1.1058
+     - 417.15
      - 0.37661
-     - 9.4707
-     - 1.9323..1.9401
-     - 11.3..11.407
+     - 9.4741
+     - 1.9324..1.9403
+     - 11.309..11.407
      - 234.88
-     - -0.44409 and 5 more
+     - -0.44456 and 5 more
      - 1.3733
      - none
      - none
    * - ss_rc_low vex=0.6
      - 0
-     - 1.128
-     - 1.128
-     - 1.5544
-     - 982.46
-     - 0.4094
-     - 9.4462
-     - 2.5648..2.5778
-     - 11.915..12.027
-     - 269.32
-     - -0.47315 and 5 more
-     - 1.5349
+     - 1.1281
+     - 1.1281
+     - 1.5547
+     - 982.75
+     - 0.40998
+     - 9.4506
+     - 2.5674..2.5759
+     - 11.912..12.028
+     - 269.3
+     - -0.47316 and 5 more
+     - 1.5351
      - none
      - none
    * - ss_rc_low vex=1.2
      - 0
-     - 0.76221
-     - 0.76221
-     - 1.1909
-     - 414.94
-     - 0.40876
-     - 9.4397
-     - 2.5674..2.5768
-     - 11.92..12.011
-     - 280.6
-     - -0.23676 and 5 more
-     - 1.3911
+     - 0.76252
+     - 0.76252
+     - 1.1916
+     - 414.89
+     - 0.40848
+     - 9.4365
+     - 2.5653..2.5769
+     - 11.921..12.006
+     - 280.59
+     - -0.23688 and 5 more
+     - 1.3915
      - none
      - none
    * - ff_rc_high vex=0.6
      - 0
-     - 0.90457
-     - 0.90457
-     - 1.1328
-     - 1376.1
-     - 0.24855
-     - 7.4705
-     - 1.3964..1.404
-     - 8.8253..8.8701
-     - 87.82
-     - -0.98794 and 5 more
-     - 2.4889
+     - 0.88833
+     - 0.88833
+     - 1.1178
+     - 1376.3
+     - 0.2481
+     - 7.4893
+     - 1.3958..1.402
+     - 8.821..8.8877
+     - 81.815
+     - -0.98555 and 5 more
+     - 2.4914
      - none
      - none
    * - ff_rc_high vex=1.2
      - 0
-     - 0.57108
-     - 0.57108
-     - 0.84018
+     - 0.57314
+     - 0.57314
+     - 0.8424
      - 778.81
-     - 0.24861
-     - 7.4818
-     - 1.3987..1.4022
-     - 8.8251..8.8846
-     - 89.133
-     - -0.70844 and 5 more
-     - 2.3135
+     - 0.24927
+     - 7.4723
+     - 1.3968..1.4024
+     - 8.8205..8.8932
+     - 89.091
+     - -0.70831 and 5 more
+     - 2.3161
      - none
      - none
 
@@ -850,42 +853,175 @@ calphoton
    * - ff_cold_hv vex=0.6
      - 11
      - 0
-     - 150.42..150.42
-     - 7.7125..8
+     - 150.43..150.43
+     - 7.9651..8
    * - ff_hot_lv vex=0.6
      - 12
      - 0
-     - 145.94..145.95
-     - 7.9586..8
+     - 145.95..145.95
+     - 7.594..8
    * - ss_hot_hv vex=0.6
      - 12
      - 0
      - 159.19..159.2
-     - 7.7957..8
+     - 7.7279..8.0002
    * - sf_cold_lv vex=0.6
      - 11
      - 0
-     - 153.21..153.22
-     - 7.9077..8
+     - 153.23..153.24
+     - 7.599..8
    * - fs_hot_hv vex=0.6
      - 14
      - 0
      - 159.66..159.67
-     - 7.5958..8
+     - 7.9802..8.0002
    * - fs_hot_lv vex=0.6
      - 16
      - 0
      - 156.13..156.17
-     - 7.7813..8
+     - 7.9239..8
    * - ss_rc_low vex=0.6
      - 14
      - 0
-     - 146.04..146.05
-     - 7.9538..8
+     - 146.05..146.05
+     - 7.8547..8
    * - ff_rc_high vex=0.6
      - 10
      - 0
      - 151.6..151.61
-     - 7.8037..8
+     - 7.6125..8.0002
 
 No row of this bench is missed at these crossings.
+
+calkept
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - static_code
+     - code
+     - codes
+     - threshold_mv
+     - photon_lead_ns
+     - det_high_ns
+   * - ff_cold_hv vex=0.6
+     - 11
+     - 11
+     - 11
+     - 151.58
+     - 15.01..30.01
+     - 113.67..115.9
+   * - ff_cold_hv vex=1.2
+     - 11
+     - 11
+     - 11
+     - 151.58
+     - 15.01..30.01
+     - 162.67..163.69
+   * - ff_hot_lv vex=0.6
+     - 12
+     - 12
+     - 11
+     - 150.16..167.8
+     - 15.01..30.01
+     - 297.92..298.7
+   * - ff_hot_lv vex=1.2
+     - 12
+     - 12
+     - 11
+     - 150.16..167.8
+     - 15.01..30.01
+     - 321.35..336.09
+   * - ss_hot_hv vex=0.6
+     - 12
+     - 12
+     - 12
+     - 166.1
+     - 15.01..30.01
+     - 72.998..74.792
+   * - ss_hot_hv vex=1.2
+     - 12
+     - 12
+     - 12
+     - 166.1
+     - 15.01..30.01
+     - 128.99..129.97
+   * - sf_cold_lv vex=0.6
+     - 11
+     - 11
+     - 11
+     - 155.19
+     - 15.01..30.01
+     - 69.385..71.065
+   * - sf_cold_lv vex=1.2
+     - 11
+     - 11
+     - 11
+     - 155.19
+     - 15.01..30.01
+     - 123.08..124.35
+   * - fs_hot_hv vex=0.6
+     - 14
+     - 14
+     - 14
+     - 162.31
+     - 15.01..30.01
+     - 80.56..82.017
+   * - fs_hot_hv vex=1.2
+     - 14
+     - 14
+     - 14
+     - 162.31
+     - 15.01..30.01
+     - 135.48..136.39
+   * - fs_hot_lv vex=0.6
+     - 16
+     - 16
+     - 16
+     - 158.19
+     - 15.01..30.01
+     - 147.31..147.35
+   * - fs_hot_lv vex=1.2
+     - 16
+     - 16
+     - 15..16
+     - 158.19..173.94
+     - 15.01..30.01
+     - 217.49..217.68
+   * - ss_rc_low vex=0.6
+     - 13
+     - 14
+     - 14
+     - 149.44
+     - -484.99..-469.99
+     - none
+   * - ss_rc_low vex=1.2
+     - 13
+     - 14
+     - 14
+     - 149.44
+     - -484.99..-469.99
+     - none
+   * - ff_rc_high vex=0.6
+     - 10
+     - 10
+     - 10
+     - 156.52
+     - 15.01..30.01
+     - 107.61..108.78
+   * - ff_rc_high vex=1.2
+     - 10
+     - 10
+     - 10
+     - 156.52
+     - 15.01..30.01
+     - 146.23..146.97
+
+Rows missed at these crossings:
+
+- sf_cold_lv: row cal_kept_placement_tt_lv_hot, missed on the schematic: -984.99 ns (at least 14.5, at most 30.5) at sf_cold_lv temp=125 vdd=1.62 vex=0.6; 8 values from -984.99 to -969.99, 8 outside
+- sf_cold_lv: row cal_kept_placement_ss_hv_hot, missed on the schematic: 530.01 ns (at least 14.5, at most 30.5) at sf_cold_lv vdd=1.98 vex=0.6; 8 values from 515.01 to 530.01, 8 outside
+- ss_rc_low: row cal_kept_placement, missed on the schematic: -484.99 ns (at least 14.5, at most 30.5) at ss_rc_low vex=0.6; 8 values from -484.99 to -469.99, 8 outside
+- ss_rc_low: row cal_kept_placement_tt_lv_hot, missed on the schematic: -484.99 ns (at least 14.5, at most 30.5) at ss_rc_low temp=125 vdd=1.62 vex=0.6; 8 values from -484.99 to -469.99, 8 outside

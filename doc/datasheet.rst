@@ -614,10 +614,14 @@ and the pair's units are interleaved in one well with dummies.
 Open items
 ----------
 
-``make -j8 -k crossings`` ran on this design, with the drawn blocks extracted: the trim, hold-off,
-pair start-up and ``calend`` benches at the twenty corners of the range and the whole pixel and
-the calibration with one photon (``calphoton``) at eight crossings (``doc/crossings.rst``). No row
-of these benches is missed there. Worst over the twenty corners:
+``make -j8 -k crossings`` ran on this design (2d965b7), with the drawn blocks extracted: the trim,
+hold-off, pair start-up and ``calend`` benches at the twenty corners of the range and the whole
+pixel and the calibration with one photon (``calphoton``, ``calkept``) at eight crossings
+(``doc/crossings.rst``). No row of these benches is missed there, except ``calkept``'s placement
+rows at ss 1.62 V 125 C with the passives low and at sf 1.62 V 125 C and sf 1.98 V -40 C: there
+the engine ends one code from the static search (a tie), so the photons come before another
+step; the thresholds after trim stay inside the limit (149.0 to 175.6 mV over every ``calkept``
+crossing run). Worst over the twenty corners:
 
 .. list-table::
    :header-rows: 1
