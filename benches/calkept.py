@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from thoquen import engine
-from thoquen.measure import MeasureError, crossings, report
+from thoquen.measure import MeasureError, crossings, final_code, pixel_photon, report
 from thoquen.raw import read_raw
 from thoquen.trim import (ROOT, SimulationError, control_block, deck, run, sar, sweep_pair,
                           threshold, value)
@@ -15,8 +15,6 @@ from thoquen.trim import (ROOT, SimulationError, control_block, deck, run, sar, 
 LEADS = (15e-9, 20e-9, 25e-9, 30e-9)   # photon ahead of the first deciding sample, pixels 1 to 4
 PIXELS = 1 + len(LEADS)                # pixel 0 has no photon
 AFTER_END = 50e-9                      # simulated after the last decision
-FIRED = 0.2                            # V the anode must climb within FIRE_SPAN of the photon
-FIRE_SPAN = 2e-9
 
 
 def photon_source(pixel, onset):
@@ -121,21 +119,7 @@ class Search:
         return read_raw(os.path.join(self.folder, "search.raw"))
 
     def code(self, pixel):
-        waves = self.waves()
-        bits = [waves[f"v(e{pixel}_{bit})"][-1] > self.vdd / 2 for bit in range(5)]
-        return sum(int(high) << bit for bit, high in enumerate(bits))
-
-
-def onset(waves, pixel):
-    """The one photon of a pixel, which must fire its SPAD."""
-    t = waves["time"]
-    onsets = crossings(t, waves[f"v(trigger{pixel})"], 0.5, "rise")
-    if onsets.size != 1:
-        raise MeasureError(f"pixel {pixel} has {onsets.size} photons, not one")
-    anode = waves[f"v(x{pixel}.anode)"]
-    if np.interp(onsets[0] + FIRE_SPAN, t, anode) - np.interp(onsets[0], t, anode) < FIRED:
-        raise MeasureError(f"the photon of pixel {pixel} did not fire its SPAD")
-    return float(onsets[0])
+        return final_code(self.waves(), pixel, self.vdd / 2)
 
 
 def lead(waves, pixel, code, vdd):
@@ -144,12 +128,12 @@ def lead(waves, pixel, code, vdd):
     edge = engine.deciding_edges(engine.kept_step(code))[0]
     if edges.size <= edge:
         raise MeasureError(f"the run ends before clock edge {edge}")
-    return float(edges[edge]) - onset(waves, pixel)
+    return float(edges[edge]) - pixel_photon(waves, pixel)
 
 
 def det_high(waves, pixel, vdd):
     """From the photon to the first fall of det after its first rise after the photon."""
-    start = onset(waves, pixel)
+    start = pixel_photon(waves, pixel)
     det = waves[f"v(x{pixel}.det)"]
     rises = crossings(waves["time"], det, vdd / 2, "rise")
     rises = rises[rises > start]

@@ -6,14 +6,13 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from thoquen.measure import MeasureError, crossings, report, threshold_from_ramps, time_to_next
+from thoquen.measure import (MeasureError, crossings, final_code, pixel_photon, report,
+                             threshold_from_ramps, time_to_next)
 from thoquen.raw import read_raw
 
 PIXELS = 5                      # pixel 0 has no photon
 UP_SWEEP = (3.15e-6, 3.75e-6)
 DOWN_SWEEP = (3.75e-6, 4.35e-6)
-FIRED = 0.2                     # V the anode must climb within FIRE_SPAN of the photon
-FIRE_SPAN = 2e-9
 SEARCH = (0.6e-6, 3.05e-6)      # from before the first decision to the last one
 SAME_CHANGE = 1e-9              # bits that move this close together make one code change
 
@@ -27,21 +26,11 @@ class Run:
         self.half = float(waves["v(vdd)"][-1]) / 2
 
     def code(self, pixel):
-        bits = [self.waves[f"v(e{pixel}_{bit})"][-1] > self.half for bit in range(5)]
-        return sum(int(high) << bit for bit, high in enumerate(bits))
+        return final_code(self.waves, pixel, self.half)
 
     def onset(self, pixel):
         """The one photon of a pixel, which must fire its SPAD."""
-        t, waves = self.t, self.waves
-        onsets = crossings(t, waves[f"v(trigger{pixel})"], 0.5, "rise")
-        if onsets.size != 1:
-            raise MeasureError(f"pixel {pixel} has {onsets.size} photons, not one")
-        onset = onsets[0]
-        anode = waves[f"v(x{pixel}.anode)"]
-        climb = np.interp(onset + FIRE_SPAN, t, anode) - np.interp(onset, t, anode)
-        if climb < FIRED:
-            raise MeasureError(f"the photon of pixel {pixel} did not fire its SPAD")
-        return onset
+        return pixel_photon(self.waves, pixel)
 
     @cached_property
     def clock_edges(self):

@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from thoquen import engine
 from thoquen.model import CODES, TYPICAL, poisson_train, search
 
 ENGINE = ROOT / "rtl" / "cal_engine.sv"
@@ -29,12 +30,13 @@ PHOTON_NS = 140
 WATCH_EDGES = 40                # ready rises at edge 32, then eight edges to see the outputs stay
 GUARD = 2_000                   # photon edges kept this far from rising clock edges
 
-# Engine timing, counted in rising edges after enable rises: two for the reset synchroniser,
-# four of settling, then five per bit. The engine samples det at the first four edges of a step
-# and decides on the last three of them, which must all be high to clear the bit.
-FIRST_DECISION = 11
-STEP = 5
-BITS = 5
+# Engine timing from thoquen.engine, counted here in rising edges after enable rises, so edge n
+# there is edge n + 1 here: two for the reset synchroniser, four of settling, then STEP per bit.
+# The engine samples det at every edge of a step and decides on the SAMPLES after its trial code,
+# which must all be high to clear the bit.
+FIRST_DECISION = engine.trial_edge(0) + engine.STEP + 1
+STEP = engine.STEP
+BITS = engine.BITS
 
 
 class BenchError(Exception):
@@ -98,12 +100,12 @@ def decision_edge(step):
 
 def sample_edges(step):
     """The edges whose samples of det decide the step."""
-    return decision_edge(step) - 3, decision_edge(step) - 2, decision_edge(step) - 1
+    return tuple(decision_edge(step) - STEP + sample for sample in engine.SAMPLES)
 
 
 def unused_edge(step):
     """The step's first sample, which det may take before it has settled."""
-    return decision_edge(step) - 4
+    return decision_edge(step) - STEP + 1
 
 
 def expected_changes(code):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from thoquen import engine
-from thoquen.measure import MeasureError
+from thoquen.measure import MeasureError, pixel_photon
 
 ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
@@ -93,13 +93,13 @@ def test_det_that_stays_low_is_zero():
 
 def test_missing_or_unfired_photon_fails():
     with pytest.raises(MeasureError):
-        calkept.onset(wave(), 1)
+        pixel_photon(wave(), 1)
     with pytest.raises(MeasureError):
-        calkept.onset(wave(photon=1000.0, fired=False), 1)
+        pixel_photon(wave(photon=1000.0, fired=False), 1)
     waves = wave(photon=1000.0)
     waves["v(trigger1)"] = waves["v(trigger1)"] + pulse(2000.0, 2000.3, 1.0, 0.02)
     with pytest.raises(MeasureError):
-        calkept.onset(waves, 1)
+        pixel_photon(waves, 1)
 
 
 def test_missing_clock_fails():

@@ -383,6 +383,33 @@ def isolated(times, before, after):
     return clear
 
 
+# CALIBRATION BENCHES
+# Pixel p of the calphoton and calkept benches has trigger{p}, x{p}.anode and its engine's code
+# bits e{p}_4 .. e{p}_0.
+
+PHOTON_FIRED = 0.2          # V the anode must climb within PHOTON_FIRE_SPAN of the photon
+PHOTON_FIRE_SPAN = 2e-9
+
+
+def pixel_photon(waves, pixel):
+    """The one photon of a pixel, which must fire its SPAD."""
+    t = waves["time"]
+    onsets = crossings(t, waves[f"v(trigger{pixel})"], 0.5, "rise")
+    if onsets.size != 1:
+        raise MeasureError(f"pixel {pixel} has {onsets.size} photons, not one")
+    onset = onsets[0]
+    anode = waves[f"v(x{pixel}.anode)"]
+    if np.interp(onset + PHOTON_FIRE_SPAN, t, anode) - np.interp(onset, t, anode) < PHOTON_FIRED:
+        raise MeasureError(f"the photon of pixel {pixel} did not fire its SPAD")
+    return float(onset)
+
+
+def final_code(waves, pixel, level):
+    """The code that a pixel's engine holds at the end of the run."""
+    bits = [waves[f"v(e{pixel}_{bit})"][-1] > level for bit in range(5)]
+    return sum(int(high) << bit for bit, high in enumerate(bits))
+
+
 # REPORT
 
 def report(figures, out):
